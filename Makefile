@@ -1,0 +1,39 @@
+# ============================================================================
+# Makefile   build, receive simulation and sign-off of the mixer macro
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK   := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG   := signoff/downmixer.toml
+
+.PHONY: all netlists test clean
+
+all: netlists
+	signoff sim $(CONFIG) conversion --corner tt
+
+# ----------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# Give every run its own undo store and a HOME with .xschem, because parallel
+# xschem runs otherwise exit 1 without a netlist.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
