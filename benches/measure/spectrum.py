@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+# ============================================================================
+# spectrum.py   tone amplitudes and receive figures from bench waveforms
+# ============================================================================
+"""Reads the wrdata table a receive bench writes and prints its figures.
+
+The bench writes one table with a header (wr_vecnames, wr_singlescale) on a
+uniform time grid (linearize). Every tone is taken by a single-bin DFT over
+the whole table, which must span whole periods of every tone it asks for.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Table reading
+# ----------------------------------------------------------------------------
+def load(path, required):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().lower().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first column is not time")
+    missing = [name for name in required if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: missing vectors {', '.join(missing)}")
+    if len(rows) < 16:
+        raise MeasureError(f"{path}: only {len(rows)} samples")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: non-finite values")
+    return {name: table[:, index] for index, name in enumerate(header)}
+
+
+def window(time, frequencies):
+    """Drop the closing sample so the span is whole periods of every tone."""
+    step = np.diff(time)
+    if np.any(step <= 0) or np.ptp(step) > 1e-3 * np.mean(step):
+        raise MeasureError("time grid is not uniform; linearize before wrdata")
+    span = time[-1] - time[0]
+    for frequency in frequencies:
+        periods = span * frequency
+        if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+            raise MeasureError(f"span {span:.4g} s is not whole periods of {frequency:.6g} Hz")
+    return slice(0, len(time) - 1)
+
+
+def tone(time, signal, frequency):
+    """Peak amplitude of one tone, from a single DFT bin."""
+    phase = np.exp(-2j * np.pi * frequency * time)
+    return 2.0 * abs(np.mean(signal * phase))
+
+
+def db(ratio):
+    if ratio <= 0:
+        raise MeasureError("a tone amplitude is zero")
+    return 20.0 * math.log10(ratio)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+F_IF = 100e6
+F_RF = 5.2e9
+F_LO = 5.1e9
+
+
+def conversion(table):
+    keep = window(table["time"], [F_IF, F_RF, F_LO])
+    time = table["time"][keep]
+    column = {name: values[keep] for name, values in table.items()}
+    if_diff = column["v(if_p)"] - column["v(if_n)"]
+    rf_diff = column["v(rf_p)"] - column["v(rf_n)"]
+    emf = float(np.mean(column["v(emf_ref)"]))
+    if emf <= 0:
+        raise MeasureError("RF source EMF reference is not positive")
+    if_amp = tone(time, if_diff, F_IF)
+    rf_amp = tone(time, rf_diff, F_RF)
+    power = -(np.mean(column["v(vdda)"] * column["i(vdda)"])
+              + np.mean(column["v(vddd)"] * column["i(vddd)"]))
+    coil = float(np.mean(column["v(coil_ohm)"]))
+    return {
+        "cg_db": db(if_amp / (emf / 2)),
+        "cg_pin_db": db(if_amp / rf_amp),
+        "if_mv": 1e3 * if_amp,
+        "supply_mw": 1e3 * power,
+        "im1_ma": 1e3 * float(np.mean(column["v(xdut.xanalog.src_p)"])) / coil,
+        "im2_ma": 1e3 * float(np.mean(column["v(xdut.xanalog.src_n)"])) / coil,
+    }
+
+
+BENCHES = {
+    "conversion": ("conversion.txt", conversion,
+                   ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(emf_ref)", "v(coil_ohm)",
+                    "v(vdda)", "v(vddd)", "i(vdda)", "i(vddd)",
+                    "v(xdut.xanalog.src_p)", "v(xdut.xanalog.src_n)"]),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    filename, measure, required = BENCHES[args.bench]
+    try:
+        table = load(os.path.join(args.dir, filename), [name.lower() for name in required])
+        figures = measure(table)
+    except MeasureError as error:
+        print(f"{args.bench}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
