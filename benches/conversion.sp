@@ -2,64 +2,13 @@ conversion: receive gain and supply power at RF -30 dBm, LO 0 dBm
 * ============================================================================
 * conversion.sp   receive conversion gain, supply power and Gm current
 * ============================================================================
-.include spice/coil.spice
-.include spice/downmixer_analog.spice
-.include spice/downmixer.spice
-
-* ----------------------------------------------------------------------------
-* Stimulus levels (available power of a 100 ohm differential source)
-* ----------------------------------------------------------------------------
 .param prf    = -30
-.param plo    = 0
-.param frf    = 5.2g
-.param flo    = 5.1g
-.param emf_rf = {sqrt(8*100*1e-3*10**(prf/10))}
-.param emf_lo = {sqrt(8*100*1e-3*10**(plo/10))}
-.param thr_cm = {0.75*vdd}
+.param prf2   = -300
+.param frf2   = 5.21g
+.param ripple = 0
+.include benches/receive.spice
 
-* supplies
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-
-* RF and LO, 50 ohm legs
-Vrf_p rf_src_p 0 dc 0 sin(0 {emf_rf/2} {frf})
-Vrf_n rf_src_n 0 dc 0 sin(0 {-emf_rf/2} {frf})
-Rrf_p rf_src_p rf_p 50
-Rrf_n rf_src_n rf_n 50
-Vlo_p lo_src_p 0 dc 0 sin(0 {emf_lo/2} {flo})
-Vlo_n lo_src_n 0 dc 0 sin(0 {-emf_lo/2} {flo})
-Rlo_p lo_src_p lo_p 50
-Rlo_n lo_src_n lo_n 50
-
-* references read by the measurement
-Vemf    emf_ref 0 {emf_rf}
-Vcoil_r coil_ohm 0 {2*3.14159265*5.2e9*600p/10}
-
-* sequencer held idle: clock running, reset pulsed, no test
-Vclk  clk_src  0 pulse(0 {vddd} 5n 100p 100p 9.9n 20n)
-Vrst  rst_src  0 pwl(0 {vddd} 1n {vddd} 1.1n 0 4n 0 4.1n {vddd})
-Vtest test_src 0 0
-Rclk  clk_src  clk     50
-Rrst  rst_src  rst_n   50
-Rtest test_src test_en 50
-
-* threshold, as the tester applies it
-Vthr_p thr_src_p 0 {thr_cm}
-Vthr_n thr_src_n 0 {thr_cm}
-Rthr_p thr_src_p thr_p 50
-Rthr_n thr_src_n thr_n 50
-
-* macro and its loads
-Xdut vdda vddd 0 rf_p rf_n lo_p lo_n if_p if_n thr_p thr_n clk rst_n test_en pass done
-+ downmixer
-Rif   if_p if_n 1k
-Cif   if_p if_n 0.5p
-Cpass pass 0 100f
-Cdone done 0 100f
-
-* ----------------------------------------------------------------------------
 * 20 ns settling, then 40 ns (four IF periods) for the DFT
-* ----------------------------------------------------------------------------
 .control
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(emf_ref) v(coil_ohm) v(vdda) v(vddd)
 + i(Vdda) i(Vddd) v(xdut.xanalog.src_p) v(xdut.xanalog.src_n)

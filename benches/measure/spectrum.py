@@ -86,17 +86,23 @@ F_RF = 5.2e9
 F_LO = 5.1e9
 
 
+def trimmed(table, frequencies):
+    keep = window(table["time"], frequencies)
+    return {name: values[keep] for name, values in table.items()}
+
+
+def if_signal(column):
+    return column["v(if_p)"] - column["v(if_n)"]
+
+
 def conversion(table):
-    keep = window(table["time"], [F_IF, F_RF, F_LO])
-    time = table["time"][keep]
-    column = {name: values[keep] for name, values in table.items()}
-    if_diff = column["v(if_p)"] - column["v(if_n)"]
-    rf_diff = column["v(rf_p)"] - column["v(rf_n)"]
+    column = trimmed(table, [F_IF, F_RF, F_LO])
+    time = column["time"]
     emf = float(np.mean(column["v(emf_ref)"]))
     if emf <= 0:
         raise MeasureError("RF source EMF reference is not positive")
-    if_amp = tone(time, if_diff, F_IF)
-    rf_amp = tone(time, rf_diff, F_RF)
+    if_amp = tone(time, if_signal(column), F_IF)
+    rf_amp = tone(time, column["v(rf_p)"] - column["v(rf_n)"], F_RF)
     power = -(np.mean(column["v(vdda)"] * column["i(vdda)"])
               + np.mean(column["v(vddd)"] * column["i(vddd)"]))
     coil = float(np.mean(column["v(coil_ohm)"]))
@@ -110,11 +116,41 @@ def conversion(table):
     }
 
 
+def feedthrough(table):
+    column = trimmed(table, [F_IF, F_LO])
+    time, signal = column["time"], if_signal(column)
+    return {"lo_ft_dbc": db(tone(time, signal, F_LO) / tone(time, signal, F_IF))}
+
+
+F_RIPPLE = 20e6
+
+
+def ripple(table):
+    column = trimmed(table, [F_IF, F_RIPPLE])
+    time, signal = column["time"], if_signal(column)
+    wanted = tone(time, signal, F_IF)
+    lower = tone(time, signal, F_IF - F_RIPPLE)
+    upper = tone(time, signal, F_IF + F_RIPPLE)
+    return {"sideband_dbc": db(max(lower, upper) / wanted),
+            "sideband_low_dbc": db(lower / wanted),
+            "sideband_high_dbc": db(upper / wanted)}
+
+
+def intermodulation(time, signal, first, second):
+    """IM3 of two IF tones, the larger product against the weaker tone, in dBc."""
+    spacing = second - first
+    tones = [tone(time, signal, frequency) for frequency in (first, second)]
+    products = [tone(time, signal, frequency) for frequency in (first - spacing, second + spacing)]
+    return db(max(products) / min(tones))
+
+
 BENCHES = {
     "conversion": ("conversion.txt", conversion,
                    ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(emf_ref)", "v(coil_ohm)",
                     "v(vdda)", "v(vddd)", "i(vdda)", "i(vddd)",
                     "v(xdut.xanalog.src_p)", "v(xdut.xanalog.src_n)"]),
+    "feedthrough": ("feedthrough.txt", feedthrough, ["v(if_p)", "v(if_n)"]),
+    "ripple": ("ripple.txt", ripple, ["v(if_p)", "v(if_n)"]),
 }
 
 

@@ -1,0 +1,20 @@
+ripple: supply ripple sidebands of the IF tone, 20 mV peak at 20 MHz
+* ============================================================================
+* ripple.sp   20 MHz supply ripple sidebands on the IF tone
+* ============================================================================
+.param prf    = -30
+.param prf2   = -300
+.param frf2   = 5.21g
+.param ripple = 20m
+.include benches/receive.spice
+
+* 20 ns settling, then 50 ns (one ripple period) for the DFT
+.control
+save v(if_p) v(if_n)
+tran 5p 70n 20n 5p
+linearize
+set wr_vecnames
+set wr_singlescale
+wrdata ripple.txt v(if_p) v(if_n)
+.endc
+.end
