@@ -6,6 +6,8 @@ conversion: receive gain and supply power at RF -30 dBm, LO 0 dBm
 .param prf2   = -300
 .param frf2   = 5.21g
 .param ripple = 0
+.param test_at  = 1
+.param thr_diff = 0
 .include benches/receive.spice
 
 * 20 ns settling, then 40 ns (four IF periods) for the DFT

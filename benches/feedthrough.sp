@@ -6,6 +6,8 @@ feedthrough: LO at the IF output against the wanted tone, RF -20 dBm
 .param prf2   = -300
 .param frf2   = 5.21g
 .param ripple = 0
+.param test_at  = 1
+.param thr_diff = 0
 .include benches/receive.spice
 
 * 20 ns settling, then 20 ns (two IF periods) for the DFT

@@ -2,11 +2,13 @@
 * receive.spice   macro, sources and loads shared by the receive benches
 * ============================================================================
 * A deck sets prf (dBm per tone), prf2 (second tone, dBm, or -300 for none),
-* frf2 and ripple (peak volts at 20 MHz on both supplies), then includes this.
+* frf2, ripple (peak volts at 20 MHz on both supplies), test_at (rise of
+* test_en, or 1 for never) and thr_diff (thr_p - thr_n), then includes this.
 
 .include spice/coil.spice
 .include spice/downmixer_analog.spice
 .include spice/downmixer.spice
+.include spice/sequencer_io.spice
 
 * stimulus levels, available power of a 100 ohm differential source
 .param plo     = 0
@@ -15,7 +17,7 @@
 .param emf_rf  = {sqrt(8*100*1e-3*10**(prf/10))}
 .param emf_rf2 = {sqrt(8*100*1e-3*10**(prf2/10))}
 .param emf_lo  = {sqrt(8*100*1e-3*10**(plo/10))}
-.param thr_cm  = {0.75*vdd}
+.param thr_cm  = {0.8*vdd}
 
 * supplies
 Vdda vdda 0 dc {vdd}  sin({vdd}  {ripple} 20meg)
@@ -37,17 +39,17 @@ Rlo_n  lo_src_n  lo_n 50
 Vemf    emf_ref  0 {emf_rf}
 Vcoil_r coil_ohm 0 {2*3.14159265*5.2e9*600p/10}
 
-* sequencer held idle: clock running, reset pulsed, no test
+* sequencer: clock running, reset pulsed, test_en from the tester
 Vclk  clk_src  0 pulse(0 {vddd} 5n 100p 100p 9.9n 20n)
 Vrst  rst_src  0 pwl(0 {vddd} 1n {vddd} 1.1n 0 4n 0 4.1n {vddd})
-Vtest test_src 0 0
+Vtest test_src 0 pwl(0 0 {test_at} 0 {test_at+100p} {vddd})
 Rclk  clk_src  clk     50
 Rrst  rst_src  rst_n   50
 Rtest test_src test_en 50
 
 * threshold, as the tester applies it
-Vthr_p thr_src_p 0 {thr_cm}
-Vthr_n thr_src_n 0 {thr_cm}
+Vthr_p thr_src_p 0 {thr_cm+thr_diff/2}
+Vthr_n thr_src_n 0 {thr_cm-thr_diff/2}
 Rthr_p thr_src_p thr_p 50
 Rthr_n thr_src_n thr_n 50
 

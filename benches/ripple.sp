@@ -6,6 +6,8 @@ ripple: supply ripple sidebands of the IF tone, 20 mV peak at 20 MHz
 .param prf2   = -300
 .param frf2   = 5.21g
 .param ripple = 20m
+.param test_at  = 1
+.param thr_diff = 0
 .include benches/receive.spice
 
 * 20 ns settling, then 50 ns (one ripple period) for the DFT
