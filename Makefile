@@ -11,10 +11,12 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/downmixer.toml
 
-.PHONY: all netlists test clean
+.PHONY: all build netlists rtl pytest test clean
 
-all: netlists
+all: build
 	signoff sim $(CONFIG) conversion --corner tt
+
+build: netlists rtl
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -32,7 +34,10 @@ build/xschem/%.spice: xschem/%.sch
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: netlists
+pytest:
+	python3 -m pytest -q tests
+
+test: build pytest
 	signoff run $(CONFIG)
 
 clean:

@@ -20,17 +20,19 @@ acmp_out [cmp_out_in] [cmp_out_d] seq_adc
 * The absolute path is needed because every run has its own folder. The
 * sign-off tool puts the project root in place of $ROOT, also in an included
 * file, and links the file into the run folder.
-asequencer [clk_d rst_n_d test_en_d cmp_out_d] [gm_en_d cmp_clk_d pass_d done_d] seq_cosim
+asequencer [clk_d rst_n_d test_en_d cmp_out_d] [gm_off_d cmp_clk_d pass_d done_d] seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10p
 
 * Digital to analog
-agm_en   [gm_en_d]   [gm_en_out]   seq_dac
+agm_off  [gm_off_d]  [gm_off_out]  seq_dac
 acmp_clk [cmp_clk_d] [cmp_clk_out] seq_dac
 apass    [pass_d]    [pass_out]    seq_dac
 adone    [done_d]    [done_out]    seq_dac
 
-* Output buffers
-xbuf_gm_en   gm_en   gm_en_out   vddd vss sg13g2_buf_2
+* Output drivers
+* d_cosim holds its outputs at 0 in the operating point, so the enable
+* arrives inverted and a kit inverter restores it. gm_en is high from t = 0.
+xinv_gm_en   gm_en   gm_off_out  vddd vss sg13g2_inv_2
 xbuf_cmp_clk cmp_clk cmp_clk_out vddd vss sg13g2_buf_2
 xbuf_pass    pass    pass_out    vddd vss sg13g2_buf_2
 xbuf_done    done    done_out    vddd vss sg13g2_buf_2

@@ -1,0 +1,104 @@
+startup: bias_gen start-up from a 0 V supply ramp, then gm_en off and on
+* ============================================================================
+* startup.sp   bias_gen start-up and enable timing
+* ============================================================================
+.include spice/coil.spice
+
+.param tramp = 5u
+
+* ----------------------------------------------------------------------------
+* Supply and enable driver
+* ----------------------------------------------------------------------------
+* The dc value serves the operating point that gives the design current. The
+* ramp run ignores it, because uic starts every node at 0 V.
+Vramp  ramp   0     dc {vdd} pwl(0 0 {tramp} {vdd})
+Xrsup  ramp   supply 0 rppd w=20u l=0.5u m=1 b=0
+Vbias  supply vdda  dc 0
+
+* The pulse is parked at 1 s for the ramp run and moved by alter for the
+* enable run.
+Vgm_in gm_src 0      dc 0 pulse(0 {vdd} 1 200p 200p 300n 1)
+Xrin   gm_src gm_in  0 rppd w=1u l=3.5u m=1 b=0
+Xdrive gm_en  gm_in  supply 0 sg13g2_inv_2
+
+Xdut vdda 0 gm_en vb_gm vb_lo vb_det bias_gen
+
+* ----------------------------------------------------------------------------
+* Transconductor gates behind the input network
+* ----------------------------------------------------------------------------
+Xrgp  vb_gm  gate_p 0 rppd w=1u l=7.4u m=1 b=0
+Xrgn  vb_gm  gate_n 0 rppd w=1u l=7.4u m=1 b=0
+Xccp  gate_p rf_p  cap_cmim w=52u l=52u m=1
+Xccn  gate_n rf_n  cap_cmim w=52u l=52u m=1
+Xrfp  rf_p   0 0   rppd w=4u l=0.65u m=1 b=0
+Xrfn  rf_n   0 0   rppd w=4u l=0.65u m=1 b=0
+Xcpp  gate_p src_p cap_cmim w=10u l=10u m=1
+Xcpn  gate_n src_n cap_cmim w=10u l=10u m=1
+Xm1   drain_p gate_p src_p 0 sg13_lv_nmos w=192u l=0.13u ng=48 m=1
+Xm2   drain_n gate_n src_n 0 sg13_lv_nmos w=192u l=0.13u ng=48 m=1
+Xlp   src_p  0 coil
+Xln   src_n  0 coil
+Xrlp  ramp   drain_p 0 rppd w=4u l=3.5u m=1 b=0
+Xrln  ramp   drain_n 0 rppd w=4u l=3.5u m=1 b=0
+
+* ----------------------------------------------------------------------------
+* Quad gates behind the input network
+* ----------------------------------------------------------------------------
+Xrlo_p vb_lo  lo_gp 0 rppd w=1u l=19u m=1 b=0
+Xrlo_n vb_lo  lo_gn 0 rppd w=1u l=19u m=1 b=0
+Xclo_p lo_gp  lo_p  cap_cmim w=26u l=26u m=1
+Xclo_n lo_gn  lo_n  cap_cmim w=26u l=26u m=1
+Xrlo_sp lo_p  0 0   rppd w=4u l=0.65u m=1 b=0
+Xrlo_sn lo_n  0 0   rppd w=4u l=0.65u m=1 b=0
+Xqgp   lo_gp  0     cap_cmim w=10u l=10u m=1
+Xqgn   lo_gn  0     cap_cmim w=10u l=10u m=1
+
+* ----------------------------------------------------------------------------
+* Detector diode, whose drain current is the observed reference
+* ----------------------------------------------------------------------------
+Vref  supply det_drain dc 0
+Xmdet det_drain vb_det 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+
+* copy of the start-up resistor, to read its value at this corner
+Vcal  rcal 0 dc 0.1
+Xrcal rcal 0 0 rppd w=0.5u l=19u m=1 b=0
+
+* ----------------------------------------------------------------------------
+* Design current, supply ramp, enable run
+* ----------------------------------------------------------------------------
+* The nodeset puts the loop in its conducting state, so the design current
+* exists even when the start-up circuit is broken.
+.nodeset v(xdut.nbias)=0.45 v(xdut.pbias)={vdd-0.55}
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+save i(vref) i(vbias) i(vcal) v(vdda) v(ramp) v(xdut.startup_source) v(vb_gm) v(vb_lo) v(vb_det)
+op
+let design = i(vref)
+let supply = v(ramp)
+let rcal = -0.1 / i(vcal)
+set design = "$&design"
+set supply = "$&supply"
+set rcal = "$&rcal"
+
+tran 5n 8u 0 10n uic
+linearize
+let iref = i(vref)
+let istart = v(xdut.startup_source) / $rcal
+let ibias = i(vbias)
+let design_current = 0 * time + $design
+let ramp_end = 0 * time + 5e-6
+wrdata startup.dat iref istart ibias v(vdda) v(vb_gm) v(vb_lo) v(vb_det) design_current ramp_end
+
+* gm_en falls at 50 ns and rises again at 350 ns
+alter @vramp[pwl] = [ 0 $supply 1 $supply ]
+alter @vgm_in[pulse] = [ 0 $supply 50n 200p 200p 300n 1 ]
+save v(gm_en) v(vb_gm) v(gate_p) v(gate_n)
+tran 0.1n 650n 0 0.5n
+linearize
+wrdata enable.dat v(gm_en) v(vb_gm) v(gate_p) v(gate_n)
+.endc
+
+.end

@@ -1,0 +1,138 @@
+=====================================
+coe-downmixer-5g2 design review table
+=====================================
+
+1. Review of the plan
+=====================
+
+The plan was read against the specification by reviewers who had no part in
+it. Each fault below was shown with a concrete case, the plan was changed as
+stated, and the test or run named in the last column keeps the case covered.
+Where that test is not built yet, its row stands in the pending list of the
+sign-off configuration.
+
+The table lists the faults found in the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An all-zero start, or a synchronous reset with a stopped clock, leaves
+       gm_en at 0 at the operating point. The receive benches then measure
+       feedthrough with the core off, and supply power passes only because
+       the core draws nothing.
+     - high
+     - The sequencer stores gm_off, so reset and an all-zero start both give
+       gm_en = 1. Reset is asynchronous and every bench gives rst_n a real
+       falling edge after t = 0. The co-simulation wrapper exports gm_off and
+       a kit inverter makes gm_en, because d_cosim holds its outputs at 0 in
+       the operating point.
+     - conversion bench (im1_ma and im2_ma beside cg_db); sequencer reset test
+       from an all-zero start (pending)
+   * - R2
+     - The squaring cell alone gives 10 to 17 mV at the weakest corner
+       against an offset sigma near 20 mV, so a large share of good dies
+       would fail the self-test while the selftest rows, which have no
+       samples, still pass.
+     - medium
+     - An AC-coupled IF gain stage of about x3.5 ahead of the squaring cell,
+       at most 0.15 pF on each IF pin, and input pairs sized so that 3 sigma
+       of the combined offset fits inside the 15 mV margin.
+     - detector_chain bench, project rows with 16 samples at tt
+   * - R3
+     - A beta multiplier that never starts settles at once on its leakage
+       current, and a start-up branch that stays on holds the current high.
+       Both would pass a settling time alone.
+     - medium
+     - Settled means within 5 % of the final current, the final current
+       within 20 % of the design value at that corner, and the start-up
+       branch off at the end. Otherwise the bench prints no figure. The ramp
+       starts from 0 V without an operating point.
+     - startup bench at every corner; planted fault cutting the start-up
+       branch (pending)
+   * - R4
+     - Under the constant-gm bias the load drop goes as 1/(mu R), so it is
+       largest hot with bcs resistors. At ff, 85 C, 1.08 V the IF common mode
+       fell to 0.31 to 0.57 V and the quad ran in triode for much of the LO
+       cycle.
+     - medium
+     - The drop is budgeted at 0.33 V or less where it is largest, and the IF
+       common mode stays above the stack's minimum at every corner.
+     - crossing runs outside CI, with ff, 85 C, 1.08 V and bcs resistors
+       (pending)
+   * - R5
+     - A diode replica of M1 sits at Vds = Vgs, well above M1's own drain
+       voltage, so M1 runs up to 30 % below its mirror ratio at ss_cold and
+       the worst-corner gain loses about 2 dB.
+     - medium
+     - vb_gm comes from a 1/16 replica of M1 under a replica of the quad with
+       its gate at vb_lo, and 16 times the coil's DC resistance in its
+       source.
+     - conversion bench, M1 and M2 currents printed at every corner
+   * - R6
+     - A 6 dB typical gain target did not close once the IF pole, the
+       coupling divider, the M1 drain capacitance and the coil resistance
+       were counted.
+     - medium
+     - The gain budget names each loss. The typical target is at least 4 dB
+       and the worst corner at least 2 dB.
+     - conversion_gain at every corner; gain budget in the datasheet
+   * - R7
+     - The CPU table overran its caps (ripple window of 100 ns, self-test at a
+       5 ps step, faults on long benches).
+     - medium
+     - Ripple DFT of 50 ns, feedthrough DFT of 20 ns, self-test largest step
+       of 10 ps, CPU seconds recorded per bench, faults on short benches.
+     - README bench table with CPU seconds at tt
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification raised three more cases.
+The table lists them with the state of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - Gain referred to the loaded pin voltage hides the input loss, while
+       IIP3 counts available power. With about 5 - j10 ohm per RF pin, a
+       -30 dBm source leaves 5.7 mV at the pins instead of 14.1 mV, so a
+       gain row of +4 dB stands beside an IF voltage 3.9 dB below the
+       matched input, and a larger Cp gains IIP3 by losing signal.
+     - medium
+     - Conversion gain is referred to half the source's open-circuit voltage
+       (14.1 mV at -30 dBm), the same reference as IIP3. The pin-voltage gain
+       is printed beside it as information (cg_pin_db).
+     - conversion bench (cg_db, cg_pin_db); spectrum measurement tests
+   * - R9
+     - gm_en is 1 from the operating point, so no run judges the bias being
+       switched on. A bias that recovers slowly, or never, after the test
+       passes every row and leaves the receiver dead.
+     - medium
+     - The sequencer opens each test with a discharge step (gm_en = 0 for
+       four cycles), so on_settle always starts from a discharged bias and
+       the on strobes judge the switched-on transconductor.
+     - selftest bench at every corner; bias turn-on time from the bias runs
+   * - R10
+     - The threshold's common mode was undefined. A tester that applies a
+       fixed level can leave the threshold pair of a shared-tail latch cut
+       off, so the comparator compares the detector with zero and its
+       offset decides.
+     - medium
+     - The threshold common mode at thr_p and thr_n is 0.80 x vdda with a
+       tolerance of +-50 mV. The detector output and the latch are designed
+       for that range.
+     - detector_chain bench at both ends of the tolerance
