@@ -24,34 +24,16 @@ Xdrive gm_en  gm_in  supply 0 sg13g2_inv_2
 Xdut vdda 0 gm_en vb_gm vb_lo vb_det bias_gen
 
 * ----------------------------------------------------------------------------
-* Transconductor gates behind the input network
+* Next stage: input network and core, RF and LO ports at rest
 * ----------------------------------------------------------------------------
-Xrgp  vb_gm  gate_p 0 rppd w=1u l=7.4u m=1 b=0
-Xrgn  vb_gm  gate_n 0 rppd w=1u l=7.4u m=1 b=0
-Xccp  gate_p rf_p  cap_cmim w=52u l=52u m=1
-Xccn  gate_n rf_n  cap_cmim w=52u l=52u m=1
-Xrfp  rf_p   0 0   rppd w=4u l=0.65u m=1 b=0
-Xrfn  rf_n   0 0   rppd w=4u l=0.65u m=1 b=0
-Xcpp  gate_p src_p cap_cmim w=10u l=10u m=1
-Xcpn  gate_n src_n cap_cmim w=10u l=10u m=1
-Xm1   drain_p gate_p src_p 0 sg13_lv_nmos w=192u l=0.13u ng=48 m=1
-Xm2   drain_n gate_n src_n 0 sg13_lv_nmos w=192u l=0.13u ng=48 m=1
-Xlp   src_p  0 coil
-Xln   src_n  0 coil
-Xrlp  ramp   drain_p 0 rppd w=4u l=3.5u m=1 b=0
-Xrln  ramp   drain_n 0 rppd w=4u l=3.5u m=1 b=0
-
-* ----------------------------------------------------------------------------
-* Quad gates behind the input network
-* ----------------------------------------------------------------------------
-Xrlo_p vb_lo  lo_gp 0 rppd w=1u l=19u m=1 b=0
-Xrlo_n vb_lo  lo_gn 0 rppd w=1u l=19u m=1 b=0
-Xclo_p lo_gp  lo_p  cap_cmim w=26u l=26u m=1
-Xclo_n lo_gn  lo_n  cap_cmim w=26u l=26u m=1
-Xrlo_sp lo_p  0 0   rppd w=4u l=0.65u m=1 b=0
-Xrlo_sn lo_n  0 0   rppd w=4u l=0.65u m=1 b=0
-Xqgp   lo_gp  0     cap_cmim w=10u l=10u m=1
-Xqgn   lo_gn  0     cap_cmim w=10u l=10u m=1
+Xinput rf_p rf_n lo_p lo_n gate_p gate_n lo_gp lo_gn vb_gm vb_lo 0 input_network
+Xcore  ramp 0 gate_p gate_n src_p src_n lo_gp lo_gn if_p if_n gilbert_core
+Xlp    src_p 0 coil
+Xln    src_n 0 coil
+Rrf_p  rf_p 0 50
+Rrf_n  rf_n 0 50
+Rlo_p  lo_p 0 50
+Rlo_n  lo_n 0 50
 
 * ----------------------------------------------------------------------------
 * Detector diode, whose drain current is the observed reference

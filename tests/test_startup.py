@@ -1,0 +1,134 @@
+# ============================================================================
+# test_startup.py   known-answer tests of the start-up figures
+# ============================================================================
+import math
+
+import numpy as np
+import pytest
+
+import startup
+
+DESIGN = 22.5e-6
+RAMP_END = 5e-6
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def ramp_columns(start=5.2e-6, tau=0.3e-6, final=DESIGN, branch=1e-9):
+    time = np.arange(0, 8e-6 + 1e-12, 5e-9)
+    rise = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    ones = np.ones_like(time)
+    return {
+        "time": time,
+        "iref": final * rise + 1e-12,
+        "istart": branch * ones,
+        "design_current": DESIGN * ones,
+        "ramp_end": RAMP_END * ones,
+    }
+
+
+def gate_wave(time, fall, rise, tau_off, tau_on, value=0.5):
+    wave = np.full_like(time, value)
+    off = (time >= fall) & (time < rise)
+    wave[off] = value * np.exp(-(time[off] - fall) / tau_off)
+    low = value * math.exp(-(rise - fall) / tau_off)
+    on = time >= rise
+    wave[on] = value + (low - value) * np.exp(-(time[on] - rise) / tau_on)
+    return wave
+
+
+def enable_columns(slow_side="p"):
+    time = np.arange(0, 650e-9 + 1e-15, 0.1e-9)
+    gm_en = np.where((time > 50e-9) & (time < 350e-9), 0.0, 1.2)
+    fast = gate_wave(time, 50e-9, 350e-9, 5e-9, 10e-9)
+    slow = gate_wave(time, 50e-9, 350e-9, 10e-9, 20e-9)
+    gate_p, gate_n = (slow, fast) if slow_side == "p" else (fast, slow)
+    return {"time": time, "v(gm_en)": gm_en, "v(gate_p)": gate_p, "v(gate_n)": gate_n}
+
+
+def run(tmp_path, capsys, ramp=None, gates=None):
+    write(tmp_path / "startup.dat", ramp or ramp_columns())
+    write(tmp_path / "enable.dat", gates or enable_columns())
+    status = startup.main(["--dir", str(tmp_path)])
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    return status, {name: float(value) for name, value in figures.items()}
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+def test_settle_time_known_answer(tmp_path, capsys):
+    status, figures = run(tmp_path, capsys)
+    assert status == 0
+    # within 5 % after tau ln 20 from the start at 5.2 us
+    expected = (5.2e-6 + 0.3e-6 * math.log(20) - RAMP_END) * 1e6
+    assert figures["settle_us"] == pytest.approx(expected, abs=0.01)
+    assert figures["final_ua"] == pytest.approx(22.5, rel=1e-3)
+
+
+def test_settled_before_ramp_end_gives_zero(tmp_path, capsys):
+    status, figures = run(tmp_path, capsys, ramp=ramp_columns(start=3e-6, tau=0.1e-6))
+    assert status == 0
+    assert figures["settle_us"] == 0
+
+
+def test_bias_that_never_starts_prints_nothing(tmp_path, capsys):
+    status, figures = run(tmp_path, capsys, ramp=ramp_columns(final=2e-9))
+    assert status != 0
+    assert "settle_us" not in figures
+
+
+def test_current_too_high_prints_nothing(tmp_path, capsys):
+    status, figures = run(tmp_path, capsys, ramp=ramp_columns(final=1.3 * DESIGN))
+    assert status != 0
+    assert figures == {}
+
+
+def test_startup_branch_left_on_prints_nothing(tmp_path, capsys):
+    status, figures = run(tmp_path, capsys, ramp=ramp_columns(branch=2e-6))
+    assert status != 0
+    assert figures == {}
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    write(tmp_path / "enable.dat", enable_columns())
+    assert startup.main(["--dir", str(tmp_path)]) != 0
+
+
+def test_garbled_table_fails(tmp_path, capsys):
+    write(tmp_path / "enable.dat", enable_columns())
+    (tmp_path / "startup.dat").write_text(" time iref istart\n 0 1e-6 oops\n")
+    assert startup.main(["--dir", str(tmp_path)]) != 0
+
+
+# ----------------------------------------------------------------------------
+# Enable
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("slow_side", ["p", "n"])
+def test_enable_times_follow_the_slower_gate(tmp_path, capsys, slow_side):
+    status, figures = run(tmp_path, capsys, gates=enable_columns(slow_side))
+    assert status == 0
+    # off: below 10 % after 10 ns ln 10; on: within 5 % after 20 ns ln 20
+    assert figures["gm_off_ns"] == pytest.approx(10 * math.log(10), abs=0.3)
+    assert figures["gm_on_ns"] == pytest.approx(20 * math.log(20), abs=0.3)
+
+
+def test_inverted_enable_fails(tmp_path, capsys):
+    columns = enable_columns()
+    columns["v(gm_en)"] = 1.2 - columns["v(gm_en)"]
+    status, _ = run(tmp_path, capsys, gates=columns)
+    assert status != 0
+
+
+def test_gates_that_never_discharge_fail(tmp_path, capsys):
+    columns = enable_columns()
+    columns["v(gate_p)"] = np.full_like(columns["time"], 0.5)
+    status, _ = run(tmp_path, capsys, gates=columns)
+    assert status != 0
