@@ -32,6 +32,15 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Sequencer for co-simulation
+# ----------------------------------------------------------------------------
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -DCOSIM -s sequencer_cosim -o $@ $<
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 pytest:

@@ -11,8 +11,10 @@ selftest: production self-test with the sequencer acting, RF on or off
 .param thr_diff = 50m
 .include benches/receive.spice
 
-* test_en rises at 30 ns and the sequence takes 31 clock cycles, so done is
-* read at 690 ns. The largest step is 10 ps to hold the run to its CPU cap.
+* test_en rises at 30 ns. The synchroniser takes it at 65 ns, the on strobes
+* run from 325 to 405 ns and the off strobes from 565 to 645 ns, so det is
+* read just before each strobe step and done at 690 ns. The largest step is
+* 10 ps to hold the run to its CPU cap.
 .control
 save v(pass) v(done) v(vddd) v(xdut.gm_en) v(xdut.cmp_clk)
 + v(xdut.xanalog.det_p) v(xdut.xanalog.det_n) v(thr_p) v(thr_n)
@@ -20,12 +22,12 @@ tran 10p 700n 0 10p
 meas tran done_v  find v(done) at=690n
 meas tran pass_v  find v(pass) at=690n
 meas tran vddd_v  find v(vddd) at=690n
-meas tran det_on  find v(xdut.xanalog.det_p) at=235n
-meas tran detn_on find v(xdut.xanalog.det_n) at=235n
-meas tran det_off find v(xdut.xanalog.det_p) at=475n
-meas tran detn_off find v(xdut.xanalog.det_n) at=475n
-meas tran thr_v   find v(thr_p) at=475n
-meas tran thrn_v  find v(thr_n) at=475n
+meas tran det_on  find v(xdut.xanalog.det_p) at=320n
+meas tran detn_on find v(xdut.xanalog.det_n) at=320n
+meas tran det_off find v(xdut.xanalog.det_p) at=560n
+meas tran detn_off find v(xdut.xanalog.det_n) at=560n
+meas tran thr_v   find v(thr_p) at=560n
+meas tran thrn_v  find v(thr_n) at=560n
 let margin_on_mv  = 1e3 * ((det_on - detn_on) - (thr_v - thrn_v))
 let margin_off_mv = 1e3 * ((det_off - detn_off) - (thr_v - thrn_v))
 echo "margin_on_mv = $&margin_on_mv"
