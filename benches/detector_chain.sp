@@ -4,7 +4,7 @@ detector_chain: power detector and comparator, IF at the weakest level, then non
 * ============================================================================
 .param if_peak   = 20m
 .param if_cm     = {vdd - 0.27}
-.param thr_diff  = 25m
+.param thr_diff  = 16m
 .param thr_shift = 0
 .param thr_cm    = {(0.8 + thr_shift) * vdd}
 .param if_stop   = 300n
