@@ -5,10 +5,10 @@ coe-downmixer-5g2 design review table
 1. Review of the plan
 =====================
 
-The plan was read against the specification by reviewers who had no part in
-it. Each fault below was shown with a concrete case, the plan was changed as
-stated, and the test or run named in the last column keeps the case covered.
-Where that test is not built yet, its row stands in the pending list of the
+The plan was read against the specification before design started. Each
+fault below came with a concrete case, the plan was changed as stated, and
+the test or run named in the last column is meant to keep the case covered.
+Where that test is not built yet, its item stands in the pending list of the
 sign-off configuration.
 
 The table lists the faults found in the architecture.
@@ -123,9 +123,12 @@ The table lists them with the state of each.
        passes every row and leaves the receiver dead.
      - medium
      - The sequencer opens each test with a discharge step (gm_en = 0 for
-       four cycles), so on_settle always starts from a discharged bias and
-       the on strobes judge the switched-on transconductor.
-     - selftest bench at every corner; bias turn-on time from the bias runs
+       four cycles, 80 ns), so on_settle always starts from a discharged
+       bias and the on strobes judge the switched-on transconductor.
+       on_settle (eight cycles, 160 ns) is held against the slowest
+       corner's turn-on of the transconductor gates (gm_on_ns).
+     - selftest bench at every corner; gm_off_ns and gm_on_ns of the
+       startup bench at every corner
    * - R10
      - The threshold's common mode was undefined. A tester that applies a
        fixed level can leave the threshold pair of a shared-tail latch cut
