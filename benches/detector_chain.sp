@@ -6,7 +6,6 @@ detector_chain: power detector and comparator, IF at the weakest level, then non
 .param if_cm     = {vdd - 0.27}
 .param thr_diff  = 16m
 .param thr_shift = 0
-.param thr_cm    = {(0.8 + thr_shift) * vdd}
 .param if_stop   = 300n
 
 * ----------------------------------------------------------------------------
@@ -42,8 +41,8 @@ Xclk  clk clk_in vdda 0 sg13g2_buf_2
 * ----------------------------------------------------------------------------
 * Threshold from the tester
 * ----------------------------------------------------------------------------
-Vthr_p thr_src_p 0 {thr_cm + thr_diff / 2}
-Vthr_n thr_src_n 0 {thr_cm - thr_diff / 2}
+Vthr_p thr_src_p 0 {(0.8 + thr_shift) * vdd + thr_diff / 2}
+Vthr_n thr_src_n 0 {(0.8 + thr_shift) * vdd - thr_diff / 2}
 Rthr_p thr_src_p thr_p 50
 Rthr_n thr_src_n thr_n 50
 
@@ -68,11 +67,11 @@ let ones_rf = 0
 let ones_off = 0
 foreach read 214n 234n 254n 274n
   meas tran bit find v(cmp_in) at=$read
-  let ones_rf = ones_rf + (bit > supply / 2)
+  let ones_rf = ones_rf + (bit gt supply / 2)
 end
 foreach read 514n 534n 554n 574n
   meas tran bit find v(cmp_in) at=$read
-  let ones_off = ones_off + (bit > supply / 2)
+  let ones_off = ones_off + (bit gt supply / 2)
 end
 meas tran det_rf  find v(det_p) at=200n
 meas tran detn_rf find v(det_n) at=200n
