@@ -32,8 +32,8 @@ let margin_on_mv  = 1e3 * ((det_on - detn_on) - (thr_v - thrn_v))
 let margin_off_mv = 1e3 * ((det_off - detn_off) - (thr_v - thrn_v))
 echo "margin_on_mv = $&margin_on_mv"
 echo "margin_off_mv = $&margin_off_mv"
-if done_v > vddd_v / 2
-  let pass_bit = pass_v > vddd_v / 2
+if done_v gt vddd_v / 2
+  let pass_bit = pass_v gt vddd_v / 2
   echo "done = 1"
   echo "pass = $&pass_bit"
 else
