@@ -26,4 +26,43 @@ The signal path and the test loop are shown below.
                                 clk, rst_n, test_en          pass, done
 ```
 
-RESULTS_HERE
+## 2. Results
+
+The figures below come from the schematic (xschem leaves with their
+estimated wire loads, SPICE levels above them, the sequencer in Icarus
+through d_cosim), each from the bench named beside it at the typical corner
+(tt, 1.20 V, 27 C) unless the row says otherwise. No block is drawn yet, so
+no figure comes from an extracted layout, and the model does not exist yet.
+
+RESULTS_TABLE
+
+## 3. Use
+
+The macro needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem,
+the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off tool that
+judges every row of the specification. Two commands do all the work on a
+fresh machine:
+
+```
+make          # netlists, sequencer, then the receive simulation at typical
+make test     # everything from source, the tests, then signoff run, whole
+```
+
+`signoff run signoff/downmixer.toml` ends with one verdict line. Only a last
+line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that
+failed is on the list of open items in signoff/pending, which CI prints
+first. `.ci/run` installs what the run needs and calls `make test`.
+
+## 4. Benches
+
+Each bench is a plain ngspice deck in benches/ or a script that runs decks.
+The table gives the CPU time of one run at tt on this machine's cores, as
+measured by the run named in it.
+
+BENCH_TABLE
+
+## 5. Documents
+
+The gain budget is in doc/gain_budget.rst, the faults found in the plan and
+the test that covers each in doc/design_review.rst, and the failures met in
+design with their fixes in doc/design_notes.rst.
