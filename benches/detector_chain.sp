@@ -21,10 +21,11 @@ Cif_p if_p 0 0.3p
 Cif_n if_n 0 0.3p
 
 * ----------------------------------------------------------------------------
-* Detector bias, as bias_gen gives it
+* Detector bias
 * ----------------------------------------------------------------------------
-Idet  vdda vb_det 20u
-Xdiode vb_det vb_det 0 0 sg13_lv_nmos w=2u l=1u ng=1
+* The bias generator itself feeds vb_det, because the detector's output
+* follows the constant-gm current from corner to corner.
+Xbias vdda 0 vdda vb_gm vb_lo vb_det bias_gen
 
 * ----------------------------------------------------------------------------
 * Comparator clock through a kit buffer, strobes as the sequencer gives them
