@@ -46,3 +46,50 @@ product is near 0.18 at 5.2 GHz, a hand estimate. A larger Cp lowers
 gm_eff and the voltage that the source leaves at the pins, which costs
 conversion gain. Cp has not been swept yet. It stays at 0.15 pF in this
 first cut, and the IIP3 rows stand open until the model exists.
+
+1.5 Comparator offset from the threshold's common mode
+------------------------------------------------------
+
+With one clocked tail shared by the signal pair and the threshold pair, a
+threshold common mode 50 mV above or below the detector's moved the trip
+point by about 10 mV. The decision is taken while the tail node is still
+falling and both pairs are in weak inversion, so the pair with the higher
+common mode has more gain. Each pair now has its own clocked tail switch,
+and the systematic offset stays within 1.5 mV at both ends of the
+threshold window at every corner (scratch runs of the comparator alone).
+
+1.6 Comparator kickback on unequal sources
+------------------------------------------
+
+The detector outputs sit behind tens of kilohms and a filter capacitor,
+while the threshold comes through 50 ohm. At each rising clock the signal
+inputs dipped and the threshold inputs did not, which gave about +6.5 mV of
+offset. A 3 kohm and 300 fF filter inside the cell on refp and refn makes
+both pairs dip alike. A charge-cancelling dummy was tried first and did not
+remove the offset.
+
+1.7 Detector headroom, gain and output level
+--------------------------------------------
+
+The first detector cut put 0.2 V across its w=2u l=1u tail units, which
+left them in triode, so every tail now carries 0.3 V. The squaring cell in
+moderate inversion gave only 6 mV at det, so the quad and the lower pair run
+in weak inversion. Plain load resistors could not hold the output near
+0.80 vdda, because the drop follows the constant-gm current. The output
+level now comes from an rppd divider from vdda, and PMOS sources return the
+current that the quad draws.
+
+1.8 Comparisons in ngspice control blocks
+-----------------------------------------
+
+The detector chain bench first printed 2.4 ones in four strobes, and the
+self-test bench a pass bit of 0.6. In a control block ``>`` redirects the
+output of ``let`` to a file instead of comparing. Both benches compare with
+``gt``.
+
+1.9 Detector bias in the chain bench
+------------------------------------
+
+The first chain bench fed vb_det from a fixed 20 uA. At ff_hot that gives
+20 mV at det for a 20 mV IF, against 32 mV with the bias generator, whose
+constant-gm current rises hot. The bench now uses bias_gen.
