@@ -59,7 +59,20 @@ Each bench is a plain ngspice deck in benches/ or a script that runs decks.
 The table gives the CPU time of one run at tt on this machine's cores, as
 measured by the run named in it.
 
-BENCH_TABLE
+| Bench | Deck or script | Runs in CI | CPU s per run at tt | Cap from the plan |
+|---|---|---|---|---|
+| conversion | benches/conversion.sp | 3 | 41 | 120 |
+| feedthrough | benches/feedthrough.sp | 16 samples | 33 | 90 |
+| ripple | benches/ripple.sp | 3 + 16 samples | 56 | 120 |
+| startup | benches/startup.sp | 3 | 2 | 30 |
+| selftest | benches/selftest.sp | 6 | 460 | 300 |
+| detector_chain | benches/detector_chain.sp | 16 samples and 6 | 20 | 30 |
+| im3 | benches/im3.py (two decks) | 1 | 166 | 360 |
+
+The CPU seconds are the user time of `signoff sim signoff/downmixer.toml
+BENCH --corner tt` divided by its number of runs, taken on the schematic
+while other simulations shared the machine. The self-test exceeds its cap
+of 5 minutes, and its run limit is set to 20 minutes.
 
 ## 5. Documents
 
