@@ -45,38 +45,48 @@ for i, p in enumerate("vdda vss clk inp inn refp refn out".split()):
 
 out.append("")
 text(-600, -840, "input and threshold pairs", 0.3)
-mos('n', -600, -200, 'MIP', 'xa', 'inp', 'tail_sig', 'vss', '12u', '1u', 2, '12 um2 for matching')
-mos('n', -400, -200, 'MIN', 'xb', 'inn', 'tail_sig', 'vss', '12u', '1u', 2, 'matches MIP')
-mos('n', -200, -200, 'MRN', 'xa', 'refn_f', 'tail_ref', 'vss', '12u', '1u', 2, 'matches MIP, threshold enters with opposite sign')
-mos('n', 0, -200, 'MRP', 'xb', 'refp_f', 'tail_ref', 'vss', '12u', '1u', 2, 'matches MIP')
-mos('n', -600, 0, 'MTS', 'tail_sig', 'clk', 'vss', 'vss', '24u', '0.13u', 4, 'signal pair tail switch')
-mos('n', -200, 0, 'MTR', 'tail_ref', 'clk', 'vss', 'vss', '24u', '0.13u', 4,
+mos('n', -600, -200, 'MIP', 'di_a', 'inp', 'tail_sig', 'vss', '32u', '1u', 4, '32 um2 for matching')
+mos('n', -400, -200, 'MIN', 'di_b', 'inn', 'tail_sig', 'vss', '32u', '1u', 4, 'matches MIP')
+mos('n', -200, -200, 'MRN', 'di_a', 'refn_f', 'tail_ref', 'vss', '32u', '1u', 4, 'matches MIP, threshold enters with opposite sign')
+mos('n', 0, -200, 'MRP', 'di_b', 'refp_f', 'tail_ref', 'vss', '32u', '1u', 4, 'matches MIP')
+mos('n', -600, 0, 'MTS', 'tail_sig', 'clk', 'vss', 'vss', '4u', '1u', 1, 'weak tail keeps the pair near moderate inversion')
+mos('n', -200, 0, 'MTR', 'tail_ref', 'clk', 'vss', 'vss', '4u', '1u', 1,
     'equal to MTS. Split tails keep a CM difference out of the threshold')
+mos('p', 200, -600, 'MPXA', 'di_a', 'clk', 'vdda', 'vdda', '2u', '0.13u', 1, 'precharges di_a while clk is low')
+mos('p', 200, -400, 'MPXB', 'di_b', 'clk', 'vdda', 'vdda', '2u', '0.13u', 1, 'precharges di_b')
+two_pin('cap_cmim', 200, -100, 'name=CDA model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X', 'di_a', 'vss',
+        '50 fF, so the weak tail and not the pair sets the discharge rate')
+two_pin('cap_cmim', 200, 100, 'name=CDB model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X', 'di_b', 'vss', 'matches CDA')
 
 out.append("")
-text(400, -840, "regenerative latch", 0.3)
-mos('p', 400, -600, 'MPA', 'la', 'lb', 'vdda', 'vdda', '4u', '0.26u', 2, 'cross-coupled pmos, L = 0.26u for matching')
-mos('p', 600, -600, 'MPB', 'lb', 'la', 'vdda', 'vdda', '4u', '0.26u', 2, 'matches MPA')
-mos('n', 400, -400, 'MNA', 'la', 'lb', 'xa', 'vss', '12u', '1u', 2, 'cross-coupled nmos. Its offset reaches the input almost unattenuated, so it is sized like MIP')
-mos('n', 600, -400, 'MNB', 'lb', 'la', 'xb', 'vss', '12u', '1u', 2, 'matches MNA')
+text(600, -840, "clock inverter", 0.3)
+mos('p', 600, -600, 'MCKP', 'clk_b', 'clk', 'vdda', 'vdda', '2u', '0.13u', 1, 'clk_b releases the latch clear')
+mos('n', 600, -400, 'MCKN', 'clk_b', 'clk', 'vss', 'vss', '1u', '0.13u', 1, 'clk_b pull-down')
 
 out.append("")
-text(1000, -840, "precharge", 0.3)
-mos('p', 1000, -600, 'MPCA', 'la', 'clk', 'vdda', 'vdda', '2u', '0.13u', 1, 'resets la while clk is low')
-mos('p', 1200, -600, 'MPCB', 'lb', 'clk', 'vdda', 'vdda', '2u', '0.13u', 1, 'resets lb')
-mos('p', 1000, -400, 'MPXA', 'xa', 'clk', 'vdda', 'vdda', '2u', '0.13u', 1, 'resets xa so no charge is left from the last decision')
-mos('p', 1200, -400, 'MPXB', 'xb', 'clk', 'vdda', 'vdda', '2u', '0.13u', 1, 'resets xb')
+text(1000, -840, "regenerative latch", 0.3)
+text(1000, -800, 'The latch is driven from di_a and di_b through pmos gates and fires while the pairs still have gain,')
+text(1000, -770, 'so the cross-coupled devices add little offset. la and lb rest low.')
+mos('p', 1000, -600, 'MDA', 'ya', 'di_a', 'vdda', 'vdda', '32u', '0.5u', 8, 'latch input, its offset is divided by the first stage gain')
+mos('p', 1200, -600, 'MDB', 'yb', 'di_b', 'vdda', 'vdda', '32u', '0.5u', 8, 'matches MDA')
+mos('p', 1000, -400, 'MPA', 'la', 'lb', 'ya', 'vdda', '16u', '0.26u', 4, 'cross-coupled pmos, wide so the latch fires early')
+mos('p', 1200, -400, 'MPB', 'lb', 'la', 'yb', 'vdda', '16u', '0.26u', 4, 'matches MPA')
+mos('n', 1000, -200, 'MNA', 'la', 'lb', 'vss', 'vss', '8u', '0.5u', 4, 'cross-coupled nmos, L = 0.5u for matching')
+mos('n', 1200, -200, 'MNB', 'lb', 'la', 'vss', 'vss', '8u', '0.5u', 4, 'matches MNA')
+
+out.append("")
+text(1600, -840, "latch clear", 0.3)
+mos('n', 1600, -600, 'MCA', 'la', 'clk_b', 'vss', 'vss', '1u', '0.13u', 1, 'holds la low while clk is low')
+mos('n', 1800, -600, 'MCB', 'lb', 'clk_b', 'vss', 'vss', '1u', '0.13u', 1, 'holds lb low')
+mos('n', 1600, -400, 'MCYA', 'ya', 'clk_b', 'vss', 'vss', '1u', '0.13u', 1, 'clears ya so no charge is left from the last decision')
+mos('n', 1800, -400, 'MCYB', 'yb', 'clk_b', 'vss', 'vss', '1u', '0.13u', 1, 'clears yb')
 
 out.append("")
 text(400, -140, "set and reset drivers", 0.3)
-mos('p', 400, 0, 'MIAP', 'sa', 'la', 'vdda', 'vdda', '0.5u', '0.13u', 1, 'small inverter gives la a load that does not depend on out')
-mos('n', 400, 160, 'MIAN', 'sa', 'la', 'vss', 'vss', '0.5u', '0.13u', 1, 'la inverter')
-mos('p', 600, 0, 'MIBP', 'sb', 'lb', 'vdda', 'vdda', '0.5u', '0.13u', 1, 'matches MIAP')
-mos('n', 600, 160, 'MIBN', 'sb', 'lb', 'vss', 'vss', '0.5u', '0.13u', 1, 'matches MIAN')
-mos('p', 800, 0, 'MJAP', 'set_n', 'sa', 'vdda', 'vdda', '1u', '0.13u', 1, 'active-low set')
-mos('n', 800, 160, 'MJAN', 'set_n', 'sa', 'vss', 'vss', '0.5u', '0.13u', 1, 'active-low set')
-mos('p', 1000, 0, 'MJBP', 'reset_n', 'sb', 'vdda', 'vdda', '1u', '0.13u', 1, 'active-low reset')
-mos('n', 1000, 160, 'MJBN', 'reset_n', 'sb', 'vss', 'vss', '0.5u', '0.13u', 1, 'active-low reset')
+mos('p', 600, 0, 'MIAP', 'set_n', 'la', 'vdda', 'vdda', '1u', '0.13u', 1, 'active-low set when la wins')
+mos('n', 600, 160, 'MIAN', 'set_n', 'la', 'vss', 'vss', '0.5u', '0.13u', 1, 'active-low set')
+mos('p', 800, 0, 'MIBP', 'reset_n', 'lb', 'vdda', 'vdda', '1u', '0.13u', 1, 'active-low reset when lb wins')
+mos('n', 800, 160, 'MIBN', 'reset_n', 'lb', 'vss', 'vss', '0.5u', '0.13u', 1, 'active-low reset')
 
 out.append("")
 text(1400, -140, "NAND hold latch", 0.3)
@@ -99,7 +109,8 @@ two_pin('cap_cmim', 0, 360, 'name=CRN model=cap_cmim w=14.1u l=14.1u m=1 spicepr
 
 out.append("")
 text(-600, 540, "wire loads", 0.3)
-for i, (net, c) in enumerate([('la', '5f'), ('lb', '5f'), ('xa', '10f'), ('xb', '10f'), ('tail_sig', '10f'), ('tail_ref', '10f'), ('clk', '15f'), ('out', '3f')]):
+for i, (net, c) in enumerate([('la', '5f'), ('lb', '5f'), ('di_a', '10f'), ('di_b', '10f'), ('tail_sig', '10f'), ('tail_ref', '10f'),
+                               ('clk', '15f'), ('out', '3f'), ('clk_b', '5f'), ('ya', '5f'), ('yb', '5f')]):
     two_pin('cap_cpara', -600 + 150 * i, 660, f'name=CW{i + 1} model=cparasitic C={c} spiceprefix=X', net, 'vss', '')
 text(-600, 720, 'estimated routing per net')
 
