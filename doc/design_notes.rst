@@ -93,3 +93,21 @@ output of ``let`` to a file instead of comparing. Both benches compare with
 The first chain bench fed vb_det from a fixed 20 uA. At ff_hot that gives
 20 mV at det for a 20 mV IF, against 32 mV with the bias generator, whose
 constant-gm current rises hot. The bench now uses bias_gen.
+
+1.10 Comparator random offset
+-----------------------------
+
+The first comparator was a single-stage StrongARM with 12u/1u pairs. The
+16-sample detector_chain run at tt failed detector_chain_off in two samples,
+and scratch runs with the kit's mismatch models put the comparator's own
+offset at 15.5 mV sigma, against a hand estimate of 3.9 mV. At a common mode
+of 0.80 vdda the pairs' drains fall into triode before the latch nodes
+separate, so the pairs stop adding gain and the latch devices decide (a
+1 mV step on a latch nmos gate moved the trip point by 2.4 mV). The cell is
+now a double-tail StrongARM. The pairs discharge two precharged nodes with
+50 fF each through weak split tails, and those nodes drive the latch
+through pmos gates, so the latch fires while the pairs still have gain.
+Scratch runs over 24 seeds gave 3.0 mV sigma, and the 16-sample
+detector_chain run at tt then met both rows. The strobe current rose from
+about 44 uA to 164 uA at tt, and it flows only during the eight strobes of
+a test.
