@@ -12,22 +12,22 @@ selftest: production self-test with the sequencer acting, RF on or off
 .include benches/receive.spice
 
 * test_en rises at 30 ns. The synchroniser takes it at 65 ns, the on strobes
-* run from 325 to 405 ns and the off strobes from 565 to 645 ns, so det is
-* read just before each strobe step and done at 690 ns. The largest step is
+* run from 405 to 485 ns and the off strobes from 645 to 725 ns, so det is
+* read just before each strobe step and done at 770 ns. The largest step is
 * 10 ps to hold the run to its CPU cap.
 .control
 save v(pass) v(done) v(vddd) v(xdut.gm_en) v(xdut.cmp_clk)
 + v(xdut.xanalog.det_p) v(xdut.xanalog.det_n) v(thr_p) v(thr_n)
-tran 10p 700n 0 10p
-meas tran done_v  find v(done) at=690n
-meas tran pass_v  find v(pass) at=690n
-meas tran vddd_v  find v(vddd) at=690n
-meas tran det_on  find v(xdut.xanalog.det_p) at=320n
-meas tran detn_on find v(xdut.xanalog.det_n) at=320n
-meas tran det_off find v(xdut.xanalog.det_p) at=560n
-meas tran detn_off find v(xdut.xanalog.det_n) at=560n
-meas tran thr_v   find v(thr_p) at=560n
-meas tran thrn_v  find v(thr_n) at=560n
+tran 10p 780n 0 10p
+meas tran done_v  find v(done) at=770n
+meas tran pass_v  find v(pass) at=770n
+meas tran vddd_v  find v(vddd) at=770n
+meas tran det_on  find v(xdut.xanalog.det_p) at=400n
+meas tran detn_on find v(xdut.xanalog.det_n) at=400n
+meas tran det_off find v(xdut.xanalog.det_p) at=640n
+meas tran detn_off find v(xdut.xanalog.det_n) at=640n
+meas tran thr_v   find v(thr_p) at=640n
+meas tran thrn_v  find v(thr_n) at=640n
 let margin_on_mv  = 1e3 * ((det_on - detn_on) - (thr_v - thrn_v))
 let margin_off_mv = 1e3 * ((det_off - detn_off) - (thr_v - thrn_v))
 echo "margin_on_mv = $&margin_on_mv"
@@ -37,7 +37,7 @@ if done_v gt vddd_v / 2
   echo "done = 1"
   echo "pass = $&pass_bit"
 else
-  echo "selftest: done is low at 690 ns, so no pass bit is read"
+  echo "selftest: done is low at 770 ns, so no pass bit is read"
 end
 .endc
 .end

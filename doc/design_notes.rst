@@ -111,3 +111,15 @@ Scratch runs over 24 seeds gave 3.0 mV sigma, and the 16-sample
 detector_chain run at tt then met both rows. The strobe current rose from
 about 44 uA to 164 uA at tt, and it flows only during the eight strobes of
 a test.
+
+1.11 Self-test read before the bias had settled
+-----------------------------------------------
+
+With on_settle at eight cycles (160 ns), the first whole CI run passed the
+self-test at every corner, but at ss_cold the detector was only 7.8 mV above
+the threshold when the on strobes began, against a target margin of 15 mV.
+The discharge step leaves the transconductor gates at ground, and at
+ss_cold they take 137 ns to come within 5 % of their bias (startup bench,
+gm_on_ns). The detector then needs up to about 75 ns more to settle, so the
+strobes sampled a rising detector output. on_settle is now twelve cycles
+(240 ns).

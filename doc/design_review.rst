@@ -125,8 +125,9 @@ The table lists them with the state of each.
      - The sequencer opens each test with a discharge step (gm_en = 0 for
        four cycles, 80 ns), so on_settle always starts from a discharged
        bias and the on strobes judge the switched-on transconductor.
-       on_settle (eight cycles, 160 ns) is held against the slowest
-       corner's turn-on of the transconductor gates (gm_on_ns).
+       on_settle is twelve cycles (240 ns), sized for the slowest
+       corner's turn-on of the transconductor gates (gm_on_ns, 137 ns at
+       ss_cold) plus the detector's settling.
      - selftest bench at every corner; gm_off_ns and gm_on_ns of the
        startup bench at every corner
    * - R10

@@ -6,7 +6,7 @@
 
 module sequencer #(
     parameter int DISCHARGE_CYCLES  = 4,
-    parameter int ON_SETTLE_CYCLES  = 8,
+    parameter int ON_SETTLE_CYCLES  = 12,
     parameter int OFF_SETTLE_CYCLES = 8,
     parameter int STROBES           = 4
 ) (
