@@ -34,7 +34,40 @@ through d_cosim), each from the bench named beside it at the typical corner
 (tt, 1.20 V, 27 C) unless the row says otherwise. No block is drawn yet, so
 no figure comes from an extracted layout, and the model does not exist yet.
 
-RESULTS_TABLE
+The table gives the main figures of the whole macro at each corner. They
+come from the `signoff run` of the clean-clone CI run recorded with this
+revision of the README, with on_settle at eight cycles for the self-test
+margins (the later change to twelve cycles is described in the design
+notes), all on the schematic.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Conversion gain, cg_db (dB) | at least 0 | 6.41 | 5.36 | 7.00 | conversion |
+| Gain from the RF pins, cg_pin_db (dB) | information | 3.77 | 2.96 | 4.25 | conversion |
+| IF amplitude at RF -30 dBm (mV peak) | | 29.6 | 26.2 | 31.6 | conversion |
+| M1 drain current in the transient (mA) | | 1.40 | 0.88 | 2.11 | conversion |
+| Supply power (mW) | at most 10 at tt | 3.75 | 2.12 | 6.23 | conversion |
+| IM3 at -30 dBm per tone, with Cp (dBc) | stretch | -55.4 | | | im3 |
+| IM3 at -30 dBm per tone, without Cp (dBc) | stretch | -55.4 | | | im3 |
+| LO feedthrough, worst of 16 samples (dBc) | at most -20 | -31.2 | | | feedthrough |
+| Ripple sideband (dBc) | at most -30 | -45.0 | | -43.2 (worst) | ripple |
+| Ripple sideband, worst of 16 samples (dBc) | at most -30 | -43.7 | | | ripple |
+| Bias settling after the ramp (us) | at most 2 | 0 | 0 | 0 | startup |
+| Reference current (uA) | within 20 % of design | 22.6 | 14.0 | 33.7 | startup |
+| Transconductor gates off, gm_off_ns (ns) | | 27.6 | 34.3 | 23.3 | startup |
+| Transconductor gates on, gm_on_ns (ns) | | 76.8 | 137.2 | 47.1 | startup |
+| Self-test pass bit, RF -30 dBm | 1 | 1 | 1 | 1 | selftest |
+| Self-test pass bit, no RF | 0 | 0 | 0 | 0 | selftest |
+| Detector minus threshold, RF on (mV) | at least +15 | +57.6 | +7.8 | +65.2 | selftest |
+| Detector minus threshold, bias off (mV) | at most -15 | -15.9 | -15.8 | -16.0 | selftest |
+| Detector output, IF 20 mV peak (mV) | | 40.3 | 44.6 | 32.3 | detector_chain |
+| Detector offset, 16 samples (mV, range) | | -5.6 to +5.7 | | | detector_chain |
+| Comparator decisions, 16 samples and both threshold levels | all right | all right | all right | all right | detector_chain |
+
+The IIP3 rows, the model's agreement, and the sequencer's own bench, reset
+test and flow are not built yet and stand in signoff/pending. The two-tone
+run of the im3 bench at tt puts the IIP3 near -2.3 dBm. Cp gives no
+measurable IM3 improvement at its present size (doc/design_notes.rst).
 
 ## 3. Use
 
@@ -65,13 +98,14 @@ measured by the run named in it.
 | feedthrough | benches/feedthrough.sp | 16 samples | 33 | 90 |
 | ripple | benches/ripple.sp | 3 + 16 samples | 56 | 120 |
 | startup | benches/startup.sp | 3 | 2 | 30 |
-| selftest | benches/selftest.sp | 6 | 460 | 300 |
+| selftest | benches/selftest.sp | 6 | 510 | 300 |
 | detector_chain | benches/detector_chain.sp | 16 samples and 6 | 20 | 30 |
 | im3 | benches/im3.py (two decks) | 1 | 166 | 360 |
 
 The CPU seconds are the user time of `signoff sim signoff/downmixer.toml
 BENCH --corner tt` divided by its number of runs, taken on the schematic
-while other simulations shared the machine. The self-test exceeds its cap
+while other simulations shared the machine. The self-test figure is
+estimated from a 700 ns run (460 s) and the 780 ns run at ss_cold (571 s). The self-test exceeds its cap
 of 5 minutes, and its run limit is set to 20 minutes.
 
 ## 5. Documents
