@@ -65,7 +65,7 @@ come from the `signoff run` of a clean-clone CI run of this revision
 The IIP3 rows, the model's agreement, and the sequencer's own bench, reset
 test and flow are not built yet and stand in signoff/pending. The two-tone
 run of the im3 bench at tt puts the IIP3 near -2.3 dBm. Cp gives no
-measurable IM3 improvement at its present size (doc/design_notes.rst).
+measurable IM3 improvement at its present size (design notes, section 1.4).
 
 ## 3. Use
 
@@ -108,6 +108,6 @@ of 5 minutes, and its run limit is set to 20 minutes.
 
 ## 5. Documents
 
-The gain budget is in doc/gain_budget.rst, the faults found in the plan and
-the test that covers each in doc/design_review.rst, and the failures met in
-design with their fixes in doc/design_notes.rst.
+The documents in doc/ are the gain budget, the design review table (the
+faults found in the plan and the test that covers each) and the design
+notes (the failures met in design with their fixes).
