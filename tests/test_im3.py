@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import im3  # noqa: E402
 from spectrum import MeasureError  # noqa: E402
+from tables import write_table  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -75,10 +76,7 @@ def test_measure_known_answer(tmp_path, low, high):
     signal = (0.03 * np.sin(2 * np.pi * 100e6 * time) + 0.02 * np.sin(2 * np.pi * 110e6 * time)
               + low * np.sin(2 * np.pi * 90e6 * time) + high * np.sin(2 * np.pi * 120e6 * time))
     path = tmp_path / "im3.txt"
-    with open(path, "w") as handle:
-        handle.write(" time v(if_p) v(if_n)\n")
-        for row in zip(time, signal / 2, -signal / 2):
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+    write_table(path, {"time": time, "v(if_p)": signal / 2, "v(if_n)": -signal / 2})
     dbc, wanted = im3.measure(str(path))
     assert dbc == pytest.approx(20 * np.log10(30e-6 / 0.02), abs=0.05)
     assert wanted == pytest.approx(0.02, rel=1e-3)

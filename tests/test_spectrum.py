@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import spectrum
+from tables import write_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 STEP = 5e-12
@@ -17,20 +18,12 @@ def grid(span):
     return np.arange(int(round(span / STEP)) + 1) * STEP + 20e-9
 
 
-def write(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in zip(*columns.values()):
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
-
-
 def sine(time, amplitude, frequency, phase=0.0):
     return amplitude * np.sin(2 * np.pi * frequency * time + phase)
 
 
 def run(tmp_path, bench, columns, capsys):
-    write(tmp_path / f"{bench}.txt", columns)
+    write_table(tmp_path / f"{bench}.txt", columns)
     status = spectrum.main([bench, "--dir", str(tmp_path)])
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines())

@@ -7,17 +7,10 @@ import numpy as np
 import pytest
 
 import startup
+from tables import write_table
 
 DESIGN = 22.5e-6
 RAMP_END = 5e-6
-
-
-def write(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in zip(*columns.values()):
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def ramp_columns(start=5.2e-6, tau=0.3e-6, final=DESIGN, branch=1e-9):
@@ -53,8 +46,8 @@ def enable_columns(slow_side="p"):
 
 
 def run(tmp_path, capsys, ramp=None, gates=None):
-    write(tmp_path / "startup.dat", ramp or ramp_columns())
-    write(tmp_path / "enable.dat", gates or enable_columns())
+    write_table(tmp_path / "startup.dat", ramp or ramp_columns())
+    write_table(tmp_path / "enable.dat", gates or enable_columns())
     status = startup.main(["--dir", str(tmp_path)])
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines())
@@ -98,12 +91,12 @@ def test_startup_branch_left_on_prints_nothing(tmp_path, capsys):
 
 
 def test_missing_table_fails(tmp_path, capsys):
-    write(tmp_path / "enable.dat", enable_columns())
+    write_table(tmp_path / "enable.dat", enable_columns())
     assert startup.main(["--dir", str(tmp_path)]) != 0
 
 
 def test_garbled_table_fails(tmp_path, capsys):
-    write(tmp_path / "enable.dat", enable_columns())
+    write_table(tmp_path / "enable.dat", enable_columns())
     (tmp_path / "startup.dat").write_text(" time iref istart\n 0 1e-6 oops\n")
     assert startup.main(["--dir", str(tmp_path)]) != 0
 
