@@ -11,10 +11,9 @@ selftest: production self-test with the sequencer acting, RF on or off
 .param thr_diff = 16m
 .include benches/receive.spice
 
-* test_en rises at 30 ns. The synchroniser takes it at 65 ns, the on strobes
-* run from 405 to 485 ns and the off strobes from 645 to 725 ns, so det is
-* read just before each strobe step and done at 770 ns. The largest step is
-* 10 ps to hold the run to its CPU cap.
+* test_en rises at 30 ns and the sequence ends at 725 ns, so done is read at
+* 770 ns. det is read 5 ns before the first strobe of each step, found from
+* cmp_clk itself. The largest step is 10 ps to hold the run to its CPU cap.
 .control
 save v(pass) v(done) v(vddd) v(xdut.gm_en) v(xdut.cmp_clk)
 + v(xdut.xanalog.det_p) v(xdut.xanalog.det_n) v(thr_p) v(thr_n)
@@ -22,12 +21,18 @@ tran 10p 780n 0 10p
 meas tran done_v  find v(done) at=770n
 meas tran pass_v  find v(pass) at=770n
 meas tran vddd_v  find v(vddd) at=770n
-meas tran det_on  find v(xdut.xanalog.det_p) at=400n
-meas tran detn_on find v(xdut.xanalog.det_n) at=400n
-meas tran det_off find v(xdut.xanalog.det_p) at=640n
-meas tran detn_off find v(xdut.xanalog.det_n) at=640n
-meas tran thr_v   find v(thr_p) at=640n
-meas tran thrn_v  find v(thr_n) at=640n
+meas tran level     find v(vddd) at=10n
+let half = level / 2
+meas tran on_first  when v(xdut.cmp_clk)=$&half rise=1
+meas tran off_first when v(xdut.cmp_clk)=$&half rise=5
+let on_read  = on_first - 5n
+let off_read = off_first - 5n
+meas tran det_on   find v(xdut.xanalog.det_p) at=$&on_read
+meas tran detn_on  find v(xdut.xanalog.det_n) at=$&on_read
+meas tran det_off  find v(xdut.xanalog.det_p) at=$&off_read
+meas tran detn_off find v(xdut.xanalog.det_n) at=$&off_read
+meas tran thr_v    find v(thr_p) at=$&off_read
+meas tran thrn_v   find v(thr_n) at=$&off_read
 let margin_on_mv  = 1e3 * ((det_on - detn_on) - (thr_v - thrn_v))
 let margin_off_mv = 1e3 * ((det_off - detn_off) - (thr_v - thrn_v))
 echo "margin_on_mv = $&margin_on_mv"
