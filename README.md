@@ -36,7 +36,7 @@ no figure comes from an extracted layout, and the model does not exist yet.
 
 The table gives the main figures of the whole macro at each corner. They
 come from the `signoff run` of a clean-clone CI run of this revision
-(11.7 minutes on 8 cores, verdict SIGNOFF OPEN), all on the schematic.
+(11.6 minutes on 8 cores, verdict SIGNOFF OPEN), all on the schematic.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ come from the `signoff run` of a clean-clone CI run of this revision
 | Transconductor gates on, gm_on_ns (ns) | | 76.8 | 137.2 | 47.1 | startup |
 | Self-test pass bit, RF -30 dBm | 1 | 1 | 1 | 1 | selftest |
 | Self-test pass bit, no RF | 0 | 0 | 0 | 0 | selftest |
-| Detector minus threshold, RF on (mV) | at least +15 | +63.4 | +37.4 | +64.8 | selftest |
+| Detector minus threshold, RF on (mV) | at least +15 | +63.7 | +37.6 | +64.9 | selftest |
 | Detector minus threshold, bias off (mV) | at most -15 | -15.9 | -15.8 | -16.0 | selftest |
 | Detector output, IF 20 mV peak (mV) | | 40.3 | 44.6 | 32.3 | detector_chain |
 | Detector offset, 16 samples (mV, range) | | -5.6 to +5.7 | | | detector_chain |
