@@ -1,18 +1,22 @@
 #!/usr/bin/env python3
 # ============================================================================
-# im3.py   two-tone IM3 at typical, with Cp and without
+# im3.py   two-tone IM3, IIP3 and OIP3 with Cp and without
 # ============================================================================
 """Runs the two-tone receive deck on the netlist as built and on a copy
-without Cp1 and Cp2, and prints the IM3 of each against the wanted tones."""
+without Cp, and prints IM3, IIP3, OIP3 and gain of each.
+
+SIGNOFF_PRF sets the power per tone (dBm, default -30). SIGNOFF_CP_PF, when
+set, resizes both Cp capacitors to that value in pF (0 removes them) and
+runs that netlist alone, for the Cp sweep.
+"""
 
 import argparse
 import glob
+import math
 import os
 import re
 import subprocess
 import sys
-
-import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "measure"))
 import spectrum  # noqa: E402
@@ -20,54 +24,91 @@ from spectrum import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-PRF = -30
+PRF     = -30
 F_TONE1 = 5.200e9
-F_TONE2 = 5.210e9
-F_IF1 = F_TONE1 - spectrum.F_LO
-F_IF2 = F_TONE2 - spectrum.F_LO
-CP_DEVICES = ("xcp1", "xcp2")
+F_TONE2 = 5.201e9
+F_IF1   = F_TONE1 - spectrum.F_LO
+F_IF2   = F_TONE2 - spectrum.F_LO
+R_LOAD  = 1e3
+CORE    = "gilbert_core"
+CP_NETS = ({"rf_gp", "src_p"}, {"rf_gn", "src_n"})
 
-# 20 ns settling, then 100 ns (one period of the 10 MHz spacing)
-BODY = f"""
-.param prf    = {PRF}
-.param prf2   = {PRF}
-.param frf2   = {F_TONE2:.6g}
+# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge
+CMIM_AREA = 1.5e-15
+CMIM_EDGE = 0.04e-15
+
+# 20 ns settling, then 1 us, one period of the 1 MHz spacing
+BODY = """
+.param prf    = {prf}
+.param prf2   = {prf}
+.param frf2   = {frf2:.6g}
 .param ripple = 0
 .param test_at  = 1
 .param thr_diff = 0
-{{receive}}
+{receive}
 .control
 save v(if_p) v(if_n)
-tran 5p 120n 20n 5p
+tran 5p 1020n 20n 5p
 linearize
 set wr_vecnames
 set wr_singlescale
-wrdata {{table}} v(if_p) v(if_n)
+wrdata {table} v(if_p) v(if_n)
 .endc
 .end
 """
 
 
 # ----------------------------------------------------------------------------
-# Netlist and deck
+# Netlist copies
 # ----------------------------------------------------------------------------
-def without_cp(netlist):
-    """The cell netlist with Cp1 and Cp2 taken out of gilbert_core."""
-    kept, removed, inside = [], [], False
-    for line in netlist.splitlines():
+def cp_lines(netlist):
+    """Indices of the cap_cmim lines in the core that join a gate to its source."""
+    found, inside = {0: [], 1: []}, False
+    lines = netlist.splitlines()
+    for index, line in enumerate(lines):
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "gilbert_core"
+            inside = len(words) > 1 and words[1].lower() == CORE
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword in CP_DEVICES:
-            removed.append(keyword)
-            continue
-        kept.append(line)
-    if sorted(removed) != sorted(CP_DEVICES):
-        raise MeasureError(f"gilbert_core holds {removed or 'none'} of {', '.join(CP_DEVICES)}")
-    return "\n".join(kept) + "\n"
+        elif inside and len(words) > 3 and keyword[0] in "xc" and words[3].lower() == "cap_cmim":
+            nets = {words[1].lower(), words[2].lower()}
+            for side, wanted in enumerate(CP_NETS):
+                if nets == wanted:
+                    found[side].append(index)
+    if not found[0] or not found[1] or len(found[0]) != len(found[1]):
+        raise MeasureError(f"{CORE} holds {len(found[0])} and {len(found[1])} Cp capacitors "
+                           "from gate to source, not one set on each side")
+    return lines, found[0] + found[1]
+
+
+def without_cp(netlist):
+    """The cell netlist with Cp taken out of the core."""
+    lines, indices = cp_lines(netlist)
+    return "\n".join(line for index, line in enumerate(lines) if index not in indices) + "\n"
+
+
+def side_um(farads):
+    """Side of a square cap_cmim of this capacitance."""
+    edge, area = 4 * CMIM_EDGE, CMIM_AREA
+    return (-edge + math.sqrt(edge * edge + 4 * area * farads)) / (2 * area)
+
+
+def resized_cp(netlist, picofarads):
+    """The cell netlist with each Cp set to this capacitance, split over its pieces."""
+    if picofarads <= 0:
+        return without_cp(netlist)
+    lines, indices = cp_lines(netlist)
+    pieces = len(indices) // 2
+    side = side_um(picofarads * 1e-12 / pieces)
+    for index in indices:
+        line = re.sub(r"\bw\s*=\s*\S+", f"w={side:.3f}u", lines[index], flags=re.IGNORECASE)
+        line = re.sub(r"\bl\s*=\s*\S+", f"l={side:.3f}u", line, flags=re.IGNORECASE)
+        if line == lines[index] or not re.search(r"\bw=", line) or not re.search(r"\bl=", line):
+            raise MeasureError(f"Cp line has no w and l: {lines[index].strip()}")
+        lines[index] = line
+    return "\n".join(lines) + "\n"
 
 
 def expand(path, root, depth=0):
@@ -99,31 +140,65 @@ def spiceinit(pdk_root, root):
 
 
 # ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def emf(prf):
+    """Open-circuit differential EMF of a 100 ohm source at this available power."""
+    return math.sqrt(8 * 100 * 1e-3 * 10 ** (prf / 10))
+
+
+def figures(time, signal, prf):
+    """IM3 against the weaker tone, IIP3 and OIP3 by the 3:1 rule, and gain."""
+    im3 = spectrum.intermodulation(time, signal, F_IF1, F_IF2)
+    wanted = min(spectrum.tone(time, signal, frequency) for frequency in (F_IF1, F_IF2))
+    tone_dbm = 10 * math.log10(wanted ** 2 / (2 * R_LOAD) / 1e-3)
+    return {
+        "im3_dbc": im3,
+        "iip3_dbm": prf - im3 / 2,
+        "oip3_dbm": tone_dbm - im3 / 2,
+        "cg_db": spectrum.db(wanted / (emf(prf) / 2)),
+        "if_mv": 1e3 * wanted,
+    }
+
+
+def measure(path, prf):
+    table = spectrum.load(path, ["v(if_p)", "v(if_n)"])
+    column = spectrum.trimmed(table, [F_IF1, F_IF2, F_IF2 - F_IF1, spectrum.F_LO])
+    return figures(column["time"], spectrum.if_signal(column), prf)
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def simulate(folder, name, header, cells, receive):
+def start(folder, name, header, cells, receive, prf):
     netlist = os.path.join(folder, f"{name}_cells.spice")
     with open(netlist, "w") as handle:
         handle.write(cells)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(f"im3 {name}: two tones at {PRF} dBm each\n")
+        handle.write(f"im3 {name}: two tones at {prf:g} dBm each\n")
         handle.write(f".include {header}\n.include {netlist}\n")
-        handle.write(BODY.format(receive=receive, table=f"{name}.txt"))
+        handle.write(BODY.format(prf=prf, frf2=F_TONE2, receive=receive, table=f"{name}.txt"))
     log = os.path.join(folder, f"{name}.log")
-    status = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=folder).returncode
+    return subprocess.Popen(["ngspice", "-b", deck, "-o", log], cwd=folder), log
+
+
+def finish(folder, name, process, log, prf):
+    status = process.wait()
     text = open(log, errors="replace").read() if os.path.isfile(log) else ""
     if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"{name}: ngspice failed, see {log}")
-    return measure(os.path.join(folder, f"{name}.txt"))
+    return measure(os.path.join(folder, f"{name}.txt"), prf)
 
 
-def measure(path):
-    table = spectrum.load(path, ["v(if_p)", "v(if_n)"])
-    column = spectrum.trimmed(table, [F_IF1, F_IF2, F_IF2 - F_IF1, spectrum.F_LO])
-    signal = spectrum.if_signal(column)
-    wanted = min(spectrum.tone(column["time"], signal, f) for f in (F_IF1, F_IF2))
-    return spectrum.intermodulation(column["time"], signal, F_IF1, F_IF2), wanted
+def setting(name, default):
+    text = os.environ.get(name)
+    if text is None or text == "":
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {text}")
 
 
 def main(argv=None):
@@ -134,21 +209,31 @@ def main(argv=None):
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise MeasureError(f"environment lacks {', '.join(missing)}")
+        prf = setting("SIGNOFF_PRF", PRF)
+        sweep = setting("SIGNOFF_CP_PF", None)
         folder = os.environ["SIGNOFF_DIR"]
         header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
         cells = open(os.environ["SIGNOFF_NETLIST"]).read()
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(spiceinit(os.environ.get("PDK_ROOT", "/opt/pdk"), ROOT))
         receive = expand("benches/receive.spice", ROOT)
-        with_cp = simulate(folder, "im3_cp", header, cells, receive)
-        no_cp = simulate(folder, "im3_nocp", header, without_cp(cells), receive)
+
+        if sweep is None:
+            netlists = {"cp": cells, "nocp": without_cp(cells)}
+        else:
+            netlists = {"cp": resized_cp(cells, sweep)}
+        runs = {label: start(folder, f"im3_{label}", header, text, receive, prf)
+                for label, text in netlists.items()}
+        results = {label: finish(folder, f"im3_{label}", process, log, prf)
+                   for label, (process, log) in runs.items()}
     except (MeasureError, OSError) as error:
         print(f"im3: {error}", file=sys.stderr)
         return 1
-    for label, (im3, wanted) in (("cp", with_cp), ("nocp", no_cp)):
-        print(f"im3_{label}_dbc = {im3:.6g}")
-        print(f"if_{label}_mv = {1e3 * wanted:.6g}")
-        print(f"iip3_{label}_dbm = {PRF - im3 / 2:.6g}")
+
+    for label, values in results.items():
+        for name, value in values.items():
+            stem, unit = name.rsplit("_", 1)
+            print(f"{stem}_{label}_{unit} = {value:.6g}")
     return 0
 
 

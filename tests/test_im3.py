@@ -31,9 +31,49 @@ def test_cp_removed_from_core_only():
 
 
 def test_core_without_cp_fails():
-    text = cells().replace("XCP2", "XCQ2")
+    text = cells().replace("XCP2 rf_gn src_n", "XCP2 rf_gn drain_n")
     with pytest.raises(MeasureError):
         im3.without_cp(text)
+
+
+@pytest.mark.parametrize("first, second", [("rf_gp src_p", "src_n rf_gn"), ("src_p rf_gp", "rf_gn src_n")])
+def test_extracted_cp_found_by_nets(first, second):
+    text = (".subckt gilbert_core vdda vss rf_gp rf_gn src_p src_n lo_gp lo_gn if_p if_n\n"
+            f"X17 {first} cap_cmim w=10u l=10u\n"
+            f"X18 {second} cap_cmim w=10u l=10u\n"
+            "C5 rf_gp src_p 1.2f\n"
+            "X19 if_p if_n cap_cmim w=14u l=14u\n"
+            ".ends\n")
+    copy = im3.without_cp(text)
+    assert "X17" not in copy and "X18" not in copy
+    assert "C5 rf_gp src_p" in copy and "X19" in copy
+
+
+def test_one_sided_cp_fails():
+    text = cells().replace("XCP2 rf_gn src_n cap_cmim w=10u l=10u m=1\n", "")
+    with pytest.raises(MeasureError):
+        im3.without_cp(text)
+
+
+# ----------------------------------------------------------------------------
+# Cp resizing
+# ----------------------------------------------------------------------------
+def test_resized_cp_known_answer():
+    copy = im3.resized_cp(cells(), 1.0)
+    core = copy.split(".subckt other")[0]
+    assert core.count("w=25.767u l=25.767u") == 2
+    assert "XCP1 a b cap_cmim w=10u l=10u" in copy
+
+
+def test_side_gives_capacitance():
+    for farads in (0.15e-12, 1.5e-12):
+        side = im3.side_um(farads)
+        assert 1.5e-15 * side ** 2 + 0.16e-15 * side == pytest.approx(farads, rel=1e-9)
+
+
+def test_resized_to_zero_removes_cp():
+    core = im3.resized_cp(cells(), 0).split(".subckt other")[0]
+    assert "xcp" not in core.lower()
 
 
 def test_netlist_without_core_fails():
@@ -72,11 +112,33 @@ def test_missing_environment_fails(monkeypatch, capsys):
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("low, high", [(30e-6, 3e-6), (3e-6, 30e-6)])
 def test_measure_known_answer(tmp_path, low, high):
-    time = np.arange(0, 100e-9 + 2.5e-12, 5e-12) + 20e-9
-    signal = (0.03 * np.sin(2 * np.pi * 100e6 * time) + 0.02 * np.sin(2 * np.pi * 110e6 * time)
-              + low * np.sin(2 * np.pi * 90e6 * time) + high * np.sin(2 * np.pi * 120e6 * time))
+    time = np.arange(0, 1000e-9 + 2.5e-12, 50e-12) + 20e-9
+    signal = (0.03 * np.sin(2 * np.pi * 100e6 * time) + 0.02 * np.sin(2 * np.pi * 101e6 * time)
+              + low * np.sin(2 * np.pi * 99e6 * time) + high * np.sin(2 * np.pi * 102e6 * time))
     path = tmp_path / "im3.txt"
     write_table(path, {"time": time, "v(if_p)": signal / 2, "v(if_n)": -signal / 2})
-    dbc, wanted = im3.measure(str(path))
-    assert dbc == pytest.approx(20 * np.log10(30e-6 / 0.02), abs=0.05)
-    assert wanted == pytest.approx(0.02, rel=1e-3)
+    values = im3.measure(str(path), -30)
+    im3_dbc = 20 * np.log10(30e-6 / 0.02)
+    assert values["im3_dbc"] == pytest.approx(im3_dbc, abs=0.05)
+    assert values["if_mv"] == pytest.approx(20, rel=1e-3)
+    assert values["iip3_dbm"] == pytest.approx(-30 - im3_dbc / 2, abs=0.05)
+    assert values["oip3_dbm"] == pytest.approx(-37 - im3_dbc / 2, abs=0.05)
+    assert values["cg_db"] == pytest.approx(3.01, abs=0.02)
+
+
+def test_measure_ten_megahertz_spacing_fails(tmp_path):
+    time = np.arange(0, 100e-9 + 2.5e-12, 50e-12) + 20e-9
+    signal = 0.03 * np.sin(2 * np.pi * 100e6 * time) + 0.02 * np.sin(2 * np.pi * 110e6 * time)
+    path = tmp_path / "im3.txt"
+    write_table(path, {"time": time, "v(if_p)": signal / 2, "v(if_n)": -signal / 2})
+    with pytest.raises(MeasureError):
+        im3.measure(str(path), -30)
+
+
+def test_bad_level_setting_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "im3_cells.spice"))
+    monkeypatch.setenv("SIGNOFF_PRF", "minus thirty")
+    assert im3.main([]) == 1
+    assert "im3_cp_dbc" not in capsys.readouterr().out
