@@ -1,21 +1,19 @@
-startup: bias_gen start-up from a 0 V supply ramp, then gm_en off and on
+startup: bias_gen start-up from a fast and a slow 0 V supply ramp, then gm_en off and on
 * ============================================================================
 * startup.sp   bias_gen start-up and enable timing
 * ============================================================================
 .include spice/coil.spice
 
-.param tramp = 5u
-
 * ----------------------------------------------------------------------------
 * Supply and enable driver
 * ----------------------------------------------------------------------------
 * The dc value serves the operating point that gives the design current. The
-* ramp run ignores it, because uic starts every node at 0 V.
-Vramp  ramp   0     dc {vdd} pwl(0 0 {tramp} {vdd})
+* ramp runs ignore it, because uic starts every node at 0 V.
+Vramp  ramp   0     dc {vdd} pwl(0 0 50n {vdd})
 Xrsup  ramp   supply 0 rppd w=20u l=0.5u m=1 b=0
 Vbias  supply vdda  dc 0
 
-* The pulse is parked at 1 s for the ramp run and moved by alter for the
+* The pulse is parked at 1 s for the ramp runs and moved by alter for the
 * enable run.
 Vgm_in gm_src 0      dc 0 pulse(0 {vdd} 1 200p 200p 300n 1)
 Xrin   gm_src gm_in  0 rppd w=1u l=3.5u m=1 b=0
@@ -56,7 +54,7 @@ Xrcal rcal 0 0 rppd w=0.5u l=19u m=1 b=0
 set wr_vecnames
 set wr_singlescale
 
-save i(vref) i(vbias) i(vcal) v(vdda) v(ramp) v(xdut.startup_source) v(vb_gm) v(vb_lo) v(vb_det)
+save i(vref) i(vcal) v(ramp) v(vdda) v(xdut.startup_source)
 op
 let design = i(vref)
 let supply = v(ramp)
@@ -65,14 +63,26 @@ set design = "$&design"
 set supply = "$&supply"
 set rcal = "$&rcal"
 
-tran 5n 8u 0 10n uic
+* fast ramp, 50 ns
+alter @vramp[pwl] = [ 0 0 50n $supply ]
+tran 2n 6u 0 5n uic
 linearize
 let iref = i(vref)
 let istart = v(xdut.startup_source) / $rcal
-let ibias = i(vbias)
 let design_current = 0 * time + $design
-let ramp_end = 0 * time + 5e-6
-wrdata startup.dat iref istart ibias v(vdda) v(vb_gm) v(vb_lo) v(vb_det) design_current ramp_end
+let ramp_end = 0 * time + 50n
+wrdata startup_fast.dat iref istart v(vdda) design_current ramp_end
+
+* Slow ramp, 1 ms. Only the last 10 us of the ramp and the 6 us after it
+* are kept, and the step is long because RF and LO are at rest.
+alter @vramp[pwl] = [ 0 0 1m $supply ]
+tran 10n 1.006m 0.99m 0.5u uic
+linearize
+let iref = i(vref)
+let istart = v(xdut.startup_source) / $rcal
+let design_current = 0 * time + $design
+let ramp_end = 0 * time + 1m
+wrdata startup_slow.dat iref istart v(vdda) design_current ramp_end
 
 * gm_en falls at 50 ns and rises again at 350 ns
 alter @vramp[pwl] = [ 0 $supply 1 $supply ]

@@ -10,11 +10,15 @@ import startup
 from tables import write_table
 
 DESIGN = 22.5e-6
-RAMP_END = 5e-6
+FAST_END = 50e-9
+SLOW_END = 1e-3
 
 
-def ramp_columns(start=5.2e-6, tau=0.3e-6, final=DESIGN, branch=1e-9):
-    time = np.arange(0, 8e-6 + 1e-12, 5e-9)
+def ramp_columns(ramp_end=FAST_END, delay=0.2e-6, tau=0.3e-6, final=DESIGN, branch=1e-9):
+    """A current that rises from delay after the ramp's end with time constant tau."""
+    first = max(0.0, ramp_end - 10e-6)
+    time = first + np.arange(0, ramp_end + 6e-6 - first + 1e-12, 5e-9)
+    start = ramp_end + delay
     rise = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
     ones = np.ones_like(time)
     return {
@@ -22,8 +26,13 @@ def ramp_columns(start=5.2e-6, tau=0.3e-6, final=DESIGN, branch=1e-9):
         "iref": final * rise + 1e-12,
         "istart": branch * ones,
         "design_current": DESIGN * ones,
-        "ramp_end": RAMP_END * ones,
+        "ramp_end": ramp_end * ones,
     }
+
+
+def settle(delay, tau):
+    """Microseconds from the ramp's end until within 5 %, by tau ln 20."""
+    return (delay + tau * math.log(20)) * 1e6
 
 
 def gate_wave(time, fall, rise, tau_off, tau_on, value=0.5):
@@ -45,8 +54,9 @@ def enable_columns(slow_side="p"):
     return {"time": time, "v(gm_en)": gm_en, "v(gate_p)": gate_p, "v(gate_n)": gate_n}
 
 
-def run(tmp_path, capsys, ramp=None, gates=None):
-    write_table(tmp_path / "startup.dat", ramp or ramp_columns())
+def run(tmp_path, capsys, fast=None, slow=None, gates=None):
+    write_table(tmp_path / "startup_fast.dat", fast or ramp_columns(FAST_END))
+    write_table(tmp_path / "startup_slow.dat", slow or ramp_columns(SLOW_END, delay=0.1e-6))
     write_table(tmp_path / "enable.dat", gates or enable_columns())
     status = startup.main(["--dir", str(tmp_path)])
     out = capsys.readouterr().out
@@ -60,45 +70,84 @@ def run(tmp_path, capsys, ramp=None, gates=None):
 def test_settle_time_known_answer(tmp_path, capsys):
     status, figures = run(tmp_path, capsys)
     assert status == 0
-    # within 5 % after tau ln 20 from the start at 5.2 us
-    expected = (5.2e-6 + 0.3e-6 * math.log(20) - RAMP_END) * 1e6
-    assert figures["settle_us"] == pytest.approx(expected, abs=0.01)
-    assert figures["final_ua"] == pytest.approx(22.5, rel=1e-3)
+    assert figures["settle_fast_us"] == pytest.approx(settle(0.2e-6, 0.3e-6), abs=0.01)
+    assert figures["settle_slow_us"] == pytest.approx(settle(0.1e-6, 0.3e-6), abs=0.01)
+    assert figures["final_fast_ua"] == pytest.approx(22.5, rel=1e-3)
+    assert figures["final_slow_ua"] == pytest.approx(22.5, rel=1e-3)
+    assert figures["design_ua"] == pytest.approx(22.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("later", ["fast", "slow"])
+def test_later_ramp_sets_the_figure(tmp_path, capsys, later):
+    quick = {"delay": 0.1e-6, "tau": 0.1e-6}
+    slow_start = {"delay": 0.5e-6, "tau": 0.4e-6}
+    fast = ramp_columns(FAST_END, **(slow_start if later == "fast" else quick))
+    slow = ramp_columns(SLOW_END, **(slow_start if later == "slow" else quick))
+    status, figures = run(tmp_path, capsys, fast=fast, slow=slow)
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx(settle(0.5e-6, 0.4e-6), abs=0.01)
+    assert figures[f"settle_{later}_us"] == figures["settle_us"]
+    other = "slow" if later == "fast" else "fast"
+    assert figures[f"settle_{other}_us"] == pytest.approx(settle(0.1e-6, 0.1e-6), abs=0.01)
 
 
 def test_settled_before_ramp_end_gives_zero(tmp_path, capsys):
-    status, figures = run(tmp_path, capsys, ramp=ramp_columns(start=3e-6, tau=0.1e-6))
+    early = ramp_columns(SLOW_END, delay=-5e-6, tau=0.1e-6)
+    status, figures = run(tmp_path, capsys, slow=early)
     assert status == 0
-    assert figures["settle_us"] == 0
+    assert figures["settle_slow_us"] == 0
+    assert figures["settle_us"] == pytest.approx(settle(0.2e-6, 0.3e-6), abs=0.01)
 
 
-def test_bias_that_never_starts_prints_nothing(tmp_path, capsys):
-    status, figures = run(tmp_path, capsys, ramp=ramp_columns(final=2e-9))
-    assert status != 0
-    assert "settle_us" not in figures
-
-
-def test_current_too_high_prints_nothing(tmp_path, capsys):
-    status, figures = run(tmp_path, capsys, ramp=ramp_columns(final=1.3 * DESIGN))
+@pytest.mark.parametrize("ramp", ["fast", "slow"])
+def test_bias_that_never_starts_prints_nothing(tmp_path, capsys, ramp):
+    ramp_end = FAST_END if ramp == "fast" else SLOW_END
+    status, figures = run(tmp_path, capsys, **{ramp: ramp_columns(ramp_end, final=2e-9)})
     assert status != 0
     assert figures == {}
 
 
-def test_startup_branch_left_on_prints_nothing(tmp_path, capsys):
-    status, figures = run(tmp_path, capsys, ramp=ramp_columns(branch=2e-6))
+@pytest.mark.parametrize("ramp", ["fast", "slow"])
+def test_current_too_high_prints_nothing(tmp_path, capsys, ramp):
+    ramp_end = FAST_END if ramp == "fast" else SLOW_END
+    status, figures = run(tmp_path, capsys, **{ramp: ramp_columns(ramp_end, final=1.3 * DESIGN)})
     assert status != 0
     assert figures == {}
 
 
-def test_missing_table_fails(tmp_path, capsys):
-    write_table(tmp_path / "enable.dat", enable_columns())
-    assert startup.main(["--dir", str(tmp_path)]) != 0
+@pytest.mark.parametrize("ramp", ["fast", "slow"])
+def test_startup_branch_left_on_prints_nothing(tmp_path, capsys, ramp):
+    ramp_end = FAST_END if ramp == "fast" else SLOW_END
+    status, figures = run(tmp_path, capsys, **{ramp: ramp_columns(ramp_end, branch=2e-6)})
+    assert status != 0
+    assert figures == {}
 
 
-def test_garbled_table_fails(tmp_path, capsys):
+def test_run_that_ends_too_soon_fails(tmp_path, capsys):
+    short = ramp_columns(SLOW_END)
+    keep = short["time"] < SLOW_END + 0.8e-6
+    status, figures = run(tmp_path, capsys, slow={name: column[keep] for name, column in short.items()})
+    assert status != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("ramp", ["fast", "slow"])
+def test_missing_table_fails(tmp_path, capsys, ramp):
     write_table(tmp_path / "enable.dat", enable_columns())
-    (tmp_path / "startup.dat").write_text(" time iref istart\n 0 1e-6 oops\n")
+    other = "slow" if ramp == "fast" else "fast"
+    write_table(tmp_path / f"startup_{other}.dat", ramp_columns())
     assert startup.main(["--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("ramp", ["fast", "slow"])
+def test_garbled_table_fails(tmp_path, capsys, ramp):
+    write_table(tmp_path / "enable.dat", enable_columns())
+    other = "slow" if ramp == "fast" else "fast"
+    write_table(tmp_path / f"startup_{other}.dat", ramp_columns())
+    (tmp_path / f"startup_{ramp}.dat").write_text(" time iref istart\n 0 1e-6 oops\n")
+    assert startup.main(["--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
 
 
 # ----------------------------------------------------------------------------

@@ -2,11 +2,13 @@
 # ============================================================================
 # startup.py   bias start-up and enable timing figures
 # ============================================================================
-"""Reads startup.dat and enable.dat from the startup bench and prints figures.
+"""Reads the ramp tables and enable.dat from the startup bench and prints figures.
 
-The start-up figure is printed only for a bias that really started: the
-final current within 20 % of the design value at this corner, the start-up
-branch off, and the current steady over the last half microsecond.
+The supply is ramped twice, fast and slow, and each ramp writes its own table
+(startup_fast.dat, startup_slow.dat). A start-up figure is printed only when
+the bias really started after both ramps: the final current within 20 % of
+the design value at this corner, the start-up branch off, and the current
+steady over the last half microsecond. settle_us is the later of the two.
 """
 
 import argparse
@@ -17,6 +19,8 @@ import numpy as np
 
 from spectrum import MeasureError, load
 
+RAMPS         = ("fast", "slow")
+RAMP_COLUMNS  = ["iref", "istart", "design_current", "ramp_end"]
 SETTLE_BAND   = 0.05
 DESIGN_BAND   = 0.20
 STARTUP_SHARE = 0.02
@@ -25,7 +29,7 @@ OFF_SHARE     = 0.10
 
 
 # ----------------------------------------------------------------------------
-# Start-up from the supply ramp
+# Start-up from one supply ramp
 # ----------------------------------------------------------------------------
 def startup(table):
     time = table["time"]
@@ -57,6 +61,23 @@ def startup(table):
         "final_ua": final * 1e6,
         "design_ua": design * 1e6,
     }
+
+
+def ramps(directory):
+    results = {}
+    for ramp in RAMPS:
+        path = os.path.join(directory, f"startup_{ramp}.dat")
+        try:
+            results[ramp] = startup(load(path, RAMP_COLUMNS))
+        except MeasureError as error:
+            raise MeasureError(f"{ramp} ramp: {error}")
+
+    figures = {"settle_us": max(result["settle_us"] for result in results.values())}
+    for ramp, result in results.items():
+        figures[f"settle_{ramp}_us"] = result["settle_us"]
+        figures[f"final_{ramp}_ua"] = result["final_ua"]
+    figures["design_ua"] = results["fast"]["design_ua"]
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -114,8 +135,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        figures = startup(load(os.path.join(args.dir, "startup.dat"),
-                               ["iref", "istart", "design_current", "ramp_end"]))
+        figures = ramps(args.dir)
         figures.update(enable(load(os.path.join(args.dir, "enable.dat"),
                                    ["v(gm_en)", "v(gate_p)", "v(gate_n)"])))
     except MeasureError as error:
