@@ -60,8 +60,30 @@ def run(tmp_path, capsys, fast=None, slow=None, gates=None):
     write_table(tmp_path / "enable.dat", gates or enable_columns())
     status = startup.main(["--dir", str(tmp_path)])
     out = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in out.splitlines())
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     return status, {name: float(value) for name, value in figures.items()}
+
+
+def other(ramp):
+    return "slow" if ramp == "fast" else "fast"
+
+
+def no_start(tmp_path, capsys, ramp, **change):
+    """Runs with one ramp changed; the bias must count as not started."""
+    ramp_end = FAST_END if ramp == "fast" else SLOW_END
+    write_table(tmp_path / f"startup_{ramp}.dat", ramp_columns(ramp_end, **change))
+    write_table(tmp_path / f"startup_{other(ramp)}.dat",
+                ramp_columns(SLOW_END if ramp == "fast" else FAST_END))
+    write_table(tmp_path / "enable.dat", enable_columns())
+    status = startup.main(["--dir", str(tmp_path)])
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert status == 0
+    assert f"no start after the {ramp} ramp" in out
+    assert "settle_us" not in figures
+    assert f"settle_{ramp}_us" not in figures
+    assert f"settle_{other(ramp)}_us" in figures
+    assert "gm_on_ns" in figures
 
 
 # ----------------------------------------------------------------------------
@@ -99,26 +121,67 @@ def test_settled_before_ramp_end_gives_zero(tmp_path, capsys):
     assert figures["settle_us"] == pytest.approx(settle(0.2e-6, 0.3e-6), abs=0.01)
 
 
+# A bias that did not start prints why and no settle_us, and exits 0 so
+# that the row fails rather than errs.
 @pytest.mark.parametrize("ramp", ["fast", "slow"])
-def test_bias_that_never_starts_prints_nothing(tmp_path, capsys, ramp):
-    ramp_end = FAST_END if ramp == "fast" else SLOW_END
-    status, figures = run(tmp_path, capsys, **{ramp: ramp_columns(ramp_end, final=2e-9)})
-    assert status != 0
-    assert figures == {}
-
-
-@pytest.mark.parametrize("ramp", ["fast", "slow"])
-def test_current_too_high_prints_nothing(tmp_path, capsys, ramp):
-    ramp_end = FAST_END if ramp == "fast" else SLOW_END
-    status, figures = run(tmp_path, capsys, **{ramp: ramp_columns(ramp_end, final=1.3 * DESIGN)})
-    assert status != 0
-    assert figures == {}
+def test_bias_that_never_starts_prints_no_settling(tmp_path, capsys, ramp):
+    no_start(tmp_path, capsys, ramp, final=2e-9)
 
 
 @pytest.mark.parametrize("ramp", ["fast", "slow"])
-def test_startup_branch_left_on_prints_nothing(tmp_path, capsys, ramp):
-    ramp_end = FAST_END if ramp == "fast" else SLOW_END
-    status, figures = run(tmp_path, capsys, **{ramp: ramp_columns(ramp_end, branch=2e-6)})
+def test_current_too_high_prints_no_settling(tmp_path, capsys, ramp):
+    no_start(tmp_path, capsys, ramp, final=1.3 * DESIGN)
+
+
+@pytest.mark.parametrize("ramp", ["fast", "slow"])
+def test_current_too_low_prints_no_settling(tmp_path, capsys, ramp):
+    no_start(tmp_path, capsys, ramp, final=0.75 * DESIGN)
+
+
+@pytest.mark.parametrize("ramp", ["fast", "slow"])
+def test_startup_branch_left_on_prints_no_settling(tmp_path, capsys, ramp):
+    no_start(tmp_path, capsys, ramp, branch=2e-6)
+
+
+@pytest.mark.parametrize("ramp", ["fast", "slow"])
+def test_current_still_rising_prints_no_settling(tmp_path, capsys, ramp):
+    no_start(tmp_path, capsys, ramp, delay=2e-6, tau=3e-6)
+
+
+def test_zero_current_operating_point_prints_no_settling(tmp_path, capsys):
+    # design value and final current both near zero, and within 20 % of each other
+    columns = ramp_columns(FAST_END, final=5e-11)
+    columns["design_current"] = np.full_like(columns["time"], 5.2e-11)
+    write_table(tmp_path / "startup_fast.dat", columns)
+    write_table(tmp_path / "startup_slow.dat", ramp_columns(SLOW_END))
+    write_table(tmp_path / "enable.dat", enable_columns())
+    assert startup.main(["--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "zero-current state" in out
+    assert not any(line.startswith("settle_us") for line in out.splitlines())
+
+
+def test_enable_without_bias_is_reported_beside_the_start(tmp_path, capsys):
+    gates = enable_columns()
+    gates["v(gate_p)"] = np.zeros_like(gates["time"])
+    status, figures = run(tmp_path, capsys, fast=ramp_columns(FAST_END, final=2e-9), gates=gates)
+    assert status == 0
+    assert "settle_us" not in figures
+    assert "gm_off_ns" not in figures
+
+
+def test_garbled_enable_table_fails_even_without_start(tmp_path, capsys):
+    write_table(tmp_path / "startup_fast.dat", ramp_columns(FAST_END, final=2e-9))
+    write_table(tmp_path / "startup_slow.dat", ramp_columns(SLOW_END))
+    (tmp_path / "enable.dat").write_text(" time v(gm_en)\n 0 oops\n")
+    assert startup.main(["--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_negative_design_current_fails(tmp_path, capsys):
+    columns = ramp_columns(FAST_END)
+    columns["design_current"] = -columns["design_current"]
+    status, figures = run(tmp_path, capsys, fast=columns)
     assert status != 0
     assert figures == {}
 

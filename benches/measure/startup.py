@@ -5,10 +5,14 @@
 """Reads the ramp tables and enable.dat from the startup bench and prints figures.
 
 The supply is ramped twice, fast and slow, and each ramp writes its own table
-(startup_fast.dat, startup_slow.dat). A start-up figure is printed only when
-the bias really started after both ramps: the final current within 20 % of
-the design value at this corner, the start-up branch off, and the current
-steady over the last half microsecond. settle_us is the later of the two.
+(startup_fast.dat, startup_slow.dat). settle_us, the later settling of the
+two, is printed only when the bias really started after both ramps: the
+final current within 20 % of the design value at this corner, the start-up
+branch off, and the current steady over the last half microsecond.
+
+A bias that did not start is a result of the circuit, so the script then
+says why, leaves settle_us out and exits 0, and the row fails for want of
+its figure. A missing or garbled table is no result and exits 1.
 """
 
 import argparse
@@ -21,11 +25,16 @@ from spectrum import MeasureError, load
 
 RAMPS         = ("fast", "slow")
 RAMP_COLUMNS  = ["iref", "istart", "design_current", "ramp_end"]
+DESIGN_FLOOR  = 1e-6
 SETTLE_BAND   = 0.05
 DESIGN_BAND   = 0.20
 STARTUP_SHARE = 0.02
 FINAL_SPAN    = 0.5e-6
 OFF_SHARE     = 0.10
+
+
+class NotStarted(Exception):
+    pass
 
 
 # ----------------------------------------------------------------------------
@@ -41,18 +50,24 @@ def startup(table):
     if time[-1] - ramp_end < 2 * FINAL_SPAN:
         raise MeasureError("the run ends too soon after the ramp")
 
+    # The nodeset only suggests the conducting state. A loop with a broken
+    # start-up can give the zero-current state at the operating point too,
+    # and a final current near zero would then match it.
+    if design < DESIGN_FLOOR:
+        raise NotStarted(f"design value {design * 1e6:.3g} uA is the loop's zero-current state")
+
     tail = time >= time[-1] - FINAL_SPAN
     final = float(np.mean(current[tail]))
     if final <= 0:
-        raise MeasureError("final current is not positive")
+        raise NotStarted("final current is not positive")
     if np.ptp(current[tail]) > 0.01 * final:
-        raise MeasureError("current still moves over the last 0.5 us")
+        raise NotStarted("current still moves over the last 0.5 us")
     if abs(final / design - 1) > DESIGN_BAND:
-        raise MeasureError(f"final current {final * 1e6:.3g} uA is not within 20 % "
-                           f"of the design value {design * 1e6:.3g} uA")
+        raise NotStarted(f"final current {final * 1e6:.3g} uA is not within 20 % "
+                         f"of the design value {design * 1e6:.3g} uA")
     branch = float(np.mean(np.abs(table["istart"][tail])))
     if branch > STARTUP_SHARE * final:
-        raise MeasureError(f"start-up branch still carries {branch * 1e6:.3g} uA")
+        raise NotStarted(f"start-up branch still carries {branch * 1e6:.3g} uA")
 
     outside = np.abs(current - final) > SETTLE_BAND * final
     last = time[outside][-1] if np.any(outside) else time[0]
@@ -64,20 +79,26 @@ def startup(table):
 
 
 def ramps(directory):
-    results = {}
+    figures = {}
+    failures = []
+    settles = []
     for ramp in RAMPS:
         path = os.path.join(directory, f"startup_{ramp}.dat")
         try:
-            results[ramp] = startup(load(path, RAMP_COLUMNS))
+            result = startup(load(path, RAMP_COLUMNS))
+        except NotStarted as error:
+            failures.append(f"no start after the {ramp} ramp: {error}")
+            continue
         except MeasureError as error:
             raise MeasureError(f"{ramp} ramp: {error}")
-
-    figures = {"settle_us": max(result["settle_us"] for result in results.values())}
-    for ramp, result in results.items():
+        settles.append(result["settle_us"])
         figures[f"settle_{ramp}_us"] = result["settle_us"]
         figures[f"final_{ramp}_ua"] = result["final_ua"]
-    figures["design_ua"] = results["fast"]["design_ua"]
-    return figures
+        figures["design_ua"] = result["design_ua"]
+
+    if not failures:
+        figures = {"settle_us": max(settles), **figures}
+    return figures, failures
 
 
 # ----------------------------------------------------------------------------
@@ -135,14 +156,26 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        figures = ramps(args.dir)
-        figures.update(enable(load(os.path.join(args.dir, "enable.dat"),
-                                   ["v(gm_en)", "v(gate_p)", "v(gate_n)"])))
+        figures, failures = ramps(args.dir)
+        gates = load(os.path.join(args.dir, "enable.dat"), ["v(gm_en)", "v(gate_p)", "v(gate_n)"])
+        try:
+            figures.update(enable(gates))
+        except MeasureError as error:
+            # the enable run starts from the operating point, which a bias
+            # that did not start may leave without current
+            if not failures:
+                raise
+            failures.append(f"enable run not judged: {error}")
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for failure in failures:
+        print(f"startup: {failure}")
+    if failures:
+        print("startup: the bias did not start, so settle_us is not printed")
     return 0
 
 
