@@ -37,8 +37,8 @@ def conversion_columns(time, supply_current=-2e-3):
     ones = np.ones_like(time)
     return {
         "time": time,
-        "v(if_p)": 0.9 + sine(time, 10e-3, 100e6) + sine(time, 2e-3, 5.1e9),
-        "v(if_n)": 0.9 - sine(time, 10e-3, 100e6),
+        "v(if_p)": 0.92 + sine(time, 10e-3, 100e6) + sine(time, 2e-3, 5.1e9),
+        "v(if_n)": 0.88 - sine(time, 10e-3, 100e6),
         "v(rf_p)": sine(time, 5e-3, 5.2e9),
         "v(rf_n)": -sine(time, 5e-3, 5.2e9),
         "v(emf_ref)": 0.0282843 * ones,
@@ -60,6 +60,7 @@ def test_conversion_known_answer(tmp_path, capsys):
     assert figures["if_mv"] == pytest.approx(20.0, rel=1e-3)
     assert figures["supply_mw"] == pytest.approx(2.52, rel=1e-3)
     assert figures["im1_ma"] == pytest.approx(1.25, rel=1e-3)
+    assert figures["if_cm_v"] == pytest.approx(0.90, abs=1e-3)
     assert figures["im2_ma"] == pytest.approx(1.00, rel=1e-3)
 
 

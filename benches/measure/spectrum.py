@@ -113,6 +113,7 @@ def conversion(table):
         "supply_mw": 1e3 * power,
         "im1_ma": 1e3 * float(np.mean(column["v(xdut.xanalog.src_p)"])) / coil,
         "im2_ma": 1e3 * float(np.mean(column["v(xdut.xanalog.src_n)"])) / coil,
+        "if_cm_v": float(np.mean(column["v(if_p)"] + column["v(if_n)"])) / 2,
     }
 
 
