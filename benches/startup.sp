@@ -46,8 +46,9 @@ Xrcal rcal 0 0 rppd w=0.5u l=19u m=1 b=0
 * ----------------------------------------------------------------------------
 * Design current, supply ramp, enable run
 * ----------------------------------------------------------------------------
-* The nodeset puts the loop in its conducting state, so the design current
-* exists even when the start-up circuit is broken.
+* The nodeset steers the operating point to the loop's conducting state for
+* the design current. With a broken start-up it can still land in the
+* zero-current state, and the measurement then prints no settling.
 .nodeset v(xdut.nbias)=0.45 v(xdut.pbias)={vdd-0.55}
 
 .control
