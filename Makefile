@@ -11,7 +11,10 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/downmixer.toml
 
-.PHONY: all build netlists rtl pytest test clean
+RULES_GDS ?= build/layout/gilbert_core.gds
+RULES_TOP ?=
+
+.PHONY: all build netlists rtl pytest rules test clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -39,6 +42,12 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -DCOSIM -s sequencer_cosim -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Own check of LU.b and wide-metal spacing
+# ----------------------------------------------------------------------------
+rules:
+	python3 layout/check_rules.py $(if $(RULES_TOP),--top $(RULES_TOP)) $(RULES_GDS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
