@@ -108,12 +108,12 @@ C {lab_pin.sym} 1100 -90 0 0 {name=l56 lab=vss}
 T {1 pF takes up the LO that leaks back through the gate resistors} 1120 -130 0 0 0.2 0.2 {}
 
 T {transconductor bias vb_gm} 1500 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 0 {name=MP4 l=1u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 0 {name=MP4 l=1u w=120u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -530 0 0 {name=l57 lab=vdda}
 C {lab_pin.sym} 1480 -500 0 0 {name=l58 lab=pbias}
 C {lab_pin.sym} 1520 -470 0 0 {name=l59 lab=replica_feed}
 C {lab_pin.sym} 1520 -500 0 0 {name=l60 lab=vdda}
-T {15 fingers, 75 uA: 1/16 of the 1.2 mA in each M1} 1540 -560 0 0 0.2 0.2 {}
+T {30 fingers, 150 uA: 1/16 of the 2.4 mA in each M1, which keeps the quad linear} 1540 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -380 0 0 {name=MP5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -410 0 0 {name=l61 lab=replica_feed}
 C {lab_pin.sym} 1480 -380 0 0 {name=l62 lab=gm_off}

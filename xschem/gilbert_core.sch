@@ -18,11 +18,11 @@ C {iopin.sym} -1000 160 0 0 {name=p9 lab=if_p}
 C {iopin.sym} -1000 200 0 0 {name=p10 lab=if_n}
 
 T {loads} -420 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RL1 w=4u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RL1 w=4u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -30 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} -300 30 0 0 {name=l2 lab=if_p}
-T {250 ohm: 0.31 V drop at 1.25 mA keeps the IF common mode near 0.9 V} -280 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RL2 w=4u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 100 ohm: 0.33 V drop at 3.3 mA hot with bcs resistors, the largest case} -280 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RL2 w=4u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l3 lab=vdda}
 C {lab_pin.sym} 700 30 0 0 {name=l4 lab=if_n}
 T {matches RL1} 720 -10 0 0 0.2 0.2 {}
