@@ -54,8 +54,8 @@ The table lists the faults found in the architecture.
        within 20 % of the design value at that corner, and the start-up
        branch off at the end. Otherwise the bench prints no figure. The ramp
        starts from 0 V without an operating point.
-     - startup bench at every corner; planted fault cutting the start-up
-       branch (pending)
+     - startup bench at every corner, after a 50 ns and a 1 ms ramp; fault
+       startup_cut, which moves the start-up device's drain to nbias
    * - R4
      - Under the constant-gm bias the load drop goes as 1/(mu R), so it is
        largest hot with bcs resistors. At ff, 85 C, 1.08 V the IF common mode
@@ -64,8 +64,8 @@ The table lists the faults found in the architecture.
      - medium
      - The drop is budgeted at 0.33 V or less where it is largest, and the IF
        common mode stays above the stack's minimum at every corner.
-     - crossing runs outside CI, with ff, 85 C, 1.08 V and bcs resistors
-       (pending)
+     - crossing record (make crossings), with ff, 85 C, 1.08 V and bcs
+       passives, which prints the IF common mode
    * - R5
      - A diode replica of M1 sits at Vds = Vgs, well above M1's own drain
        voltage, so M1 runs up to 30 % below its mirror ratio at ss_cold and
@@ -140,3 +140,72 @@ The table lists them with the state of each.
        tolerance of +-50 mV. The detector output and the latch are designed
        for that range.
      - detector_chain bench at both ends of the tolerance
+
+3. Review of the first whole-macro revision
+===========================================
+
+The first revision that ran the whole macro at every corner was read again
+against the specification, with runs of the receive decks on the schematic.
+The table lists the five cases found, each with the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The IM3 bench put its tones 10 MHz apart, where the specification
+       asks for 5.200 and 5.201 GHz. At -30 dBm per tone IM3 read -55.4 dBc
+       with 10 MHz spacing and -60.2 dBc with 1 MHz spacing over a 1 us
+       window, and tighter tolerances left the first figure unchanged, so
+       the printed IIP3 of -2.3 dBm was not the specification's figure.
+     - medium
+     - The im3 bench runs the specification's tones with a coherent 1 us
+       window after 20 ns of settling, and prints IM3, IIP3, OIP3 and gain
+       with Cp and with Cp taken out of a copy of the netlist. Cp is found
+       by its nets, so the copy works on the extracted core too.
+     - im3 bench; tests of the IM3 measurement, one of which refuses a
+       10 MHz record
+   * - R12
+     - At ss_cold the specification's tones gave IM3 of -50.8 dBc at
+       -30 dBm per tone, an IIP3 of -4.6 dBm, below the specification's
+       -3 dBm. The constant-gm bias gave M1 0.88 mA there against 1.40 mA
+       at tt, and the macro drew 2.1 mW.
+     - high
+     - Single-block two-tone runs put the dominant IM3 in the quad, which
+       is linearized by its DC current against the RF current. The core
+       current was doubled and the loads cut to about 100 ohm (design
+       notes, section 2).
+     - three-corner two-tone record (make im3-corners); iip3 row of the
+       model (pending)
+   * - R13
+     - With 10 MHz spacing IM3 rose 14.9 dB from -30 to -20 dBm per tone,
+       not 20 dB. An intercept taken at one level is not a third-order
+       intercept unless the slope is shown.
+     - medium
+     - A level sweep from -35 to -15 dBm per tone is recorded with the
+       fitted slopes, and the departure from 3:1 is stated.
+     - level sweep record (make im3-levels)
+   * - R14
+     - At -20 dBm per tone, Cp of 0, 0.15, 1.2 and 2.4 pF gave IIP3 of
+       -0.0, +0.2, +4.5 and +7.7 dBm and conversion gain of 6.8, 6.3, 1.8
+       and -1.5 dB, with OIP3 within 0.6 dB. Cp acted as an input
+       attenuator, and IIP3 was bought with gain.
+     - medium
+     - The source of IM3 was found before Cp was sized (design notes,
+       section 2). The Cp sweep is recorded, and the result is stated in the
+       notes and the README.
+     - Cp sweep record (make cp-sweep); im3 bench with and without Cp
+   * - R15
+     - The startup bench ramped the supply over 5 us only, and its settling
+       figure was 0 us at every corner, so the row could not tell a slow
+       start from a fast one.
+     - medium
+     - The bench ramps the supply in 50 ns and in 1 ms and prints the later
+       settling. The fault of R3 is planted as a patch that cuts the
+       start-up branch.
+     - startup bench at every corner; fault startup_cut
