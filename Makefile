@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/downmixer.toml
 
-.PHONY: all build netlists rtl pytest test clean
+.PHONY: all build netlists rtl layout pytest test clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -39,6 +39,25 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -DCOSIM -s sequencer_cosim -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Layout of the Gilbert core
+# ----------------------------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_PNG := doc/images/gilbert_core_layout.png
+
+layout: build/layout/gilbert_core.gds
+
+# Magic leaves EXTBlock off its rppd bodies, so extblock.py adds it.
+build/layout/gilbert_core.gds: layout/gilbert_core.tcl layout/extblock.py layout/render.py
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/gilbert_core.tcl $(CURDIR)/$@ >gilbert_core.log 2>&1 \
+	  || { cat gilbert_core.log; exit 1; }
+	@test -s $@ || { cat $(@D)/gilbert_core.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+	klayout -zz -r layout/render.py -rd gds=$@ -rd png=$(LAYOUT_PNG)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

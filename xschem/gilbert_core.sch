@@ -77,35 +77,3 @@ C {lab_pin.sym} 600 400 0 0 {name=l33 lab=rf_gn}
 C {lab_pin.sym} 600 460 0 0 {name=l34 lab=src_n}
 T {matches CP1} 620 470 0 0 0.2 0.2 {}
 
-T {estimated wiring} -420 560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -300 650 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} -300 620 0 0 {name=l35 lab=drain_p}
-C {lab_pin.sym} -300 680 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 650 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} -200 620 0 0 {name=l37 lab=drain_n}
-C {lab_pin.sym} -200 680 0 0 {name=l38 lab=vss}
-T {quad source bus} -300 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -100 650 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -100 620 0 0 {name=l39 lab=if_p}
-C {lab_pin.sym} -100 680 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 650 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 620 0 0 {name=l41 lab=if_n}
-C {lab_pin.sym} 0 680 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 650 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 100 620 0 0 {name=l43 lab=lo_gp}
-C {lab_pin.sym} 100 680 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 650 0 0 {name=CW6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 620 0 0 {name=l45 lab=lo_gn}
-C {lab_pin.sym} 200 680 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 650 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 620 0 0 {name=l47 lab=src_p}
-C {lab_pin.sym} 300 680 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 650 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 620 0 0 {name=l49 lab=src_n}
-C {lab_pin.sym} 400 680 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 650 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 620 0 0 {name=l51 lab=rf_gp}
-C {lab_pin.sym} 500 680 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 650 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 620 0 0 {name=l53 lab=rf_gn}
-C {lab_pin.sym} 600 680 0 0 {name=l54 lab=vss}
