@@ -203,7 +203,6 @@ proc check_risers {} {
 # contacted at both ends: with the top end open the generator puts the ring
 # 0.22 um from the gates, under the deck's 0.3 um (pSD.j).
 proc unit_geometry {cell x y} {
-    set b [dict get $cell bbox]
     lassign [at $cell D0 $x $y] x0 yc
     lassign [at $cell S1 $x $y] x1 -
     lassign [at $cell G $x $y] - yg
@@ -211,7 +210,6 @@ proc unit_geometry {cell x y} {
         set yg [expr {2 * $yc - $yg}]
     }
     set pitch [expr {$x1 - $x0}]
-    set fingers [expr {int(round(([lindex $b 2] - [lindex $b 0] - 2 * ($x0 - $x)) / $pitch))}]
     return [list $x0 $pitch $yc $yg]
 }
 
@@ -220,7 +218,6 @@ proc mos_unit {cell inst x y finger_w fingers drain gate source {source_blocked 
     lassign [unit_geometry $cell $x $y] x0 pitch yc yg
     set xn [expr {$x0 + $fingers * $pitch}]
     set w [width $cell]
-    set h [height $cell]
     set xm [expr {$x + $w / 2.0}]
 
     # drain and source straps
@@ -240,7 +237,7 @@ proc mos_unit {cell inst x y finger_w fingers drain gate source {source_blocked 
         # dummy: drain, source and gate joined and tied to the ring
         rect metal2 [expr {$x0 - 0.1}] $tab_bottom [expr {$xn + 0.1}] $drain_y2
         set ring_y [lindex [at $cell B $x $y] 1]
-        rect metal1 [expr {$xm - 0.4}] [expr {$tab_bottom}] [expr {$xm + 0.4}] $ring_y
+        rect metal1 [expr {$xm - 0.4}] $tab_bottom [expr {$xm + 0.4}] $ring_y
         square via1 $xm [expr {$tab_bottom + 0.3}] $::via_w
         return
     }
