@@ -16,7 +16,7 @@ CONFIG   := signoff/downmixer.toml
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
 
-build: netlists rtl
+build: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
