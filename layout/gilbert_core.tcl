@@ -163,7 +163,6 @@ proc riser {net x y_from y_to} {
 # the risers that cross the channel from the other row.
 proc clear_x {x lo hi blocked} {
     set space [expr {$::riser_w + 0.4}]
-    set best ""
     for {set step 0} {$step < 400} {incr step} {
         foreach sign {1 -1} {
             set c [expr {$x + $sign * $step * 0.05}]
@@ -440,7 +439,7 @@ foreach net {vdda rf_gp rf_gn src_p src_n lo_gp lo_gn if_p if_n} {
 # Substrate: every ring joined by a Metal1 spine on the left
 # ----------------------------------------------------------------------------
 set spine_x [expr {min($gm_left - $row_gap - [width $cp_cell], $sw_left, $rl_left) - 3.0}]
-set spine_bottom [expr {$gm_y}]
+set spine_bottom $gm_y
 set spine_top $rl_y
 foreach {cell left y} [list $dummy_cell $gm_left $gm_y $sw_cell $sw_left $sw_y $rl_cell $rl_left $rl_y] {
     lassign [at $cell B $left $y] - ring_y
