@@ -10,16 +10,17 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/downmixer.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RULES_GDS ?= build/layout/gilbert_core.gds
 RULES_TOP ?=
 
-.PHONY: all build netlists rtl pytest rules test crossings im3-blocks clean
+.PHONY: all build netlists rtl layout pytest rules test crossings im3-blocks clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
 
-build: netlists rtl
+build: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -44,9 +45,28 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -DCOSIM -s sequencer_cosim -o $@ $<
 
 # ----------------------------------------------------------------------------
+# Layout of the Gilbert core
+# ----------------------------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_PNG := doc/images/gilbert_core_layout.png
+
+layout: build/layout/gilbert_core.gds
+
+# Magic leaves EXTBlock off its rppd bodies, so extblock.py adds it.
+build/layout/gilbert_core.gds: layout/gilbert_core.tcl layout/extblock.py layout/render.py
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/gilbert_core.tcl $(CURDIR)/$@ >gilbert_core.log 2>&1 \
+	  || { cat gilbert_core.log; exit 1; }
+	@test -s $@ || { cat $(@D)/gilbert_core.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+	klayout -zz -r layout/render.py -rd gds=$@ -rd png=$(LAYOUT_PNG)
+
+# ----------------------------------------------------------------------------
 # Own check of LU.b and wide-metal spacing
 # ----------------------------------------------------------------------------
-rules:
+rules: layout
 	python3 layout/check_rules.py $(if $(RULES_TOP),--top $(RULES_TOP)) $(RULES_GDS)
 
 # ----------------------------------------------------------------------------
@@ -55,8 +75,8 @@ rules:
 pytest:
 	python3 -m pytest -q tests
 
-test: build pytest
-	signoff run $(CONFIG)
+test: build pytest rules
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Crossings of supply and temperature, outside CI
