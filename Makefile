@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RULES_GDS ?= build/layout/gilbert_core.gds
 RULES_TOP ?=
 
-.PHONY: all build netlists rtl layout pytest rules test crossings im3-blocks clean
+.PHONY: all build netlists rtl layout pytest rules test crossings im3-blocks im3-corners clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -103,6 +103,15 @@ im3-blocks: build
 	benches/record.sh im3-blocks $(BLOCKS_RECORD) benches/blocks.toml \
 	  "gm_stage --corner tt,ss_cold -j 2" \
 	  "quad --corner tt --at idc=0.0026,0.0013 -j 2"
+
+# ----------------------------------------------------------------------------
+# Two-tone at the three corners, outside CI
+# ----------------------------------------------------------------------------
+CORNERS_RECORD := doc/records/im3_corners.txt
+
+im3-corners: build
+	benches/record.sh im3-corners $(CORNERS_RECORD) $(CONFIG) \
+	  "im3 --corner tt,ss_cold,ff_hot -j 3"
 
 clean:
 	rm -rf build

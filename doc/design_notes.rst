@@ -123,3 +123,66 @@ ss_cold they take 137 ns to come within 5 % of their bias (startup bench,
 gm_on_ns). The detector then needs up to about 75 ns more to settle, so the
 strobes sampled a rising detector output. on_settle is now twelve cycles
 (240 ns).
+
+1.12 Start-up judged from one slow ramp
+---------------------------------------
+
+With a 5 us supply ramp the beta multiplier settled before the ramp ended,
+so the startup bench read 0 us at every corner and could not tell a slow
+start from a fast one. The bench now ramps the supply in 50 ns and in 1 ms
+and prints the later settling (8 to 40 ns after the fast ramp, 0 us after
+the slow one). Without its start-up branch the loop still starts at ff_hot,
+and after the slow ramp at tt, so the start-up branch is what makes the fast
+ramp at tt and both ramps at ss_cold work.
+
+1.13 A failed start counted as an error
+---------------------------------------
+
+The start-up measurement exited with an error when the bias did not start.
+signoff counts a run error as no catch for a planted fault, so the fault
+that cuts the start-up branch could never have been caught. A bias that
+does not start now prints its other figures and the reason, leaves
+settle_us out and exits 0, so the row fails for want of its figure. A
+missing or garbled table still fails the run.
+
+1.14 Design current from the operating point
+--------------------------------------------
+
+With the start-up branch cut, the operating point at ss_cold found the
+zero-current state (5.5e-5 uA) despite the nodeset, and a final current near
+zero then lay within 20 % of that design value. The measurement now refuses
+a design value below 1 uA. The healthy bias gives 14 to 34 uA at every
+corner and crossing that was run.
+
+1.15 Layout of the core
+-----------------------
+
+These failures were met while the Gilbert core was drawn with the kit's
+Magic generators. Each was found by the kit's DRC deck or by LVS.
+
+- Magic writes rppd without EXTBlock (111/0), so LVS saw no resistor. A
+  marker in the top cell was not seen, because Magic reads GDS layers one
+  cell at a time. extblock.py adds EXTBlock inside the resistor's own cell,
+  over the SalBlock area and the contact heads, grown by 0.18 um.
+- Neighbouring units first shared their guard rings, which merged contact
+  cuts on unequal grids into bars (CntB.a1, CntB.b, CntB.h1) and gave Act.b
+  and pSD.d errors. Units now abut, each in its own ring, and short Metal1
+  links join the rings.
+- With gate contacts at one end only, the generator put the ring 0.22 um
+  from the open gate ends, under the 0.30 um of pSD.j. Gates are contacted
+  at both ends, which also lowers the gate resistance.
+- Metal2 notches on the dummies broke M2.b. One Metal2 plate over each dummy
+  joins drain, source and gate, with a via down to the ring.
+- A TopMetal1 tab of the TopVia1 size broke TV1.d. The tab is 2.8 um wide
+  around a 1.2 um TopVia1.
+- Quad source risers and transconductor drain risers overlapped between the
+  drain_p and drain_n buses. The quad is placed first, the other risers are
+  moved clear of it, and the script stops if two risers of different nets
+  touch.
+- After the last generator call Magic's box stayed in that cell, so the
+  first placement did nothing and LVS read M3 as 24 um against 48 um. The
+  box is reset in the top cell after each generation.
+
+The drawn drain nodes carry 73 fF of wiring each, against 30 fF estimated on
+the schematic, which costs about 0.7 dB of conversion gain at tt (conversion
+bench on the landed sizes, 5.72 dB extracted against 6.41 dB).
