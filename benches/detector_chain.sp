@@ -2,7 +2,7 @@ detector_chain: power detector and comparator, IF at the weakest level, then non
 * ============================================================================
 * detector_chain.sp   power detector and comparator decisions
 * ============================================================================
-.param if_peak   = 20m
+.param if_peak   = 19m
 .param if_cm     = {vdd - 0.27}
 .param thr_diff  = 16m
 .param thr_shift = 0
