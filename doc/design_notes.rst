@@ -186,3 +186,41 @@ Magic generators. Each was found by the kit's DRC deck or by LVS.
 The drawn drain nodes carry 73 fF of wiring each, against 30 fF estimated on
 the schematic, which costs about 0.7 dB of conversion gain at tt (conversion
 bench on the landed sizes, 5.72 dB extracted against 6.41 dB).
+
+1.16 IM3 from the quad, not the transconductor
+----------------------------------------------
+
+With the specification's tones (5.200 and 5.201 GHz, -30 dBm per tone) the
+first core gave IM3 of -60.2 dBc at tt and -50.8 dBc at ss_cold, an IIP3 of
+-4.6 dBm there. Scratch two-tone decks at tt on those sizes (not kept) split
+the core into its blocks:
+
+- the transconductor with its coils, input network and bias_gen, drains held
+  at a fixed voltage: -75.9 dBc,
+- the quad and loads fed by ideal linear RF currents of the same size, with
+  150 fF on each source node: -55.8 dBc,
+- the whole core with its bias, without the detector: -59.5 dBc.
+
+The quad dominated. Its IM3 fell to -65.9 dBc when its DC current was
+doubled, and to -64.4 dBc when the LO drive was doubled, while wider or
+narrower quad devices, a higher vb_lo and a larger Cp made little
+difference or made it worse. The quad's source node splits the RF current
+between the switch pair and its capacitance, and the split follows the
+switches' conductance, which the RF current itself modulates. IM3 therefore
+falls with the ratio of the RF current to the quad's DC current.
+
+The LO level is fixed by the specification, so the core current was doubled
+(MP4 from 15 to 30 fingers, 2.6 mA in each M1 at tt) and the loads were cut
+from 3.5 to 1.3 um of rppd (about 100 ohm) to hold the drop. In scratch core
+decks (loads at 1.45 um) this moved IM3 at ss_cold from -51.9 to -67.3 dBc
+for 1.6 dB less IF. The committed single-block benches (make im3-blocks)
+show the same split on the final sizes. In the quad bench the source node
+also carries Cp and the source junction of M1 through its on-resistance, so
+that bench reads worse than the whole macro.
+
+The effect of Cp depends on which block dominates. On the first sizes a
+larger Cp only attenuated the input, because the quad's IM3 does not depend
+on it. Once the quad was linearized, Cp of 0.15 pF gave 1.8 dB more IIP3
+and 1.2 dB more OIP3 at tt for 0.6 dB less gain (im3 bench, schematic, with
+and without Cp), so the technique then buys a little linearity beyond the
+gain that it spends.
