@@ -15,12 +15,12 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RULES_GDS ?= build/layout/gilbert_core.gds
 RULES_TOP ?=
 
-.PHONY: all build netlists rtl layout pytest rules test crossings im3-blocks im3-corners clean
+.PHONY: all build netlists rtl layout extracted pytest rules test crossings im3-blocks im3-corners clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
 
-build: netlists rtl layout
+build: netlists rtl layout extracted
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -62,6 +62,14 @@ build/layout/gilbert_core.gds: layout/gilbert_core.tcl layout/extblock.py layout
 	@test -s $@ || { cat $(@D)/gilbert_core.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 	klayout -zz -r layout/render.py -rd gds=$@ -rd png=$(LAYOUT_PNG)
+
+# Magic's extraction, with the parallel fingers merged for simulation
+extracted: build/extracted/gilbert_core_merged.spice
+
+build/extracted/gilbert_core_merged.spice: build/layout/gilbert_core.gds build/xschem/gilbert_core.spice \
+  layout/extract.toml layout/merge_fingers.py
+	signoff extract layout/extract.toml gilbert_core
+	python3 layout/merge_fingers.py build/extracted/gilbert_core.spice $@
 
 # ----------------------------------------------------------------------------
 # Own check of LU.b and wide-metal spacing
