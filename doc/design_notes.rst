@@ -224,3 +224,21 @@ on it. Once the quad was linearized, Cp of 0.15 pF gave 1.8 dB more IIP3
 and 1.2 dB more OIP3 at tt for 0.6 dB less gain (im3 bench, schematic, with
 and without Cp), so the technique then buys a little linearity beyond the
 gain that it spends.
+
+1.17 Extracted fingers as separate devices
+------------------------------------------
+
+Magic extracts each finger of the core's transistors as a device of its own,
+148 devices where the schematic has six. The receive benches then ran about
+2.4 times slower than on the schematic (conversion bench at tt, 95 CPU
+seconds against 41), and a three-corner two-tone run did not finish within
+30 minutes. The benches now simulate the extraction with its parallel
+fingers merged (merge_fingers.py), one device per transistor and per dummy
+group with ng fingers and the summed junction areas from the layout, as the
+kit's model takes a multi-finger device. At tt the merged netlist gave
+4.29 dB of conversion gain, the finger-by-finger netlist 3.52 dB and the
+schematic 4.13 dB (conversion bench). The difference was not traced
+further. signoff's own help says that fingers simulated one by one carry up
+to 20 % more gate capacitance, so the finger-by-finger figure is kept here
+as a pessimistic bound, and it also meets the gain row at every corner
+(2.59 dB at ss_cold).
