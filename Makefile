@@ -14,7 +14,7 @@ CONFIG   := signoff/downmixer.toml
 RULES_GDS ?= build/layout/gilbert_core.gds
 RULES_TOP ?=
 
-.PHONY: all build netlists rtl pytest rules test crossings clean
+.PHONY: all build netlists rtl pytest rules test crossings im3-levels cp-sweep im3-corners clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -80,6 +80,37 @@ crossings: build
 	    code=$$?; echo "exit status $$code"; [ $$code -eq 0 ] || status=1; \
 	  done; \
 	  exit $$status ) > $(CROSSING_RECORD); status=$$?; cat $(CROSSING_RECORD); exit $$status
+
+# ----------------------------------------------------------------------------
+# Two-tone sweeps, outside CI
+# ----------------------------------------------------------------------------
+# Each sweep keeps its printout in build/records, so its record can be written
+# again from that log without running the sweep a second time.
+IM3_LEVELS  := -35,-30,-25,-20,-15
+IM3_CP_PF   := 0,0.15,0.5,1.0,1.5
+IM3_CORNERS := tt,ss_cold,ff_hot
+SWEEPS      := python3 benches/measure/sweeps.py
+
+define sweep
+	@mkdir -p build/records doc/records doc/images
+	@command="signoff sim $(CONFIG) im3 $(2) -j 2 --out build/signoff/$(1)"; \
+	{ echo "$$ $$command"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/records' ':!doc/images' || echo ' with changes')"; \
+	  $$command 2>&1; echo "exit status $$?"; } | tee build/records/$(1).log
+endef
+
+im3-levels: build
+	$(call sweep,im3_levels,--corner tt --at prf=$(IM3_LEVELS))
+	$(SWEEPS) levels build/records/im3_levels.log doc/records/im3_levels.txt --expect $(IM3_LEVELS)
+
+cp-sweep: build
+	$(call sweep,cp_sweep,--corner tt --at cp_pf=$(IM3_CP_PF))
+	$(SWEEPS) cp build/records/cp_sweep.log doc/records/cp_sweep.txt --expect $(IM3_CP_PF)
+	python3 benches/measure/plot_sweep.py doc/records/cp_sweep.txt doc/images/im3_cp.png
+
+im3-corners: build
+	$(call sweep,im3_corners,--corner $(IM3_CORNERS))
+	$(SWEEPS) corners build/records/im3_corners.log doc/records/im3_corners.txt --expect $(IM3_CORNERS)
 
 clean:
 	rm -rf build
