@@ -101,16 +101,16 @@ endef
 
 im3-levels: build
 	$(call sweep,im3_levels,--corner tt --at prf=$(IM3_LEVELS))
-	$(SWEEPS) levels build/records/im3_levels.log doc/records/im3_levels.txt --expect $(IM3_LEVELS)
+	$(SWEEPS) levels build/records/im3_levels.log doc/records/im3_levels.txt --expect=$(IM3_LEVELS)
 
 cp-sweep: build
 	$(call sweep,cp_sweep,--corner tt --at cp_pf=$(IM3_CP_PF))
-	$(SWEEPS) cp build/records/cp_sweep.log doc/records/cp_sweep.txt --expect $(IM3_CP_PF)
+	$(SWEEPS) cp build/records/cp_sweep.log doc/records/cp_sweep.txt --expect=$(IM3_CP_PF)
 	python3 benches/measure/plot_sweep.py doc/records/cp_sweep.txt doc/images/im3_cp.png
 
 im3-corners: build
 	$(call sweep,im3_corners,--corner $(IM3_CORNERS))
-	$(SWEEPS) corners build/records/im3_corners.log doc/records/im3_corners.txt --expect $(IM3_CORNERS)
+	$(SWEEPS) corners build/records/im3_corners.log doc/records/im3_corners.txt --expect=$(IM3_CORNERS)
 
 clean:
 	rm -rf build
