@@ -3,6 +3,7 @@
 # ============================================================================
 import math
 import os
+import re
 
 import pytest
 
@@ -85,8 +86,17 @@ def test_level_table_known_answer():
     lines, _ = fits_of(level_log())
     row = next(line for line in lines if line.startswith("| -30    |"))
     cells = [cell.strip() for cell in row.strip("|").split("|")]
-    assert cells[1:5] == ["3.162", "-50.00", "-106.00", "-2.00"]
-    assert cells[5:9] == ["3.162", "-50.00", "-100.00", "-5.00"]
+    assert cells[1:6] == ["3.162", "-50.00", "-106.00", "3.00", "-2.00"]
+    assert cells[6:11] == ["3.162", "-50.00", "-100.00", "3.00", "-5.00"]
+
+
+@pytest.mark.parametrize("cp, nocp", [(2, 3), (3, 2)])
+def test_step_slopes_known_answer(cp, nocp):
+    lines, _ = fits_of(level_log(slopes={"cp": cp, "nocp": nocp}))
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines
+            if re.match(r"\| -\d", line)]
+    assert [row[4] for row in rows] == ["-"] + [f"{cp:.2f}"] * 4
+    assert [row[9] for row in rows] == ["-"] + [f"{nocp:.2f}"] * 4
 
 
 def test_fit_known_answer():
