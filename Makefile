@@ -15,7 +15,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RULES_GDS ?= build/layout/gilbert_core.gds
 RULES_TOP ?=
 
-.PHONY: all build netlists rtl layout extracted pytest rules test crossings im3-blocks im3-corners clean
+.PHONY: all build netlists rtl layout extracted pytest rules test crossings im3-blocks \
+        im3-levels cp-sweep im3-corners clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -113,13 +114,32 @@ im3-blocks: build
 	  "quad --corner tt --at idc=0.0026,0.0013 -j 2"
 
 # ----------------------------------------------------------------------------
-# Two-tone at the three corners, outside CI
+# Two-tone sweeps, outside CI
 # ----------------------------------------------------------------------------
-CORNERS_RECORD := doc/records/im3_corners.txt
+# Each sweep keeps its printout in build/records, so its record can be written
+# again from that log without running the sweep a second time. The corners
+# run on the drawn core; the level and Cp sweeps were recorded on the
+# schematic, before the core was drawn.
+IM3_LEVELS  := -35,-30,-25,-20,-15
+IM3_CP_PF   := 0,0.15,0.5,1.0,1.5
+IM3_CORNERS := tt,ss_cold,ff_hot
+SWEEPS      := python3 benches/measure/sweeps.py
+
+define sweep
+	@mkdir -p doc/images
+	benches/record.sh $(1) build/records/$(2).log $(CONFIG) "im3 $(3) -j 2"
+	$(SWEEPS) $(4) build/records/$(2).log doc/records/$(2).txt --expect=$(5)
+endef
+
+im3-levels: build
+	$(call sweep,im3-levels,im3_levels,--corner tt --at prf=$(IM3_LEVELS),levels,$(IM3_LEVELS))
+
+cp-sweep: build
+	$(call sweep,cp-sweep,cp_sweep,--corner tt --at cp_pf=$(IM3_CP_PF),cp,$(IM3_CP_PF))
+	python3 benches/measure/plot_sweep.py doc/records/cp_sweep.txt doc/images/im3_cp.png
 
 im3-corners: build
-	benches/record.sh im3-corners $(CORNERS_RECORD) $(CONFIG) \
-	  "im3 --corner tt,ss_cold,ff_hot -j 3"
+	$(call sweep,im3-corners,im3_corners,--corner $(IM3_CORNERS),corners,$(IM3_CORNERS))
 
 clean:
 	rm -rf build
