@@ -44,8 +44,8 @@ The plan sizes Cp toward w^2 (Cgs + Cp) Ls of 0.4 to 0.6. With M1 at
 192 um, Cgs near 47 fF plus 83 fF of overlap, and Cp at 0.15 pF, the
 product is near 0.18 at 5.2 GHz, a hand estimate. A larger Cp lowers
 gm_eff and the voltage that the source leaves at the pins, which costs
-conversion gain. Cp has not been swept yet. It stays at 0.15 pF in this
-first cut, and the IIP3 rows stand open until the model exists.
+conversion gain. Cp stays at 0.15 pF. The source of IM3 and the Cp sweep
+that settled it are in section 1.16.
 
 1.5 Comparator offset from the threshold's common mode
 ------------------------------------------------------
@@ -242,3 +242,66 @@ further. signoff's own help says that fingers simulated one by one carry up
 to 20 % more gate capacitance, so the finger-by-finger figure is kept here
 as a pessimistic bound, and it also meets the gain row at every corner
 (2.59 dB at ss_cold).
+
+1.18 Linearity attempts
+-----------------------
+
+The core was sized for IIP3 of at least 0 dBm at every corner with
+conversion gain of at least 2 dB, and the stretch of +3 dBm at tt was
+attempted on the way. The table lists each attempt at the specification's
+tones, -30 dBm per tone, with IIP3 by the 3:1 rule. The scratch core decks
+hold bias_gen, input_network, gilbert_core and the coils with the IF load
+but no detector, and were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - IIP3 tt (dBm)
+     - IIP3 ss_cold (dBm)
+     - Gain
+   * - first sizes (MP4 15 fingers, loads 3.5 um, Cp 0.15 pF)
+     - whole macro, schematic
+     - +0.1
+     - -4.6
+     - 6.41 dB tt, 5.36 dB ss_cold
+   * - core current x1.6, loads 2.2 um
+     - scratch core decks
+     - +3.9
+     - -0.5
+     - IF 28.9 and 25.7 mV (tt, ss_cold)
+   * - the same with Cp 0.4 pF
+     - scratch core decks
+     - +5.2
+     - -0.3
+     - 1.1 dB below the previous line
+   * - core current x2, loads 1.45 um
+     - scratch core decks
+     - +4.0
+     - +3.6
+     - IF 24.7 and 22.1 mV
+   * - core current x2, loads 1.3 um, Cp 0.15 pF (built)
+     - whole macro, schematic (im3 bench)
+     - +6.7
+     - +3.0
+     - 4.11 dB tt, 3.11 dB ss_cold
+   * - the built core, drawn
+     - whole macro, extracted core (make im3-corners)
+     - +5.8
+     - +1.2
+     - 4.28 dB tt, 3.29 dB ss_cold
+
+The built core meets 0 dBm at every corner on the drawn core and the stretch
+at tt on transistors. The stretch row itself judges the model, which is not
+built. The level sweep on the schematic (make im3-levels) puts the fitted
+intercept at tt at +3.4 dBm with Cp and +1.7 dBm without, below the one-level
+figure, because the IM3 product's slope departs from 3 between -35 and
+-25 dBm per tone (2.71 and 3.60 with Cp) and lies within 0.13 of 3 from -25
+to -15 dBm. The cause of the low-level departure was not settled; at
+-35 dBm the product is near 1 uV, close to what reltol of 1e-4 resolves.
+The Cp sweep on the schematic (make cp-sweep) gives the best OIP3 at 0.5 pF
+(+2.4 dBm against +0.8 dBm at 0.15 pF), but gain falls to 2.6 dB at tt
+there, which by the same spread between corners would leave about 1.7 dB
+at ss_cold on the drawn core, below the 2 dB target,
+so Cp stays at 0.15 pF.

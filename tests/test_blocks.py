@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-import blocks
+import spectrum
 from tables import write_table
 
 
@@ -23,9 +23,10 @@ def two_tone(path, first, second, low, high, step=25e-12):
 @pytest.mark.parametrize("bench", ["gm_stage", "quad"])
 @pytest.mark.parametrize("low, high", [(20e-6, 2e-6), (2e-6, 20e-6)])
 def test_known_answer(tmp_path, capsys, bench, low, high):
-    filename, first, second = blocks.BENCHES[bench]
+    filename = spectrum.BENCHES[bench][0]
+    first, second = {"gm_stage": (5.200e9, 5.201e9), "quad": (100e6, 101e6)}[bench]
     two_tone(tmp_path / filename, first, second, low, high)
-    assert blocks.main([bench, "--dir", str(tmp_path)]) == 0
+    assert spectrum.main([bench, "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["im3_dbc"]) == pytest.approx(-60.0, abs=0.05)
     assert float(printed["tone_mv"]) == pytest.approx(20.0, rel=1e-3)
@@ -35,7 +36,7 @@ def test_known_answer(tmp_path, capsys, bench, low, high):
 # Bad input
 # ----------------------------------------------------------------------------
 def test_missing_table_fails(tmp_path, capsys):
-    assert blocks.main(["quad", "--dir", str(tmp_path)]) == 1
+    assert spectrum.main(["quad", "--dir", str(tmp_path)]) == 1
     assert "im3_dbc" not in capsys.readouterr().out
 
 
@@ -43,5 +44,5 @@ def test_short_window_fails(tmp_path, capsys):
     time = np.arange(0, 100e-9, 25e-12)
     signal = np.sin(2 * np.pi * 100e6 * time)
     write_table(tmp_path / "quad.txt", {"time": time, "v(if_p)": signal, "v(if_n)": -signal})
-    assert blocks.main(["quad", "--dir", str(tmp_path)]) == 1
+    assert spectrum.main(["quad", "--dir", str(tmp_path)]) == 1
     assert "im3_dbc" not in capsys.readouterr().out

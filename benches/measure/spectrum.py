@@ -145,6 +145,18 @@ def intermodulation(time, signal, first, second):
     return db(max(products) / min(tones))
 
 
+def two_tone(first, second):
+    """IM3 and the weaker tone of a single-block two-tone bench."""
+    def measure(table):
+        column = trimmed(table, [first, second, second - first])
+        time, signal = column["time"], if_signal(column)
+        wanted = min(tone(time, signal, frequency) for frequency in (first, second))
+        return {"im3_dbc": intermodulation(time, signal, first, second), "tone_mv": 1e3 * wanted}
+    return measure
+
+
+F_TONE2 = 5.201e9
+
 BENCHES = {
     "conversion": ("conversion.txt", conversion,
                    ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(emf_ref)", "v(coil_ohm)",
@@ -152,6 +164,8 @@ BENCHES = {
                     "v(xdut.xanalog.src_p)", "v(xdut.xanalog.src_n)"]),
     "feedthrough": ("feedthrough.txt", feedthrough, ["v(if_p)", "v(if_n)"]),
     "ripple": ("ripple.txt", ripple, ["v(if_p)", "v(if_n)"]),
+    "gm_stage": ("gm_stage.txt", two_tone(F_RF, F_TONE2), ["v(if_p)", "v(if_n)"]),
+    "quad": ("quad.txt", two_tone(F_RF - F_LO, F_TONE2 - F_LO), ["v(if_p)", "v(if_n)"]),
 }
 
 
