@@ -223,7 +223,9 @@ larger Cp only attenuated the input, because the quad's IM3 does not depend
 on it. Once the quad was linearized, Cp of 0.15 pF gave 1.8 dB more IIP3
 and 1.2 dB more OIP3 at tt for 0.6 dB less gain (im3 bench, schematic, with
 and without Cp), so the technique then buys a little linearity beyond the
-gain that it spends.
+gain that it spends. On the drawn core the same comparison gives 0.3 to
+0.8 dB more IIP3 for 0.5 to 0.6 dB less gain, with OIP3 within 0.3 dB, so
+there Cp of 0.15 pF buys IIP3 only by spending gain (make im3-corners).
 
 1.17 Extracted fingers as separate devices
 ------------------------------------------
