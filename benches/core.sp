@@ -14,8 +14,8 @@ core: conversion gain of the Gilbert core alone, RF -30 dBm, LO 0 dBm
 * supply
 Vdda vdda 0 {vdd}
 
-* gate bias from replicas, 1/16 of M1 and of a quad device
-Igm     vdda vb_gm 75u
+* gate bias from replicas, 1/16 of M1 (2.4 mA) and of a quad device
+Igm     vdda vb_gm 150u
 Xrep_gm vb_gm vb_gm 0 0 sg13_lv_nmos w=12u l=0.13u ng=3
 Ilo     vdda vb_lo 37.5u
 Xrep_sw vb_lo vb_lo lo_stack 0 sg13_lv_nmos w=3u l=0.13u ng=1

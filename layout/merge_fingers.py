@@ -6,10 +6,10 @@
 
 Magic extracts every finger of a kit MOS as a device of its own. Fingers
 with the same gate, bulk, drain and source nets, model, width and length are
-written as one device with ng fingers, the summed width and the summed
-junction areas and perimeters, so that ngspice evaluates a few devices
-instead of every finger. A finger drawn with drain and source the other way
-round has its junctions exchanged. Every other line is kept as it is.
+written as one finger with m copies and the mean junction areas and
+perimeters, so that ngspice evaluates a few devices instead of every finger.
+A finger drawn with drain and source the other way round has its junctions
+exchanged. Every other line is kept as it is.
 """
 
 import argparse
@@ -44,8 +44,8 @@ def parse(words):
     for key in ("w", "l"):
         if key not in values:
             raise MergeError(f"{name}: no {key}")
-    if values.get("ng", "1") != "1":
-        raise MergeError(f"{name}: already has several fingers")
+    if values.get("ng", "1") != "1" or values.get("m", "1") != "1":
+        raise MergeError(f"{name}: already has several fingers or copies")
     return name, drain, gate, source, bulk, model, values
 
 
@@ -78,10 +78,13 @@ def merge(text):
         model, gate, bulk, _, width, length = item
         fingers = group["fingers"]
         total = {key: sum(number(values.get(key, "0")) for values in fingers) for key in JUNCTIONS}
+        # The kit's model scales the gate fringe with 1/ng, so one device of
+        # ng fingers has about 30 % less gate capacitance than the drawn
+        # fingers. m copies of one finger keep each finger as drawn.
         words = [group["name"], group["drain"], gate, group["source"], bulk, model,
-                 f"w={number(width) * len(fingers) * 1e6:.6g}u", f"l={length}", f"ng={len(fingers)}"]
-        words += [f"{key}={total[key]:.6g}" for key in JUNCTIONS]
-        extra = {key: value for key, value in fingers[0].items() if key not in ("w", "l", *JUNCTIONS)}
+                 f"w={width}", f"l={length}", "ng=1", f"m={len(fingers)}"]
+        words += [f"{key}={total[key] / len(fingers):.6g}" for key in JUNCTIONS]
+        extra = {key: value for key, value in fingers[0].items() if key not in ("w", "l", "ng", "m", *JUNCTIONS)}
         words += [f"{key}={value}" for key, value in extra.items()]
         out.append(" ".join(words))
         devices += 1

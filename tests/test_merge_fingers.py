@@ -34,19 +34,20 @@ def test_fingers_merged_with_junctions_summed():
     merged = devices(text)["X0"]
     assert merged[1:6] == ["d", "g", "s", "vss", "sg13_lv_nmos"]
     values = dict(word.split("=") for word in merged[6:])
-    assert values["w"] == "8u" and values["ng"] == "2" and values["l"] == "0.13u"
+    assert values["w"] == "4u" and values["ng"] == "1" and values["m"] == "2"
+    assert values["l"] == "0.13u"
     # X1 is drawn the other way round, so its source area joins the drain
-    assert float(values["ad"]) == pytest.approx(6e-12)
-    assert float(values["as"]) == pytest.approx(5e-12)
-    assert float(values["pd"]) == pytest.approx(13e-6)
-    assert float(values["ps"]) == pytest.approx(14e-6)
+    assert float(values["ad"]) == pytest.approx(3e-12)
+    assert float(values["as"]) == pytest.approx(2.5e-12)
+    assert float(values["pd"]) == pytest.approx(6.5e-6)
+    assert float(values["ps"]) == pytest.approx(7e-6)
     assert values["pre_layout"] == "0"
 
 
 def test_other_nets_and_sizes_kept_apart():
     found = devices(merge_fingers.merge(NETLIST)[0])
     assert "X1" not in found
-    assert found["X2"][2] == "g2" and "ng=1" in found["X2"]
+    assert found["X2"][2] == "g2" and "m=1" in found["X2"]
     assert "w=2u" in found["X3"]
 
 
@@ -78,3 +79,8 @@ def test_netlist_without_mos_fails():
 def test_missing_file_fails(tmp_path, capsys):
     assert merge_fingers.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_device_with_copies_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(NETLIST.replace("w=2u l=0.13u", "w=2u l=0.13u m=2"))
