@@ -11,12 +11,12 @@ detector_chain: power detector and comparator, IF at the weakest level, then non
 * ----------------------------------------------------------------------------
 * IF from the core's loads
 * ----------------------------------------------------------------------------
-* The tone stops at if_stop. 125 ohm per leg is the core's load resistor in
+* The tone stops at if_stop. 85 ohm per leg is the core's load resistor in
 * parallel with half the IF load.
 Bif_p if_src_p 0 v = {if_cm} + (time < if_stop ? 1 : 0) * {if_peak / 2} * sin(2 * pi * 100e6 * time)
 Bif_n if_src_n 0 v = {if_cm} - (time < if_stop ? 1 : 0) * {if_peak / 2} * sin(2 * pi * 100e6 * time)
-Rif_p if_src_p if_p 125
-Rif_n if_src_n if_n 125
+Rif_p if_src_p if_p 85
+Rif_n if_src_n if_n 85
 Cif_p if_p 0 0.3p
 Cif_n if_n 0 0.3p
 

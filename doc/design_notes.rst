@@ -238,15 +238,16 @@ Magic extracts each finger of the core's transistors as a device of its own,
 2.4 times slower than on the schematic (conversion bench at tt, 95 CPU
 seconds against 41), and a three-corner two-tone run did not finish within
 30 minutes. The benches now simulate the extraction with its parallel
-fingers merged (merge_fingers.py), one device per transistor and per dummy
-group with ng fingers and the summed junction areas from the layout, as the
-kit's model takes a multi-finger device. At tt the merged netlist gave
-4.29 dB of conversion gain, the finger-by-finger netlist 3.52 dB and the
-schematic 4.13 dB (conversion bench). The difference was not traced
-further. signoff's own help says that fingers simulated one by one carry up
-to 20 % more gate capacitance, so the finger-by-finger figure is kept here
-as a pessimistic bound, and it also meets the gain row at every corner
-(2.59 dB at ss_cold).
+fingers merged by merge_fingers.py.
+
+The first merge wrote each group as one device of ng fingers with the
+summed width and junction areas. The kit's model scales the gate fringe
+with 1/ng, so that device had about 30 % less gate capacitance than the
+drawn fingers (235 fF against 160 fF for M1 at tt), and the conversion gain
+read 4.29 dB at tt where the fingers give 3.52 dB. Each group is now
+written as m copies of one drawn finger with the mean junction areas, which
+keeps the drawn gate capacitance and gm. The conversion bench gives 3.54 dB
+at tt on it, 3.52 dB finger by finger and 4.13 dB on the schematic.
 
 1.18 Linearity attempts
 -----------------------

@@ -179,7 +179,7 @@ The table lists the five cases found, each with the run that showed it.
      - Single-block two-tone runs put the dominant IM3 in the quad, which
        is linearized by its DC current against the RF current. The core
        current was doubled and the loads cut to about 100 ohm (design
-       notes, section 2).
+       notes, section 1.16).
      - three-corner two-tone record (make im3-corners); iip3 row of the
        model (pending)
    * - R13
@@ -209,3 +209,80 @@ The table lists the five cases found, each with the run that showed it.
        settling. The fault of R3 is planted as a patch that cuts the
        start-up branch.
      - startup bench at every corner; fault startup_cut
+
+4. Review of the resized core
+=============================
+
+The resized core (core current doubled, loads at about 100 ohm) was read
+against the specification and the plan by a reviewer with no part in it,
+after it had been built and drawn. The blocks, their topology and the bias
+scheme are unchanged, so no review was held before the resize. The table
+lists the cases found, each with the run or calculation that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The first merge of the extracted fingers wrote each group as one
+       device of ng fingers. The kit's model scales the gate fringe with
+       1/ng, so M1's gate capacitance fell from 235 fF to 160 fF and the
+       quad's from 58.7 fF to 41.2 fF, and conversion gain read 4.29 dB at
+       tt where the drawn fingers give 3.54 dB (device runs at 5.2 GHz and
+       the conversion bench on both netlists).
+     - high
+     - Each group is written as m copies of one drawn finger, which gives
+       the drawn gate capacitance and gm, at the same simulation cost.
+     - tests of merge_fingers.py; conversion bench on the drawn core (3.54 dB
+       at tt, 3.52 dB finger by finger)
+   * - R17
+     - With the IF about 2.3 dB lower after the resize, the detector gives
+       26.4 and 27.5 mV at ss, 85 C, 1.08 V and ff, 85 C, 1.08 V for the
+       IF of those crossings (about 20.7 mV peak), which leaves 10.4 and
+       11.5 mV above the 16 mV threshold, short of the plan's 15 mV margin
+       beyond 3 sigma of the combined offset (about 13 mV).
+     - medium
+     - Not fixed in this revision. A larger IF gain stage in the detector
+       (about x4.5 in place of x3.5) and a re-centred threshold would
+       restore the margin. The case is listed in the pending list.
+     - detector_chain at the crossings with the crossing's IF (pending
+       item selftest_margin_crossings)
+   * - R18
+     - Supply power at tt is 6.8 mW against the plan's target of 3.5 mW
+       and its ceiling of 5 mW, and the core draws 2 x 2.6 mA against
+       2 x 1.25 mA. The limit of 10 mW holds.
+     - low
+     - None needed for the limit. The plan's power and core current figures
+       are restated here: core 2 x 2.6 mA at tt, macro 6.8 mW at tt.
+     - supply_power row at tt
+   * - R19
+     - LO feedthrough of the worst of 16 samples is about -25 dBc on the
+       drawn core, against the plan's -35 dBc target and -31.2 dBc on the
+       first schematic. The limit of -20 dBc holds.
+     - low
+     - None needed for the limit. The smaller margin is recorded.
+     - lo_feedthrough row, 16 samples
+   * - R20
+     - The detector chain bench still fed its IF through 125 ohm per leg,
+       the first core's load in parallel with half the IF load, and a
+       cross-reference in this table pointed at the wrong section.
+     - low
+     - The bench now uses 85 ohm (the resized load in parallel with half the
+       IF load) and the reference is corrected. No figure moves, because
+       the source pole with 0.3 pF lies above 4 GHz either way.
+     - detector_chain bench
+
+The reviewer also checked and found sound: the headroom at ff, 85 C,
+1.08 V, bcs (IF common mode 0.754 V, M1 Vds at least 0.333 V, quad gate
+voltages within 1.32 V); ss, 85 C, 1.08 V with bcs resistors as a less
+severe case; bias tracking of the M1 current against the reference; the
+19 mV IF of the detector chain against ss_cold; the rppd loads at 1.3 um
+(84.5 ohm of body and 17.5 ohm of contact); the IF pole. IIP3 on the
+corrected netlist, ripple and the self-test at the crossings, gate-oxide
+voltages at ff_hot and the rppd current density were not checked in that
+reading.

@@ -63,8 +63,8 @@ The table below takes the gain term by term.
      - +4.13
      - simulated
    * - conversion gain (cg_db), drawn core
-     - +3.52
-     - simulated on the extracted core
+     - +3.54
+     - simulated on the extracted core, fingers merged as m copies
 
 The source-to-pin term is a gain, not a loss. The coupling capacitor, the
 gate capacitance with Cp and the coil form a series network that is near
