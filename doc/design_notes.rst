@@ -215,8 +215,8 @@ from 3.5 to 1.3 um of rppd (about 100 ohm) to hold the drop. In scratch core
 decks (loads at 1.45 um) this moved IM3 at ss_cold from -51.9 to -67.3 dBc
 for 1.6 dB less IF. The committed single-block benches (make im3-blocks, drawn core) show the
 same split on the final sizes. The transconductor with the quad frozen as a
-cascode gives -74.6 dBc at tt and -69.7 dBc at ss_cold, against -71.6 and
--62.5 dBc for the whole macro. The quad fed with linear currents gives
+cascode gives -74.6 dBc at tt and -69.7 dBc at ss_cold, against -74.5 and
+-61.1 dBc for the whole macro. The quad fed with linear currents gives
 -61.3 dBc at the core's 2.6 mA and -54.3 dBc at half of it. In the quad
 bench the source node also carries Cp and the source junction of M1 through
 its on-resistance, so that bench reads worse than the whole macro.
@@ -227,8 +227,9 @@ on it. Once the quad was linearized, Cp of 0.15 pF gave 1.8 dB more IIP3
 and 1.2 dB more OIP3 at tt for 0.6 dB less gain (im3 bench, schematic, with
 and without Cp), so the technique then buys a little linearity beyond the
 gain that it spends. On the drawn core the same comparison gives 0.3 to
-0.8 dB more IIP3 for 0.5 to 0.6 dB less gain, with OIP3 within 0.3 dB, so
-there Cp of 0.15 pF buys IIP3 only by spending gain (make im3-corners).
+1.2 dB more IIP3 for 0.5 to 0.6 dB less gain, with OIP3 within 0.7 dB
+either way, so there Cp of 0.15 pF buys IIP3 mostly by spending gain
+(make im3-corners).
 
 1.17 Extracted fingers as separate devices
 ------------------------------------------
@@ -294,9 +295,9 @@ but no detector, and were not kept.
      - 4.11 dB tt, 3.11 dB ss_cold
    * - the built core, drawn
      - whole macro, extracted core (make im3-corners)
-     - +5.8
-     - +1.2
-     - 4.28 dB tt, 3.29 dB ss_cold
+     - +7.2
+     - +0.5
+     - 3.52 dB tt, 2.55 dB ss_cold
 
 The built core meets 0 dBm at every corner on the drawn core and the stretch
 at tt on transistors. The stretch row itself judges the model, which is not

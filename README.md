@@ -38,37 +38,39 @@ does not exist yet, so no figure comes from it.
 
 The table gives the main figures of the whole macro at each corner. They
 come from the `signoff run` of the clean-clone CI run of this revision
-(19.0 minutes on 8 cores, verdicts SIGNOFF OPEN for the macro and SIGNOFF PASS
-for the drawn core).
+(29.1 minutes on 8 cores while a recorded two-tone run shared the machine,
+verdicts SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core).
+The detector chain figures come from a run of that bench after its IF
+source was set to 85 ohm (design review, R20).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, cg_db (dB) | at least 0 | 4.29 | 3.32 | 4.56 | conversion |
-| Gain from the RF pins, cg_pin_db (dB) | information | 1.14 | 0.45 | 1.21 | conversion |
-| IF amplitude at RF -30 dBm (mV peak) | | 23.2 | 20.7 | 23.9 | conversion |
-| M1 drain current in the transient (mA) | | 2.63 | 1.64 | 3.93 | conversion |
+| Conversion gain, cg_db (dB) | at least 0 | 3.54 | 2.59 | 3.83 | conversion |
+| Gain from the RF pins, cg_pin_db (dB) | information | 1.16 | 0.54 | 1.20 | conversion |
+| IF amplitude at RF -30 dBm (mV peak) | | 21.3 | 19.1 | 22.0 | conversion |
+| M1 drain current in the transient (mA) | | 2.62 | 1.63 | 3.92 | conversion |
 | IF common mode (V) | | 0.931 | 0.898 | 0.953 | conversion |
-| Supply power (mW) | at most 10 at tt | 6.81 | 3.82 | 11.18 | conversion |
-| IM3 at -30 dBm per tone, with Cp (dBc) | printed | -71.6 | | | im3 |
-| IM3 at -30 dBm per tone, without Cp (dBc) | printed | -70.0 | | | im3 |
-| LO feedthrough, worst of 16 samples (dBc) | at most -20 | -25.4 | | | feedthrough |
-| Ripple sideband (dBc) | at most -30 | -51.3 | -47.1 | -52.2 | ripple |
-| Ripple sideband, worst of 16 samples (dBc) | at most -30 | -50.8 | | | ripple |
+| Supply power (mW) | at most 10 at tt | 6.80 | 3.81 | 11.15 | conversion |
+| IM3 at -30 dBm per tone, with Cp (dBc) | printed | -74.5 | | | im3 |
+| IM3 at -30 dBm per tone, without Cp (dBc) | printed | -72.0 | | | im3 |
+| LO feedthrough, worst of 16 samples (dBc) | at most -20 | -24.8 | | | feedthrough |
+| Ripple sideband (dBc) | at most -30 | -50.1 | -46.5 | -50.9 | ripple |
+| Ripple sideband, worst of 16 samples (dBc) | at most -30 | -49.7 | | | ripple |
 | Bias settling, later of a 50 ns and a 1 ms ramp (us) | at most 2 | 0.14 | 0.24 | 0.06 | startup |
 | Reference current (uA) | within 20 % of design | 22.6 | 14.0 | 33.7 | startup |
-| Transconductor gates off, gm_off_ns (ns) | | 27.5 | 34.4 | 23.2 | startup |
-| Transconductor gates on, gm_on_ns (ns) | | 47.4 | 78.3 | 31.5 | startup |
+| Transconductor gates off, gm_off_ns (ns) | | 28.1 | 34.9 | 23.8 | startup |
+| Transconductor gates on, gm_on_ns (ns) | | 48.6 | 80.0 | 32.5 | startup |
 | Self-test pass bit, RF -30 dBm | 1 | 1 | 1 | 1 | selftest |
 | Self-test pass bit, no RF | 0 | 0 | 0 | 0 | selftest |
-| Detector minus threshold, RF on (mV) | at least +15 | +36.6 | +25.4 | +30.9 | selftest |
+| Detector minus threshold, RF on (mV) | at least +15 | +28.2 | +19.3 | +23.6 | selftest |
 | Detector minus threshold, bias off (mV) | at most -15 | -15.9 | -15.8 | -16.0 | selftest |
-| Detector output, IF 19 mV peak (mV) | | 36.5 | 40.7 | 29.1 | detector_chain |
+| Detector output, IF 19 mV peak (mV) | | 36.6 | 40.8 | 29.2 | detector_chain |
 | Detector offset, 16 samples (mV, range) | | -5.6 to +5.7 | | | detector_chain |
 | Comparator decisions, 16 samples and both threshold levels | all right | all right | all right | all right | detector_chain |
 
 Supply power is limited at tt only. The LO feedthrough of the worst sample
-(sample 13) is 5.4 dB inside the limit but short of the plan's -35 dBc
-target; the other samples lie between -65.8 and -25.4 dBc. The conversion
+(sample 13) is 4.8 dB inside the limit but short of the plan's -35 dBc
+target; the other samples lie between -52.0 and -25.3 dBc. The conversion
 gain on the schematic of the same core is 4.13 dB at tt, and 3.52 dB when
 the extraction is simulated finger by finger (design notes, section 1.17).
 
@@ -80,21 +82,22 @@ the 1 kohm load.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| IM3 with Cp (dBc) | -71.6 | -62.5 | -70.5 |
-| IIP3 with Cp (dBm) | +5.8 | +1.2 | +5.2 |
-| OIP3 with Cp (dBm) | +0.1 | -5.5 | -0.2 |
-| Conversion gain in the two-tone, with Cp (dB) | 4.28 | 3.29 | 4.56 |
-| IM3 without Cp (dBc) | -70.0 | -61.2 | -69.9 |
-| IIP3 without Cp (dBm) | +5.0 | +0.6 | +5.0 |
-| Conversion gain in the two-tone, without Cp (dB) | 4.85 | 3.90 | 5.08 |
+| IM3 with Cp (dBc) | -74.5 | -61.1 | -73.4 |
+| IIP3 with Cp (dBm) | +7.2 | +0.5 | +6.7 |
+| OIP3 with Cp (dBm) | +0.8 | -6.9 | +0.5 |
+| Conversion gain in the two-tone, with Cp (dB) | 3.52 | 2.55 | 3.82 |
+| IM3 without Cp (dBc) | -72.0 | -60.5 | -71.8 |
+| IIP3 without Cp (dBm) | +6.0 | +0.3 | +5.9 |
+| OIP3 without Cp (dBm) | +0.1 | -6.6 | +0.2 |
+| Conversion gain in the two-tone, without Cp (dB) | 4.09 | 3.16 | 4.33 |
 
 The dominant IM3 comes from the quad, not from the transconductor, and it
 falls with the ratio of the RF current to the quad's DC current (design
 notes, section 1.16, and `make im3-blocks`). The core current was doubled
-for it, which also made IIP3 at ss_cold pass 0 dBm. On the drawn core, Cp
-of 0.15 pF gives 0.3 to 0.8 dB more IIP3 for 0.5 to 0.6 dB less gain, and
-OIP3 moves by 0.3 dB or less, so at this sizing the technique buys IIP3
-only by spending gain. On the schematic the Cp sweep (`make cp-sweep`,
+for it, which also made IIP3 at ss_cold pass 0 dBm, with 0.5 dB to spare.
+On the drawn core, Cp of 0.15 pF gives 0.3 to 1.2 dB more IIP3 for 0.5 to
+0.6 dB less gain, and OIP3 moves by 0.7 dB or less either way, so at this
+sizing the technique buys IIP3 mostly by spending gain. On the schematic the Cp sweep (`make cp-sweep`,
 doc/images/im3_cp.png) shows OIP3 rising by 1.6 dB from 0.15 to 0.5 pF
 while the gain falls by 1.5 dB, which the 2 dB gain target at ss_cold does
 not leave room for. The level sweep (`make im3-levels`, schematic) gives an
@@ -110,16 +113,18 @@ extracted core. Every row was met at each of them.
 
 | Crossing | cg_db (dB) | IF common mode (V) | M1 current (mA) | Supply (mW) | Detector, IF 19 mV (mV) | Decisions | Start-up settling (us) |
 |---|---|---|---|---|---|---|---|
-| ss_cold (ss, -40 C, 1.08 V, wcs) | 3.32 | 0.898 | 1.64 | 3.82 | 40.7 | 4 of 4 with IF, 0 without | 0.242 |
-| ff_hot_low (ff, 85 C, 1.08 V, bcs) | 3.98 | 0.753 | 3.49 | 8.14 | 23.2 | 4 of 4 with IF, 0 without | 0.104 |
-| ss_hot_low (ss, 85 C, 1.08 V, wcs) | 4.07 | 0.800 | 2.52 | 5.88 | 22.3 | 4 of 4 with IF, 0 without | 0.174 |
-| ff_cold_wcs (ff, -40 C, 1.32 V, wcs) | 4.26 | 1.090 | 2.06 | 5.88 | 66.0 | 4 of 4 with IF, 0 without | 0.014 |
+| ss_cold (ss, -40 C, 1.08 V, wcs) | 2.59 | 0.898 | 1.63 | 3.81 | 40.8 | 4 of 4 with IF, 0 without | 0.244 |
+| ff_hot_low (ff, 85 C, 1.08 V, bcs) | 3.21 | 0.754 | 3.48 | 8.11 | 23.3 | 4 of 4 with IF, 0 without | 0.074 |
+| ss_hot_low (ss, 85 C, 1.08 V, wcs) | 3.27 | 0.801 | 2.51 | 5.86 | 22.4 | 4 of 4 with IF, 0 without | 0.174 |
+| ff_cold_wcs (ff, -40 C, 1.32 V, wcs) | 3.53 | 1.091 | 2.06 | 5.87 | 66.2 | 4 of 4 with IF, 0 without | 0.016 |
 
-The IF common mode at ff_hot_low is 0.753 V, the lowest of all runs, just above
+The IF common mode at ff_hot_low is 0.754 V, the lowest of all runs, just above
 the 0.75 V that the headroom budget asks for at 1.08 V. The self-test bench
 was not run at the crossings, because it is not the shortest bench of any
 block, so the self-test margin there is known only from the detector chain
-(23.2 and 22.3 mV against the 16 mV threshold when hot at 1.08 V).
+(23.3 and 22.4 mV against the 16 mV threshold when hot at 1.08 V, for a
+19 mV IF). With the IF of those crossings the margin is 10 to 12 mV, short
+of the plan's 15 mV, and stands in signoff/pending (design review, R17).
 
 ## 3. Use
 
@@ -174,9 +179,13 @@ The table gives the CPU time of one run at tt on this machine's cores.
 | im3 | benches/im3.py (two decks in parallel) | 1 | 1070 | 360 |
 
 The seconds are the median time from the first to the last file of each
-run folder in the clean-clone CI run above, where every ngspice run had one
-thread and the machine ran at 7.7 of its 8 cores, so they stand close to
-the CPU time of a run. The self-test and the two-tone exceed their caps and
+run folder in an earlier clean-clone CI run on the drawn core with the same
+number of simulated devices (19.0 minutes, before the finger merge was
+corrected), where every
+ngspice run had one thread and the machine ran at 7.7 of its 8 cores and
+nothing else, so they stand close to the CPU time of a run. In the CI run
+of section 2 a recorded two-tone run shared the machine, and the same
+medians read about 1.5 times higher. The self-test and the two-tone exceed their caps and
 stand in signoff/pending. Their run limits are 60 and 90 minutes.
 
 ## 5. Documents
