@@ -213,13 +213,14 @@ The LO level is fixed by the specification, so the core current was doubled
 (MP4 from 15 to 30 fingers, 2.6 mA in each M1 at tt) and the loads were cut
 from 3.5 to 1.3 um of rppd (about 100 ohm) to hold the drop. In scratch core
 decks (loads at 1.45 um) this moved IM3 at ss_cold from -51.9 to -67.3 dBc
-for 1.6 dB less IF. The committed single-block benches (make im3-blocks, drawn core) show the
-same split on the final sizes. The transconductor with the quad frozen as a
-cascode gives -74.6 dBc at tt and -69.7 dBc at ss_cold, against -74.5 and
--61.1 dBc for the whole macro. The quad fed with linear currents gives
--61.3 dBc at the core's 2.6 mA and -54.3 dBc at half of it. In the quad
-bench the source node also carries Cp and the source junction of M1 through
-its on-resistance, so that bench reads worse than the whole macro.
+for 1.6 dB less IF. The committed single-block benches (make im3-blocks,
+drawn core) show the same split on the final sizes. The transconductor with
+the quad frozen as a cascode gives -76.1 dBc at tt and -71.5 dBc at ss_cold,
+against -74.5 and -61.1 dBc for the whole macro. The quad fed with linear
+currents gives -61.1 dBc at the core's 2.6 mA and -55.6 dBc at half of it.
+In the quad bench the source node also carries Cp and the source junction of
+M1 through its on-resistance, so that bench reads worse than the whole
+macro.
 
 The effect of Cp depends on which block dominates. On the first sizes a
 larger Cp only attenuated the input, because the quad's IM3 does not depend

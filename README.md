@@ -1,17 +1,17 @@
 # coe-downmixer-5g2
 
-coe-downmixer-5g2 is a 5.2 GHz double-balanced down-conversion mixer macro for
-the 5 GHz WLAN receiver of a radio SoC, on IHP SG13G2 sg13_lv devices at 1.08
-to 1.32 V and -40 to 85 C. A 5.1 GHz LO at 0 dBm converts the differential RF
-input from the LNA to a differential 100 MHz IF, which drives a 1 kohm,
-0.5 pF load. The transconductor is an inductively degenerated NMOS pair with
-a cap_cmim capacitor Cp across gate and source of each device, and a
-switching quad commutates its current into rppd loads. A constant-gm bias
-with start-up feeds every block, and its transconductor bias has an enable.
-For production test, a power detector on the IF and a StrongARM comparator
-judge the IF against a tester threshold, run by a SystemVerilog sequencer at
-50 MHz. The Gilbert core is drawn in Magic, and every receive figure comes
-from its extracted layout.
+coe-downmixer-5g2 is a 5.2 GHz double-balanced down-conversion mixer macro
+for the 5 GHz WLAN receiver of a radio SoC, on IHP SG13G2 sg13_lv devices at
+1.08 to 1.32 V and -40 to 85 C. A 5.1 GHz LO at 0 dBm converts the
+differential RF input from the LNA to a differential 100 MHz IF, which
+drives a 1 kohm, 0.5 pF load. The transconductor is an inductively
+degenerated NMOS pair with a cap_cmim capacitor Cp across gate and source of
+each device, and a switching quad commutates its current into rppd loads. A
+constant-gm bias with start-up feeds every block, and its transconductor
+bias has an enable. For production test, a power detector on the IF and a
+StrongARM comparator judge the IF against a tester threshold, run by a
+SystemVerilog sequencer at 50 MHz. The Gilbert core is drawn in Magic, and
+every receive figure comes from its extracted layout.
 
 ## 1. Block diagram
 
@@ -37,11 +37,11 @@ levels above them, and the sequencer in Icarus through d_cosim. The model
 does not exist yet, so no figure comes from it.
 
 The table gives the main figures of the whole macro at each corner. They
-come from the `signoff run` of the clean-clone CI run of this revision
-(29.1 minutes on 8 cores while a recorded two-tone run shared the machine,
+come from the `signoff run` of the clean-clone CI run of this revision (29.1
+minutes on 8 cores while a recorded two-tone run shared the machine,
 verdicts SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core).
-The detector chain figures come from a run of that bench after its IF
-source was set to 85 ohm (design review, R20).
+The detector chain figures come from a run of that bench after its IF source
+was set to 85 ohm (design review table, section 4, R20).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -94,18 +94,18 @@ the 1 kohm load.
 The dominant IM3 comes from the quad, not from the transconductor, and it
 falls with the ratio of the RF current to the quad's DC current (design
 notes, section 1.16, and `make im3-blocks`). The core current was doubled
-for it, which also made IIP3 at ss_cold pass 0 dBm, with 0.5 dB to spare.
-On the drawn core, Cp of 0.15 pF gives 0.3 to 1.2 dB more IIP3 for 0.5 to
-0.6 dB less gain, and OIP3 moves by 0.7 dB or less either way, so at this
-sizing the technique buys IIP3 mostly by spending gain. On the schematic the Cp sweep (`make cp-sweep`,
-doc/images/im3_cp.png) shows OIP3 rising by 1.6 dB from 0.15 to 0.5 pF
-while the gain falls by 1.5 dB, which the 2 dB gain target at ss_cold does
-not leave room for. The level sweep (`make im3-levels`, schematic) gives an
-IM3 slope of 3.14 with Cp and 3.21 without over -35 to -15 dBm per tone,
-and a fitted intercept of +3.4 dBm with Cp, below the one-level figure at
--30 dBm (design notes, section 1.18). The IIP3 rows of the specification
-are judged on the model, which is not built, so they stand in
-signoff/pending with the transistor figures.
+for it, which also made IIP3 at ss_cold pass 0 dBm, with 0.5 dB to spare. On
+the drawn core, Cp of 0.15 pF gives 0.3 to 1.2 dB more IIP3 for 0.5 to 0.6
+dB less gain, and OIP3 moves by 0.7 dB or less either way, so at this sizing
+the technique buys IIP3 mostly by spending gain. On the schematic the Cp
+sweep (`make cp-sweep`, doc/images/im3_cp.png) shows OIP3 rising by 1.6 dB
+from 0.15 to 0.5 pF while the gain falls by 1.5 dB, which the 2 dB gain
+target at ss_cold does not leave room for. The level sweep (`make
+im3-levels`, schematic) gives an IM3 slope of 3.14 with Cp and 3.21 without
+over -35 to -15 dBm per tone, and a fitted intercept of +3.4 dBm with Cp,
+below the one-level figure at -30 dBm (design notes, section 1.18). The IIP3
+rows of the specification are judged on the model, which is not built, so
+they stand in signoff/pending with the transistor figures.
 
 The crossings of the specification's ranges were run once with each block's
 shortest bench (`make crossings`, doc/records/crossings.txt), on the
@@ -118,13 +118,14 @@ extracted core. Every row was met at each of them.
 | ss_hot_low (ss, 85 C, 1.08 V, wcs) | 3.27 | 0.801 | 2.51 | 5.86 | 22.4 | 4 of 4 with IF, 0 without | 0.174 |
 | ff_cold_wcs (ff, -40 C, 1.32 V, wcs) | 3.53 | 1.091 | 2.06 | 5.87 | 66.2 | 4 of 4 with IF, 0 without | 0.016 |
 
-The IF common mode at ff_hot_low is 0.754 V, the lowest of all runs, just above
-the 0.75 V that the headroom budget asks for at 1.08 V. The self-test bench
-was not run at the crossings, because it is not the shortest bench of any
-block, so the self-test margin there is known only from the detector chain
-(23.3 and 22.4 mV against the 16 mV threshold when hot at 1.08 V, for a
-19 mV IF). With the IF of those crossings the margin is 10 to 12 mV, short
-of the plan's 15 mV, and stands in signoff/pending (design review, R17).
+The IF common mode at ff_hot_low is 0.754 V, the lowest of all runs, just
+above the 0.75 V that the headroom budget asks for at 1.08 V. The self-test
+bench was not run at the crossings, because it is not the shortest bench of
+any block, so the self-test margin there is known only from the detector
+chain (23.3 and 22.4 mV against the 16 mV threshold when hot at 1.08 V, for
+a 19 mV IF). With the IF of those crossings the margin is 10 to 12 mV, short
+of the plan's 15 mV, and stands in signoff/pending (design review table,
+section 4, R17).
 
 ## 3. Use
 
@@ -142,10 +143,10 @@ make test     # everything from source, the tests, the own rule check, then sign
 `make test` runs `signoff run` on each configuration in signoff/: the macro
 (downmixer.toml, kind models) and the drawn core (gilbert_core.toml, kind
 analog, with its DRC, LVS, extraction and one row on the core alone). Each
-run ends with one verdict line. Only a last line of SIGNOFF PASS is a
-sign-off. SIGNOFF OPEN means that everything that failed is on the list of
-open items in signoff/pending, which CI prints first. `.ci/run` installs
-what the run needs and calls `make test`.
+run ends with one verdict line. Only a last line of SIGNOFF PASS is a sign-
+off. SIGNOFF OPEN means that everything that failed is on the list of open
+items in signoff/pending, which CI prints first. `.ci/run` installs what the
+run needs and calls `make test`.
 
 The runs below are too long for CI. Each writes a record under doc/records
 that names its command and commit and keeps what signoff printed.
@@ -178,15 +179,15 @@ The table gives the CPU time of one run at tt on this machine's cores.
 | detector_chain | benches/detector_chain.sp | 16 samples and 6 | 35 (28 CPU s alone at tt) | 30 |
 | im3 | benches/im3.py (two decks in parallel) | 1 | 1070 | 360 |
 
-The seconds are the median time from the first to the last file of each
-run folder in an earlier clean-clone CI run on the drawn core with the same
+The seconds are the median time from the first to the last file of each run
+folder in an earlier clean-clone CI run on the drawn core with the same
 number of simulated devices (19.0 minutes, before the finger merge was
-corrected), where every
-ngspice run had one thread and the machine ran at 7.7 of its 8 cores and
-nothing else, so they stand close to the CPU time of a run. In the CI run
-of section 2 a recorded two-tone run shared the machine, and the same
-medians read about 1.5 times higher. The self-test and the two-tone exceed their caps and
-stand in signoff/pending. Their run limits are 60 and 90 minutes.
+corrected), where every ngspice run had one thread and the machine ran at
+7.7 of its 8 cores and nothing else, so they stand close to the CPU time of
+a run. In the CI run of section 2 a recorded two-tone run shared the
+machine, and the same medians read about 1.5 times higher. The self-test and
+the two-tone exceed their caps and stand in signoff/pending. Their run
+limits are 60 and 90 minutes.
 
 ## 5. Documents
 
