@@ -37,11 +37,9 @@ levels above them, and the sequencer in Icarus through d_cosim. The model
 does not exist yet, so no figure comes from it.
 
 The table gives the main figures of the whole macro at each corner. They
-come from the `signoff run` of the clean-clone CI run of this revision (29.1
-minutes on 8 cores while a recorded two-tone run shared the machine,
-verdicts SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core).
-The detector chain figures come from a run of that bench after its IF source
-was set to 85 ohm (design review table, section 4, R20).
+come from the `signoff run` of the clean-clone CI run of this revision (17.7
+minutes on 8 cores, verdicts SIGNOFF OPEN for the macro and SIGNOFF PASS for
+the drawn core).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -171,23 +169,19 @@ The table gives the CPU time of one run at tt on this machine's cores.
 
 | Bench | Deck or script | Runs in CI | s per run | Cap from the plan (s) |
 |---|---|---|---|---|
-| conversion | benches/conversion.sp | 3 | 70 | 120 |
-| feedthrough | benches/feedthrough.sp | 16 samples | 47 | 90 |
+| conversion | benches/conversion.sp | 3 | 59 | 120 |
+| feedthrough | benches/feedthrough.sp | 16 samples | 43 | 90 |
 | ripple | benches/ripple.sp | 3 + 16 samples | 78 | 120 |
 | startup | benches/startup.sp | 3, and 3 under the planted fault | 4 | 30 |
-| selftest | benches/selftest.sp | 6 | 750 | 300 |
-| detector_chain | benches/detector_chain.sp | 16 samples and 6 | 35 (28 CPU s alone at tt) | 30 |
-| im3 | benches/im3.py (two decks in parallel) | 1 | 1070 | 360 |
+| selftest | benches/selftest.sp | 6 | 666 | 300 |
+| detector_chain | benches/detector_chain.sp | 16 samples and 6 | 32 (28 CPU s alone at tt) | 30 |
+| im3 | benches/im3.py (two decks in parallel) | 1 | 1032 | 360 |
 
 The seconds are the median time from the first to the last file of each run
-folder in an earlier clean-clone CI run on the drawn core with the same
-number of simulated devices (19.0 minutes, before the finger merge was
-corrected), where every ngspice run had one thread and the machine ran at
-7.7 of its 8 cores and nothing else, so they stand close to the CPU time of
-a run. In the CI run of section 2 a recorded two-tone run shared the
-machine, and the same medians read about 1.5 times higher. The self-test and
-the two-tone exceed their caps and stand in signoff/pending. Their run
-limits are 60 and 90 minutes.
+folder in the CI run of section 2, where every ngspice run had one thread
+and the machine ran at 7.7 of its 8 cores and nothing else, so they stand
+close to the CPU time of a run. The self-test and the two-tone exceed their
+caps and stand in signoff/pending. Their run limits are 60 and 90 minutes.
 
 ## 5. Documents
 
