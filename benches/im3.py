@@ -150,7 +150,7 @@ def emf(prf):
 def figures(time, signal, prf):
     """IM3 against the weaker tone, IIP3 and OIP3 by the 3:1 rule, and gain."""
     im3 = spectrum.intermodulation(time, signal, F_IF1, F_IF2)
-    wanted = min(spectrum.tone(time, signal, frequency) for frequency in (F_IF1, F_IF2))
+    wanted = spectrum.weaker_tone(time, signal, F_IF1, F_IF2)
     tone_dbm = 10 * math.log10(wanted ** 2 / (2 * R_LOAD) / 1e-3)
     return {
         "im3_dbc": im3,

@@ -256,28 +256,22 @@ proc mos_unit {cell inst x y finger_w fingers drain gate source {source_blocked 
 # ----------------------------------------------------------------------------
 # From the bottom: RF and source buses, transconductor row, drain and LO
 # buses, quad row, IF buses, load resistors and IF capacitor, supply bus.
-set y 0.0
-foreach net {rf_gn rf_gp src_n src_p} {
-    set bus_y($net) $y
-    set y [expr {$y + $bus_pitch}]
+# Buses from y upwards, one a pitch; returns the base of the row above them.
+proc channel {y nets} {
+    foreach net $nets {
+        set ::bus_y($net) $y
+        set y [expr {$y + $::bus_pitch}]
+    }
+    return [expr {$::bus_y([lindex $nets end]) + $::bus_w / 2.0 + 0.5 + $::tab_drop}]
 }
-set gm_y [expr {$bus_y(src_p) + $bus_w / 2.0 + 0.5 + $tab_drop}]
+
+set gm_y   [channel 0.0 {rf_gn rf_gp src_n src_p}]
 set gm_top [expr {$gm_y + [height $gm_cell]}]
 
-set y [expr {$gm_top + $channel_gap}]
-foreach net {drain_p drain_n lo_gn lo_gp} {
-    set bus_y($net) $y
-    set y [expr {$y + $bus_pitch}]
-}
-set sw_y [expr {$bus_y(lo_gp) + $bus_w / 2.0 + 0.5 + $tab_drop}]
+set sw_y   [channel [expr {$gm_top + $channel_gap}] {drain_p drain_n lo_gn lo_gp}]
 set sw_top [expr {$sw_y + [height $sw_cell]}]
 
-set y [expr {$sw_top + $channel_gap}]
-foreach net {if_p if_n} {
-    set bus_y($net) $y
-    set y [expr {$y + $bus_pitch}]
-}
-set rl_y [expr {$bus_y(if_n) + $bus_w / 2.0 + 0.5 + $tab_drop}]
+set rl_y   [channel [expr {$sw_top + $channel_gap}] {if_p if_n}]
 set rl_top [expr {$rl_y + [height $rl_cell]}]
 set bus_y(vdda) [expr {$rl_top + $tab_drop + 0.5}]
 

@@ -51,7 +51,7 @@ def parse(words):
 
 def merge(text):
     """The netlist with parallel fingers merged, and the number of devices before and after."""
-    groups, order, lines = {}, [], []
+    groups, lines = {}, []
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 6 and words[0][0] in "xX" and words[5].lower() in MODELS:
@@ -59,7 +59,6 @@ def merge(text):
             key = (model.lower(), gate, bulk, frozenset((drain, source)), values["w"], values["l"])
             if key not in groups:
                 groups[key] = {"name": name, "drain": drain, "source": source, "fingers": []}
-                order.append(key)
                 lines.append(key)
             group = groups[key]
             if drain != group["drain"]:
@@ -88,7 +87,7 @@ def merge(text):
         words += [f"{key}={value}" for key, value in extra.items()]
         out.append(" ".join(words))
         devices += 1
-    before = sum(len(groups[key]["fingers"]) for key in order)
+    before = sum(len(group["fingers"]) for group in groups.values())
     if before == 0:
         raise MergeError("no MOS device in the netlist")
     return "\n".join(out) + "\n", before, devices

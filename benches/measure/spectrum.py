@@ -137,12 +137,16 @@ def ripple(table):
             "sideband_high_dbc": db(upper / wanted)}
 
 
+def weaker_tone(time, signal, first, second):
+    """Peak amplitude of the weaker of two tones."""
+    return min(tone(time, signal, frequency) for frequency in (first, second))
+
+
 def intermodulation(time, signal, first, second):
     """IM3 of two IF tones, the larger product against the weaker tone, in dBc."""
     spacing = second - first
-    tones = [tone(time, signal, frequency) for frequency in (first, second)]
     products = [tone(time, signal, frequency) for frequency in (first - spacing, second + spacing)]
-    return db(max(products) / min(tones))
+    return db(max(products) / weaker_tone(time, signal, first, second))
 
 
 def two_tone(first, second):
@@ -150,8 +154,8 @@ def two_tone(first, second):
     def measure(table):
         column = trimmed(table, [first, second, second - first])
         time, signal = column["time"], if_signal(column)
-        wanted = min(tone(time, signal, frequency) for frequency in (first, second))
-        return {"im3_dbc": intermodulation(time, signal, first, second), "tone_mv": 1e3 * wanted}
+        return {"im3_dbc": intermodulation(time, signal, first, second),
+                "tone_mv": 1e3 * weaker_tone(time, signal, first, second)}
     return measure
 
 
