@@ -1,0 +1,220 @@
+// ============================================================================
+// downmixer_model.sv   real-number model of the mixer macro
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+// The ports are those of the transistor macro. vddd and vss carry nothing
+// here, because the model's levels are fitted at each corner's supply.
+/* verilator lint_off UNUSEDSIGNAL */
+module downmixer_model #(
+    parameter real STEP_NS = 0.005
+) (
+    input  real  vdda,
+    input  real  vddd,
+    input  real  vss,
+    input  real  rf_p,
+    input  real  rf_n,
+    input  real  lo_p,
+    input  real  lo_n,
+    output real  if_p,
+    output real  if_n,
+    input  real  thr_p,
+    input  real  thr_n,
+    input  logic clk,
+    input  logic rst_n,
+    input  logic test_en,
+    output logic pass,
+    output logic done
+);
+/* verilator lint_on UNUSEDSIGNAL */
+
+    localparam real PI = 3.14159265358979;
+
+    // ------------------------------------------------------------------------
+    // Fitted parameters
+    // ------------------------------------------------------------------------
+    // Every value comes from the file named by +model_params, which the
+    // fitting bench writes at each corner. The model holds none of its own.
+    real hin;          // RF source (half EMF) to gate-source, V/V
+    real a1;           // transconductor, S
+    real a2;           // transconductor, S/V
+    real a3;           // transconductor, S/V^2
+    real r_if;         // differential IF resistance, ohm
+    real f_if;         // IF pole, Hz
+    real drop_if;      // vdda minus IF common mode with the bias on, V
+    real f_lo;         // LO frequency, Hz
+    real leak;         // LO leakage at the IF, V peak
+    real leak_phase;   // LO leakage phase against the LO input, rad
+    real lo_peak;      // LO input amplitude of the fitting runs, V
+    real k_det;        // detector law, 1/V
+    real det_offset;   // detector output with no IF, V
+    real tau_det;      // detector settling, s
+    real cmp_offset;   // comparator input offset, V
+
+    localparam int PARAMETERS = 15;
+
+    // Icarus mishandles a case statement on strings, so the names are compared
+    // one by one.
+    function automatic int parameter_index(input string name);
+        if (name == "hin")        return 0;
+        if (name == "a1")         return 1;
+        if (name == "a2")         return 2;
+        if (name == "a3")         return 3;
+        if (name == "r_if")       return 4;
+        if (name == "f_if")       return 5;
+        if (name == "drop_if")    return 6;
+        if (name == "f_lo")       return 7;
+        if (name == "leak")       return 8;
+        if (name == "leak_phase") return 9;
+        if (name == "lo_peak")    return 10;
+        if (name == "k_det")      return 11;
+        if (name == "det_offset") return 12;
+        if (name == "tau_det")    return 13;
+        if (name == "cmp_offset") return 14;
+        return -1;
+    endfunction
+
+    task automatic set_parameter(input int index, input real value);
+        case (index)
+            0:  hin        = value;
+            1:  a1         = value;
+            2:  a2         = value;
+            3:  a3         = value;
+            4:  r_if       = value;
+            5:  f_if       = value;
+            6:  drop_if    = value;
+            7:  f_lo       = value;
+            8:  leak       = value;
+            9:  leak_phase = value;
+            10: lo_peak    = value;
+            11: k_det      = value;
+            12: det_offset = value;
+            13: tau_det    = value;
+            default: cmp_offset = value;
+        endcase
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Parameter file
+    // ------------------------------------------------------------------------
+    // One "name value" pair a line, '#' starts a comment. A missing file, an
+    // unknown or repeated name and a missing value all stop the run.
+    string path;
+    bit    loaded = 1'b0;
+
+    initial begin : read_parameters
+        int    file, fields, count, index;
+        string line, name;
+        real   value;
+        bit    seen [PARAMETERS];
+
+        if (!$value$plusargs("model_params=%s", path))
+            $fatal(1, "downmixer_model: no +model_params=FILE");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "downmixer_model: cannot open %s", path);
+
+        count = 0;
+        while (!$feof(file)) begin
+            line = "";
+            void'($fgets(line, file));
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+            fields = $sscanf(line, "%s %f", name, value);
+            if (fields != 2)
+                $fatal(1, "downmixer_model: %s: unreadable line: %s", path, line);
+            index = parameter_index(name);
+            if (index < 0)
+                $fatal(1, "downmixer_model: %s: unknown parameter %s", path, name);
+            if (seen[index])
+                $fatal(1, "downmixer_model: %s: %s given twice", path, name);
+            set_parameter(index, value);
+            seen[index] = 1'b1;
+            count++;
+        end
+        $fclose(file);
+
+        if (count != PARAMETERS)
+            $fatal(1, "downmixer_model: %s: %0d of %0d parameters", path, count, PARAMETERS);
+        if (r_if <= 0.0 || f_if <= 0.0 || f_lo <= 0.0 || tau_det <= 0.0 || lo_peak <= 0.0)
+            $fatal(1, "downmixer_model: %s: r_if, f_if, f_lo, tau_det and lo_peak must be positive", path);
+        loaded = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+    logic gm_en;
+    logic cmp_clk;
+    logic cmp_out;
+
+    sequencer control (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .test_en (test_en),
+        .cmp_out (cmp_out),
+        .gm_en   (gm_en),
+        .cmp_clk (cmp_clk),
+        .pass    (pass),
+        .done    (done)
+    );
+
+    // ------------------------------------------------------------------------
+    // Signal path
+    // ------------------------------------------------------------------------
+    // x = hin v_rf, i = a1 x + a2 x^2 + a3 x^3 on each half of the pair, the
+    // quad multiplies by the sign of the LO, and one pole at f_if forms
+    // v_if = r_if i_if. The leakage L cos(w_LO t + phi) is built from the LO
+    // input and its derivative.
+    real x, current, commutated, v_if, v_leak, lo_now, lo_before, lo_slope;
+    real square, detector, alpha_if, alpha_det, step_s;
+
+    function automatic real half_current(input real gate);
+        return a1 * gate + a2 * gate * gate + a3 * gate * gate * gate;
+    endfunction
+
+    initial begin
+        v_if      = 0.0;
+        square    = 0.0;
+        detector  = 0.0;
+        lo_before = 0.0;
+        if_p      = 0.0;
+        if_n      = 0.0;
+    end
+
+    always #(STEP_NS) begin
+        if (loaded) begin
+            step_s    = STEP_NS * 1e-9;
+            alpha_if  = 1.0 - $exp(-2.0 * PI * f_if * step_s);
+            alpha_det = 1.0 - $exp(-step_s / tau_det);
+
+            x          = hin * (rf_p - rf_n);
+            current    = gm_en ? half_current(x / 2.0) - half_current(-x / 2.0) : 0.0;
+            lo_now     = lo_p - lo_n;
+            commutated = (lo_now >= 0.0) ? current : -current;
+            v_if       = v_if + alpha_if * (r_if * commutated - v_if);
+
+            lo_slope  = (lo_now - lo_before) / step_s;
+            lo_before = lo_now;
+            v_leak    = leak / lo_peak * ($cos(leak_phase) * lo_now
+                      + $sin(leak_phase) * lo_slope / (2.0 * PI * f_lo));
+
+            if_p = vdda - (gm_en ? drop_if : 0.0) + (v_if + v_leak) / 2.0;
+            if_n = vdda - (gm_en ? drop_if : 0.0) - (v_if + v_leak) / 2.0;
+
+            square   = square + alpha_det * ((if_p - if_n) * (if_p - if_n) - square);
+            detector = k_det * square + det_offset;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Comparator
+    // ------------------------------------------------------------------------
+    // Decides on the rising strobe, as the StrongARM latch does, and holds
+    // its decision until the next strobe.
+    always_ff @(posedge cmp_clk or negedge rst_n) begin
+        if (!rst_n) cmp_out <= 1'b0;
+        else        cmp_out <= (detector - (thr_p - thr_n) > cmp_offset);
+    end
+
+endmodule
