@@ -37,6 +37,12 @@ let margin_on_mv  = 1e3 * ((det_on - detn_on) - (thr_v - thrn_v))
 let margin_off_mv = 1e3 * ((det_off - detn_off) - (thr_v - thrn_v))
 echo "margin_on_mv = $&margin_on_mv"
 echo "margin_off_mv = $&margin_off_mv"
+
+* waveform for the datasheet's plot
+set wr_vecnames
+set wr_singlescale
+wrdata selftest.txt v(xdut.gm_en) v(xdut.cmp_clk) v(xdut.xanalog.det_p) v(xdut.xanalog.det_n)
++ v(thr_p) v(thr_n) v(pass) v(done)
 if done_v gt vddd_v / 2
   let pass_bit = pass_v gt vddd_v / 2
   echo "done = 1"

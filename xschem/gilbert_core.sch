@@ -75,7 +75,7 @@ N 480 -100 720 -100 {lab=drain_n}
 C {lab_wire.sym} 60 -100 0 0 {name=l9 lab=drain_p}
 C {lab_wire.sym} 540 -100 0 0 {name=l10 lab=drain_n}
 
-T {transconductor} 300 -60 0 0 0.3 0.3 {}
+T {transconductor} 300 10 0 0 0.3 0.3 {}
 N 120 -100 120 -50 {lab=drain_p}
 N 600 -100 600 -50 {lab=drain_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -20 0 0 {name=M1 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
