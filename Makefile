@@ -16,7 +16,7 @@ RULES_GDS ?= build/layout/gilbert_core.gds
 RULES_TOP ?=
 
 .PHONY: all build netlists rtl layout extracted pytest rules test crossings im3-blocks \
-        im3-levels cp-sweep im3-corners clean
+        im3-levels cp-sweep im3-corners plots clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -140,6 +140,16 @@ cp-sweep: build
 
 im3-corners: build
 	$(call sweep,im3-corners,im3_corners,--corner $(IM3_CORNERS),corners,$(IM3_CORNERS))
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+# Read from the last whole sign-off run (make test) and the committed
+# records. They need matplotlib, cairosvg and Pillow.
+PLOT_RUN ?= build/signoff/downmixer
+
+plots:
+	python3 benches/measure/datasheet_plots.py --run $(PLOT_RUN)
 
 clean:
 	rm -rf build
