@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RULES_GDS ?= build/layout/gilbert_core.gds
 RULES_TOP ?=
 
-.PHONY: all build netlists rtl layout extracted pytest rules test crossings im3-blocks \
+.PHONY: all build netlists rtl layout extracted flow pytest rules test crossings im3-blocks \
         im3-levels cp-sweep im3-corners clean
 
 all: build
@@ -44,6 +44,13 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -DCOSIM -s sequencer_cosim -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Sequencer through OpenROAD
+# ----------------------------------------------------------------------------
+# The sign-off run calls the same script as its flow bench.
+flow:
+	flow/run.sh build/flow
 
 # ----------------------------------------------------------------------------
 # Layout of the Gilbert core

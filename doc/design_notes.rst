@@ -313,3 +313,13 @@ The Cp sweep on the schematic (make cp-sweep) gives the best OIP3 at 0.5 pF
 there, which by the same spread between corners would leave about 1.7 dB
 at ss_cold on the drawn core, below the 2 dB target,
 so Cp stays at 0.15 pF.
+
+1.19 Sequencer core narrower than the power grid
+------------------------------------------------
+
+The first floorplan of the sequencer was sized by a core utilization of
+45 %, which gave a core 53.28 um wide. The platform's stock grid places its
+TopMetal1 straps 13.6 um into the core with 40 um of total strap width, so
+pdngen stopped with PDN-0185 before placement. The die is now fixed at
+96 um by 96 um with a core of 126 sites by 16 rows (60.48 um by 60.48 um),
+which the grid fits and the cells fill to about 40 %.

@@ -1,7 +1,10 @@
 # ============================================================================
-# conftest.py   import path for the bench measurement scripts
+# conftest.py   import paths for the bench and flow scripts
 # ============================================================================
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "measure"))
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+sys.path.insert(0, os.path.join(ROOT, "benches", "measure"))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
