@@ -37,12 +37,6 @@ let margin_on_mv  = 1e3 * ((det_on - detn_on) - (thr_v - thrn_v))
 let margin_off_mv = 1e3 * ((det_off - detn_off) - (thr_v - thrn_v))
 echo "margin_on_mv = $&margin_on_mv"
 echo "margin_off_mv = $&margin_off_mv"
-
-* waveform for the datasheet's plot
-set wr_vecnames
-set wr_singlescale
-wrdata selftest.txt v(xdut.gm_en) v(xdut.cmp_clk) v(xdut.xanalog.det_p) v(xdut.xanalog.det_n)
-+ v(thr_p) v(thr_n) v(pass) v(done)
 if done_v gt vddd_v / 2
   let pass_bit = pass_v gt vddd_v / 2
   echo "done = 1"
@@ -50,5 +44,21 @@ if done_v gt vddd_v / 2
 else
   echo "selftest: done is low at 770 ns, so no pass bit is read"
 end
+
+* waveform for the datasheet's plot, on a 0.2 ns grid to keep it small
+setplot new
+compose time start=0 stop=780n step=0.2n
+setscale time
+let gm_en   = interpolate(tran1.v(xdut.gm_en))
+let cmp_clk = interpolate(tran1.v(xdut.cmp_clk))
+let det_p   = interpolate(tran1.v(xdut.xanalog.det_p))
+let det_n   = interpolate(tran1.v(xdut.xanalog.det_n))
+let thr_p   = interpolate(tran1.v(thr_p))
+let thr_n   = interpolate(tran1.v(thr_n))
+let pass    = interpolate(tran1.v(pass))
+let done    = interpolate(tran1.v(done))
+set wr_vecnames
+set wr_singlescale
+wrdata selftest.txt gm_en cmp_clk det_p det_n thr_p thr_n pass done
 .endc
 .end

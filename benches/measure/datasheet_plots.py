@@ -145,18 +145,16 @@ def plot_selftest(table, path):
     time = table["time"] * 1e9
     figure, (logic, analog) = plt.subplots(2, 1, figsize=(7.0, 4.2), dpi=100, sharex=True,
                                            gridspec_kw={"height_ratios": [1, 1.3]})
-    traces = (("v(xdut.gm_en)", "gm_en"), ("v(xdut.cmp_clk)", "cmp_clk"),
-              ("v(done)", "done"), ("v(pass)", "pass"))
-    for offset, (name, label) in enumerate(traces):
+    for offset, name in enumerate(("gm_en", "cmp_clk", "done", "pass")):
         swing = max(float(np.max(table[name])), 1e-3)
         logic.plot(time, table[name] / swing * 0.8 + 1.2 * offset, linewidth=0.8)
-        logic.text(-5, 1.2 * offset + 0.3, label, ha="right", fontsize=8)
+        logic.text(-5, 1.2 * offset + 0.3, name, ha="right", fontsize=8)
     logic.set_yticks([])
     logic.set_xlim(time[0], time[-1])
     logic.set_title("Self-test with RF at -30 dBm, tt, transistors with the sequencer", fontsize=9)
 
-    detector = 1e3 * (table["v(xdut.xanalog.det_p)"] - table["v(xdut.xanalog.det_n)"])
-    threshold = 1e3 * (table["v(thr_p)"] - table["v(thr_n)"])
+    detector = 1e3 * (table["det_p"] - table["det_n"])
+    threshold = 1e3 * (table["thr_p"] - table["thr_n"])
     analog.plot(time, detector, linewidth=0.8, label="det_p - det_n")
     analog.plot(time, threshold, linewidth=0.8, linestyle="--", label="thr_p - thr_n")
     analog.set_xlabel("Time (ns)")
@@ -216,9 +214,8 @@ def main(argv=None):
         two_tone = spectrum.load(os.path.join(spec, "im3", "tt", "im3_cp.txt"), ["v(if_p)", "v(if_n)"])
         frequency, amplitude = if_spectrum(two_tone)
         waveform = spectrum.load(os.path.join(selftest, "selftest.txt"),
-                                 ["v(xdut.gm_en)", "v(xdut.cmp_clk)", "v(pass)", "v(done)",
-                                  "v(xdut.xanalog.det_p)", "v(xdut.xanalog.det_n)",
-                                  "v(thr_p)", "v(thr_n)"])
+                                 ["gm_en", "cmp_clk", "pass", "done", "det_p", "det_n",
+                                  "thr_p", "thr_n"])
     except (PlotError, MeasureError, SweepError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
