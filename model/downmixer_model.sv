@@ -162,12 +162,25 @@ module downmixer_model #(
     // ------------------------------------------------------------------------
     // Signal path
     // ------------------------------------------------------------------------
-    // x = hin v_rf, i = a1 x + a2 x^2 + a3 x^3 on each half of the pair, the
-    // quad multiplies by the sign of the LO, and one pole at f_if forms
-    // v_if = r_if i_if. The leakage L cos(w_LO t + phi) is built from the LO
-    // input and its derivative.
-    real x, current, commutated, v_if, v_leak, lo_now, lo_before, lo_slope;
-    real square, detector, alpha_if, alpha_det, step_s;
+    // x = hin v_rf, i = a1 u + a2 u^2 + a3 u^3 on each half of the pair with
+    // u = +-x/2, the quad multiplies by the sign of the LO, and one pole at
+    // f_if forms v_if. Each load carries one side's current, so the
+    // differential IF is r_if times half the differential current.
+    //
+    // The sign is averaged over each step, with the zero crossing placed by
+    // linear interpolation, and scaled back by the average's loss at f_lo.
+    // A sign sampled every 5 ps aliases the LO harmonics onto a 100 MHz
+    // grid, and the one at 5.3 GHz (-58 dBc) mixes the 5.201 GHz tone onto
+    // the 99 MHz IM3 bin. The averaged sign leaves that spur near -112 dBc.
+    //
+    // The leakage L sin(w_LO t + phi), for an LO input of lo_peak sin(w_LO t),
+    // is built from the LO input and its slope. The slope is a difference
+    // over the last step, which belongs half a step back, so the LO value is
+    // taken at the same mid-point, both are scaled by their sampled-sine
+    // factors and the phase is advanced by the half step. The leakage is
+    // then exact at f_lo.
+    real x, current, commutated, v_if, v_leak, lo_now, lo_before, lo_middle, lo_quadrature;
+    real lo_sign, crossing, square, detector, alpha_if, alpha_det, step_s, half_turn;
 
     function automatic real half_current(input real gate);
         return a1 * gate + a2 * gate * gate + a3 * gate * gate * gate;
@@ -187,17 +200,24 @@ module downmixer_model #(
             step_s    = STEP_NS * 1e-9;
             alpha_if  = 1.0 - $exp(-2.0 * PI * f_if * step_s);
             alpha_det = 1.0 - $exp(-step_s / tau_det);
+            half_turn = PI * f_lo * step_s;
 
-            x          = hin * (rf_p - rf_n);
-            current    = gm_en ? half_current(x / 2.0) - half_current(-x / 2.0) : 0.0;
-            lo_now     = lo_p - lo_n;
-            commutated = (lo_now >= 0.0) ? current : -current;
-            v_if       = v_if + alpha_if * (r_if * commutated - v_if);
+            x       = hin * (rf_p - rf_n);
+            current = gm_en ? half_current(x / 2.0) - half_current(-x / 2.0) : 0.0;
+            lo_now  = lo_p - lo_n;
+            lo_sign = (lo_now >= 0.0) ? 1.0 : -1.0;
+            if ((lo_now >= 0.0) != (lo_before >= 0.0)) begin
+                crossing = lo_before / (lo_before - lo_now);
+                lo_sign  = lo_sign * (1.0 - 2.0 * crossing);
+            end
+            commutated = current * lo_sign * half_turn / $sin(half_turn);
+            v_if       = v_if + alpha_if * (0.5 * r_if * commutated - v_if);
 
-            lo_slope  = (lo_now - lo_before) / step_s;
-            lo_before = lo_now;
-            v_leak    = leak / lo_peak * ($cos(leak_phase) * lo_now
-                      + $sin(leak_phase) * lo_slope / (2.0 * PI * f_lo));
+            lo_middle     = 0.5 * (lo_now + lo_before) / $cos(half_turn);
+            lo_quadrature = 0.5 * (lo_now - lo_before) / $sin(half_turn);
+            lo_before     = lo_now;
+            v_leak        = leak / lo_peak * ($cos(leak_phase + half_turn) * lo_middle
+                          + $sin(leak_phase + half_turn) * lo_quadrature);
 
             if_p = vdda - (gm_en ? drop_if : 0.0) + (v_if + v_leak) / 2.0;
             if_n = vdda - (gm_en ? drop_if : 0.0) - (v_if + v_leak) / 2.0;
