@@ -16,7 +16,7 @@ RULES_GDS ?= build/layout/gilbert_core.gds
 RULES_TOP ?=
 
 .PHONY: all build netlists rtl layout extracted pytest rules test crossings im3-blocks \
-        im3-levels cp-sweep im3-corners clean
+        im3-levels cp-sweep im3-corners model clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -140,6 +140,16 @@ cp-sweep: build
 
 im3-corners: build
 	$(call sweep,im3-corners,im3_corners,--corner $(IM3_CORNERS),corners,$(IM3_CORNERS))
+
+# ----------------------------------------------------------------------------
+# Model fit at the three corners, outside CI
+# ----------------------------------------------------------------------------
+# One corner at a time, because each run of the bench holds three ngspice.
+MODEL_CORNERS := tt,ss_cold,ff_hot
+MODEL_RECORD  := doc/records/model_corners.txt
+
+model: build
+	benches/record.sh model $(MODEL_RECORD) $(CONFIG) "model --corner $(MODEL_CORNERS) -j 1"
 
 clean:
 	rm -rf build

@@ -191,7 +191,7 @@ def detector_fit(folder):
     return {"k_det": k_det, "det_offset": offset, "tau_det": tau}, residual, outputs
 
 
-def transistor_fit(folder, netlist_text):
+def transistor_fit(folder, netlist_text, cap_scale=1.0):
     low = receive_table(folder, "low", [spectrum.F_IF, spectrum.F_RF, spectrum.F_LO])
     high = receive_table(folder, "high", [spectrum.F_IF, spectrum.F_RF, spectrum.F_LO])
     check = receive_table(folder, "check", [spectrum.F_IF, spectrum.F_RF, spectrum.F_LO])
@@ -203,7 +203,7 @@ def transistor_fit(folder, netlist_text):
     current = fit.core_current(off)
     drop = fit.if_drop(off)
     r_if = fit.if_resistance(drop, current)
-    shunt = fit.if_shunt_capacitance(netlist_text)
+    shunt = cap_scale * fit.if_shunt_capacitance(netlist_text)
     f_if = fit.if_pole(r_if, shunt)
 
     gates = [hin * fit.source_amplitude(table) for table in (low, high)]
@@ -301,7 +301,7 @@ def bench():
     run_jobs(jobs, folder)
 
     # fit
-    parameters, info = transistor_fit(folder, netlist_text)
+    parameters, info = transistor_fit(folder, netlist_text, fit.cap_corner(open(header).read()))
     parameter_file = os.path.join(folder, "model_params.txt")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     fit.write_parameters(parameter_file, parameters,

@@ -313,3 +313,28 @@ The Cp sweep on the schematic (make cp-sweep) gives the best OIP3 at 0.5 pF
 there, which by the same spread between corners would leave about 1.7 dB
 at ss_cold on the drawn core, below the 2 dB target,
 so Cp stays at 0.15 pF.
+
+1.19 Model IM3 from the sampled LO sign
+---------------------------------------
+
+The first model bench at tt gave the model an IM3 of -56.1 dBc at both 1 MHz
+and 20 MHz spacing, where its own cubic gives -71.1 dBc, and a scratch run of
+the model with a3 set to 0 still showed it. The LO sign, sampled every
+5 ps, repeats every 10 ns, so its harmonics alias onto a 100 MHz grid. The
+alias at 5.3 GHz lies at -58 dBc and mixes the 5.201 GHz tone onto 99 MHz,
+the IM3 bin. The sign is now averaged over each step, with the zero
+crossing placed by linear interpolation, and its fundamental is scaled back
+to that of a square wave. The alias at 5.3 GHz then falls to about
+-112 dBc, and the model's IM3 at tt lies within 0.01 dB of the cubic
+(-71.07 dBc against -71.08 dBc).
+
+1.20 Model IF scale
+-------------------
+
+The model first formed v_if as r_if times the differential current
+i_p - i_n, with r_if the differential resistance 2 RL || 1 kohm. Each load
+carries one side's current, so the differential IF is r_if times half that
+current, and a fit to the first form returns half the transconductance of
+an input device. The model now uses r_if / 2, and the fit at tt gives a1 of
+26.3 mS at 2.62 mA, near the 29.0 mS of gm at 2.35 mA in the operating
+point of the gain budget.

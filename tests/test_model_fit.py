@@ -209,6 +209,19 @@ def test_shunt_capacitance_from_core_only():
     assert fit.if_shunt_capacitance(cells()) == pytest.approx(SHUNT, rel=1e-9)
 
 
+@pytest.mark.parametrize("corner, scale", [("cap_typ", 1.0), ("cap_bcs", 0.9), ("cap_wcs", 1.1)])
+def test_cap_corner_from_header(corner, scale):
+    header = ("* ss_cold\n.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs\n"
+              f".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {corner}\n")
+    assert fit.cap_corner(header) == scale
+
+
+@pytest.mark.parametrize("header", ["* no corner\n.temp 27\n", ".lib /x/cornerCAP.lib cap_odd\n"])
+def test_header_without_cap_corner_fails(header):
+    with pytest.raises(MeasureError):
+        fit.cap_corner(header)
+
+
 def test_core_without_shunt_fails():
     text = cells().replace("X20 if_n if_p cap_cmim", "X20 if_n drain_p cap_cmim")
     with pytest.raises(MeasureError):

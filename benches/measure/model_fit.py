@@ -17,9 +17,11 @@ R_LOAD = 1e3
 C_LOAD = 0.5e-12
 CORE   = "gilbert_core"
 
-# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge
-CMIM_AREA = 1.5e-15
-CMIM_EDGE = 0.04e-15
+# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge at typical, 10 %
+# lower at bcs and 10 % higher at wcs
+CMIM_AREA   = 1.5e-15
+CMIM_EDGE   = 0.04e-15
+CMIM_CORNER = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
 
 # Order and units of the model's parameter file
 PARAMETERS = (
@@ -162,6 +164,14 @@ def if_shunt_capacitance(netlist):
     if not found:
         raise MeasureError(f"{CORE} holds no cap_cmim between if_p and if_n")
     return total
+
+
+def cap_corner(header):
+    """Scale of cap_cmim at the corner that the header's cornerCAP.lib call names."""
+    found = re.findall(r"^\s*\.lib\s+\S*cornerCAP\.lib\s+(\S+)", header, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1 or found[0].lower() not in CMIM_CORNER:
+        raise MeasureError(f"header names no single known cap_cmim corner: {found}")
+    return CMIM_CORNER[found[0].lower()]
 
 
 def if_pole(resistance, shunt):
