@@ -145,11 +145,19 @@ im3-corners: build
 # Model fit at the three corners, outside CI
 # ----------------------------------------------------------------------------
 # One corner at a time, because each run of the bench holds three ngspice.
+# signoff's summary line shortens the printout, so every figure of each
+# corner is added to the record from the bench's own log.
 MODEL_CORNERS := tt,ss_cold,ff_hot
 MODEL_RECORD  := doc/records/model_corners.txt
+MODEL_RUNS    := build/signoff/records/model_corners/model/spec/model
 
 model: build
-	benches/record.sh model $(MODEL_RECORD) $(CONFIG) "model --corner $(MODEL_CORNERS) -j 1"
+	benches/record.sh model $(MODEL_RECORD) $(CONFIG) \
+	  "model --corner $(MODEL_CORNERS) -j 1"
+	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	  echo; echo "## Every figure at $$corner"; \
+	  grep ' = ' $(MODEL_RUNS)/$$corner/command.log || exit 1; \
+	done >> $(MODEL_RECORD)
 
 clean:
 	rm -rf build

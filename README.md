@@ -33,8 +33,9 @@ The signal path and the test loop are shown below.
 The figures come from ngspice on transistors: the drawn gilbert_core from
 its Magic extraction (capacitance only, parallel fingers merged), the other
 leaves from their xschem schematics with estimated wire loads, the SPICE
-levels above them, and the sequencer in Icarus through d_cosim. The model
-does not exist yet, so no figure comes from it.
+levels above them, and the sequencer in Icarus through d_cosim. The IIP3
+rows of the specification are judged on the real-number model, fitted at
+each corner to that same macro, and those figures say so.
 
 The table gives the main figures of the whole macro at each corner. They
 come from the `signoff run` of the clean-clone CI run of this revision (17.7
@@ -101,9 +102,24 @@ from 0.15 to 0.5 pF while the gain falls by 1.5 dB, which the 2 dB gain
 target at ss_cold does not leave room for. The level sweep (`make
 im3-levels`, schematic) gives an IM3 slope of 3.14 with Cp and 3.21 without
 over -35 to -15 dBm per tone, and a fitted intercept of +3.4 dBm with Cp,
-below the one-level figure at -30 dBm (design notes, section 1.18). The IIP3
-rows of the specification are judged on the model, which is not built, so
-they stand in signoff/pending with the transistor figures.
+below the one-level figure at -30 dBm (design notes, section 1.18).
+
+The IIP3 rows are judged on the real-number model, which the model bench
+fits at each corner to the whole macro with the extracted core and runs in
+Icarus and Verilator (model chapter). The table gives its figures from the
+model record (`make model`).
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| IIP3, model, 5.200 and 5.201 GHz (dBm) | at least -3, stretch +3 at tt | +5.53 | +4.61 | +5.88 |
+| Model gain error at -30 dBm (dB) | at most 1 | 0.001 | 0.0002 | 0.0001 |
+| IIP3, transistors, 5.200 and 5.220 GHz (dBm) | information | +2.4 | -1.9 | +5.1 |
+
+Against the transistors at the specification's tones (+7.2, +0.5 and +6.7
+dBm above), the model reads 1.7 dB low at tt, 4.1 dB high at ss_cold and
+0.8 dB low at ff_hot. Its cubic is fitted to single-tone compression, which
+the quad's IM3 barely shows, and it has no memory of the beat frequency
+(model chapter, section 4).
 
 The crossings of the specification's ranges were run once with each block's
 shortest bench (`make crossings`, doc/records/crossings.txt), on the
@@ -156,6 +172,7 @@ that names its command and commit and keeps what signoff printed.
 | make im3-corners | the two-tone at tt, ss_cold and ff_hot, with and without Cp | im3_corners.txt |
 | make im3-levels | the two-tone from -35 to -15 dBm per tone at tt | im3_levels.txt |
 | make cp-sweep | the two-tone at tt with Cp from 0 to 1.5 pF, and its plot | cp_sweep.txt |
+| make model | the model bench at tt, ss_cold and ff_hot, one at a time | model_corners.txt |
 
 `make layout` draws the core (build/layout/gilbert_core.gds, never
 committed) and its picture, doc/images/gilbert_core_layout.png. `make rules`
@@ -176,17 +193,22 @@ The table gives the CPU time of one run at tt on this machine's cores.
 | selftest | benches/selftest.sp | 6 | 666 | 300 |
 | detector_chain | benches/detector_chain.sp | 16 samples and 6 | 32 (28 CPU s alone at tt) | 30 |
 | im3 | benches/im3.py (two decks in parallel) | 1 | 1032 | 360 |
+| model | benches/model.py (six decks, three at a time, and the model) | 3, and 3 under the planted fault | 287 | 360 |
 
 The seconds are the median time from the first to the last file of each run
 folder in the CI run of section 2, where every ngspice run had one thread
 and the machine ran at 7.7 of its 8 cores and nothing else, so they stand
 close to the CPU time of a run. The self-test and the two-tone exceed their
 caps and stand in signoff/pending. Their run limits are 60 and 90 minutes.
+The model bench's figure is the CPU time that it prints itself (cpu_s) at
+tt in the model record, since it holds three ngspice at once.
 
 ## 5. Documents
 
 The documents in doc/ are the gain budget, the design review table (the
 faults found in the plan and in the first whole-macro revision, with the
-test or run that covers each) and the design notes (the failures met in
-design with their fixes, and the linearity attempts). doc/records holds the
+test or run that covers each), the design notes (the failures met in
+design with their fixes, and the linearity attempts) and the model chapter
+(the real-number model's equations, its fit, its figures at the corners
+and the limits of its polynomial). doc/records holds the
 recorded runs, and doc/images the layout and the Cp sweep plot.
