@@ -466,6 +466,8 @@ The fault replica_sized_as_m1 draws MN5, the replica of M1 in bias_gen,
 at M1's own size (192 um in 48 fingers) in place of a sixteenth of it.
 Each input device then runs at 0.19 mA at ss_cold and 0.31 mA at tt, the
 gain expands by 3.6 and 1.8 dB from -40 to -10 dBm, and iip3_dbm falls to
--7.1 dBm at ss_cold and -3.6 dBm at tt, both below the -3 dBm limit
-(model bench on patched copies of commit f224eba). The transistors give
--8.2 and -4.0 dBm at 20 MHz spacing there.
+-7.1 dBm at ss_cold and -3.6 dBm at tt, both below the -3 dBm limit. The
+transistors give -8.2 and -4.0 dBm at 20 MHz spacing there. These come
+from the model bench on patched copies of the tree, at commit 7e94609 for
+ss_cold, and for tt one commit earlier, before the IF shunt cap took its
+corner scale, which is 1.0 at tt.
