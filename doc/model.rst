@@ -469,5 +469,5 @@ gain expands by 3.6 and 1.8 dB from -40 to -10 dBm, and iip3_dbm falls to
 -7.1 dBm at ss_cold and -3.6 dBm at tt, both below the -3 dBm limit. The
 transistors give -8.2 and -4.0 dBm at 20 MHz spacing there. These come
 from the model bench on patched copies of the tree, at commit 7e94609 for
-ss_cold, and for tt one commit earlier, before the IF shunt cap took its
+ss_cold, and for tt at commit 6e4784f, before the IF shunt cap took its
 corner scale, which is 1.0 at tt.
