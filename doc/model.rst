@@ -41,7 +41,7 @@ IF tone of
 
    A_if = (2 / pi) (r_if / 2) |H(f_IF)| (a1 X + (3/16) a3 X^3),   |H(f)| = 1 / sqrt(1 + (f / f_if)^2)
 
-and two tones of X each give IM3 of (3/16) |a3| X^2 / a1 against either
+and two tones of X each give IM3 of ``(3/16) |a3| X^2 / a1`` against either
 tone. The even term cancels in i_diff. With gm_en at 0 the current and
 drop_if are zero, so if_p and if_n sit at vdda with the leakage alone.
 
@@ -242,7 +242,7 @@ the runs below.
 
 IM3 is the larger product against the weaker tone by single-bin DFT, and
 IIP3 is Prf - IM3 / 2. iip3_dbm is the lower IIP3 of the two simulators
-and cg_error_db the larger of their |cg_model_db - cg_tran_db|. The bench
+and cg_error_db the larger of their ``|cg_model_db - cg_tran_db|``. The bench
 also prints each simulator's figures, the transistor figures and the fitted
 parameters for information. It exits non-zero when a simulation fails,
 when a figure can't be computed, and when Icarus and Verilator differ by
