@@ -211,7 +211,18 @@ def transistor_fit(folder, netlist_text, cap_scale=1.0):
     if min(amplitudes) < IF_FLOOR:
         raise MeasureError(f"IF of {1e6 * min(amplitudes):.3g} uV is no converted tone")
     currents = [fit.if_current(amplitude, r_if, f_if) for amplitude in amplitudes]
-    a1, a3 = fit.polynomial(gates, currents)
+    im3_wide, iip3_wide = fit.two_tone(wide["time"], spectrum.if_signal(wide), spectrum.F_IF,
+                                       F_WIDE - spectrum.F_LO, TWO_TONE)
+
+    # Single-tone compression hardly shows the quad's IM3, and a cubic fitted
+    # to it read 4.1 dB of IIP3 above the transistors at ss_cold. The cubic's
+    # size therefore comes from the shortest two-tone, whose IM3 the
+    # transistors show at or above that of the specification's tones, and
+    # compression gives only its sign.
+    compressive = currents[1] / gates[1] < currents[0] / gates[0]
+    a1, a3 = fit.cubic_from_two_tone(gates[0], currents[0], hin * fit.emf(TWO_TONE) / 2,
+                                     im3_wide, compressive)
+    a1_compression, a3_compression = fit.polynomial(gates, currents)
     leak, leak_phase, lo_peak = fit.leakage(off)
     detector, residual, outputs = detector_fit(folder)
 
@@ -219,8 +230,6 @@ def transistor_fit(folder, netlist_text, cap_scale=1.0):
                   "drop_if": drop, "f_lo": spectrum.F_LO, "leak": leak, "leak_phase": leak_phase,
                   "lo_peak": lo_peak, "cmp_offset": 0.0, **detector}
 
-    im3_wide, iip3_wide = fit.two_tone(wide["time"], spectrum.if_signal(wide), spectrum.F_IF,
-                                       F_WIDE - spectrum.F_LO, TWO_TONE)
     # The cubic that gives the transistors' IM3 at -30 dBm per tone would
     # compress a single tone 10 dB higher by 100 times that IM3 ratio.
     cubic_share = 100 * 10 ** (im3_wide / 20)
@@ -231,6 +240,11 @@ def transistor_fit(folder, netlist_text, cap_scale=1.0):
         "cg_tran_m40_db": fit.conversion_gain(low),
         "cg_tran_m10_db": fit.conversion_gain(high),
         "compression_tran_db": fit.conversion_gain(high) - fit.conversion_gain(low),
+        "compression_model_db": 20 * math.log10(
+            (1 + 3 / 16 * a3 / a1 * gates[1] ** 2) / (1 + 3 / 16 * a3 / a1 * gates[0] ** 2)),
+        "a3_compression_ms_per_v2": 1e3 * a3_compression,
+        "iip3_compression_dbm": TWO_TONE - fit.cubic_im3(a1_compression, a3_compression,
+                                                         hin * fit.emf(TWO_TONE) / 2) / 2,
         "compression_im3_db": 20 * math.log10(1 - cubic_share),
         "im3_wide_tran_dbc": im3_wide,
         "iip3_wide_tran_dbm": iip3_wide,

@@ -48,7 +48,7 @@ drop_if are zero, so if_p and if_n sit at vdda with the leakage alone.
 The LO sign is averaged over each step, with the zero crossing placed by
 linear interpolation, and its fundamental is scaled back to that of a
 square wave. A sign sampled every 5 ps aliases its harmonics onto the IM3
-bins (design notes, section 1.19). The leakage is built from the LO input
+bins (design notes, section 1.20). The leakage is built from the LO input
 and its slope over the step, both taken at the middle of the step, so it is
 exact at f_lo.
 

@@ -39,6 +39,9 @@ F_IF       = 1 / (2 * math.pi * R_IF * (SHUNT + 0.5e-12))
 
 STEP = 5e-12
 
+# IM3 of the cubic at -30 dBm per tone, the larger of the two products
+WIDE_IM3 = fit.cubic_im3(A1, A3, HIN * fit.emf(-30) / 2)
+
 
 def cells():
     return open(os.path.join(CASES, "model_cells.spice")).read()
@@ -102,7 +105,8 @@ def detector_columns(tau=TAU_DET, ripple=2e-3):
 
 def write_runs(folder, skip=()):
     wide_tones = [(100e6, if_peak(-30)), (120e6, if_peak(-30)),
-                  (80e6, if_peak(-30) * 10 ** (-67 / 20)), (140e6, if_peak(-30) * 10 ** (-65 / 20))]
+                  (80e6, if_peak(-30) * 10 ** ((WIDE_IM3 - 2) / 20)),
+                  (140e6, if_peak(-30) * 10 ** (WIDE_IM3 / 20))]
     runs = {
         "low": receive_columns(-40),
         "high": receive_columns(-10),
@@ -160,8 +164,10 @@ def test_detector_recovered(fitted):
 def test_transistor_figures(fitted):
     _, info = fitted
     assert info["cg_tran_db"] == pytest.approx(spectrum.db(if_peak(-30) / (fit.emf(-30) / 2)), abs=1e-4)
-    assert info["im3_wide_tran_dbc"] == pytest.approx(-65, abs=0.01)
-    assert info["iip3_wide_tran_dbm"] == pytest.approx(-30 + 65 / 2, abs=0.01)
+    assert info["im3_wide_tran_dbc"] == pytest.approx(WIDE_IM3, abs=0.01)
+    assert info["iip3_wide_tran_dbm"] == pytest.approx(-30 - WIDE_IM3 / 2, abs=0.01)
+    assert info["iip3_compression_dbm"] == pytest.approx(-30 - WIDE_IM3 / 2, abs=0.05)
+    assert info["compression_model_db"] == pytest.approx(info["compression_tran_db"], abs=1e-3)
     compression = 20 * math.log10(if_peak(-10) / fit.emf(-10) / (if_peak(-40) / fit.emf(-40)))
     assert info["compression_tran_db"] == pytest.approx(compression, abs=1e-4)
     assert info["compression_tran_db"] < 0
@@ -173,6 +179,34 @@ def test_expansion_keeps_its_sign():
     a1, a3 = fit.polynomial(gates, currents)
     assert a1 == pytest.approx(A1, rel=1e-9)
     assert a3 == pytest.approx(-A3, rel=1e-9)
+
+
+def test_cubic_from_two_tone_known_answer():
+    gate_low, gate_tone = HIN * fit.emf(-40) / 2, HIN * fit.emf(-30) / 2
+    current_low = A1 * gate_low + 3 / 16 * A3 * gate_low ** 3
+    im3 = fit.cubic_im3(A1, A3, gate_tone)
+    a1, a3 = fit.cubic_from_two_tone(gate_low, current_low, gate_tone, im3, compressive=True)
+    assert a1 == pytest.approx(A1, rel=1e-9)
+    assert a3 == pytest.approx(A3, rel=1e-9)
+
+
+def test_cubic_from_two_tone_scales_and_signs():
+    gate_low, gate_tone = HIN * fit.emf(-40) / 2, HIN * fit.emf(-30) / 2
+    current_low = A1 * gate_low
+    base = fit.cubic_from_two_tone(gate_low, current_low, gate_tone, -60, compressive=True)[1]
+    louder = fit.cubic_from_two_tone(gate_low, current_low, gate_tone, -60 + 20 * math.log10(2),
+                                     compressive=True)[1]
+    expanding = fit.cubic_from_two_tone(gate_low, current_low, gate_tone, -60, compressive=False)[1]
+    assert base < 0 < expanding
+    assert louder / base == pytest.approx(2, rel=1e-3)
+    assert expanding == pytest.approx(-base, rel=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [(0, 1e-4, 0.01, -60), (1e-3, 1e-4, -0.01, -60),
+                                       (1e-3, 1e-4, 0.01, float("nan"))])
+def test_cubic_from_two_tone_refuses_bad_input(arguments):
+    with pytest.raises(MeasureError):
+        fit.cubic_from_two_tone(*arguments, compressive=True)
 
 
 def test_if_current_inverts_the_model():

@@ -28,7 +28,7 @@ PARAMETERS = (
     ("hin",        "V/V",   "RF source (half EMF) to gate-source, -40 dBm run"),
     ("a1",         "S",     "linear term of each input device"),
     ("a2",         "S/V",   "second-order term, not observable"),
-    ("a3",         "S/V^2", "third-order term, from compression -40 to -10 dBm"),
+    ("a3",         "S/V^2", "third-order term, size from the 20 MHz two-tone, sign from compression"),
     ("r_if",       "ohm",   "2 RL in parallel with the IF load"),
     ("f_if",       "Hz",    "IF pole of r_if and the IF shunt capacitance"),
     ("drop_if",    "V",     "vdda minus the IF common mode, RF absent"),
@@ -202,6 +202,21 @@ def polynomial(gate_amplitudes, currents):
     terms = np.column_stack([gate, 3 / 16 * gate ** 3])
     (a1, a3), *_ = np.linalg.lstsq(terms, current, rcond=None)
     return positive("a1", float(a1)), float(a3)
+
+
+def cubic_from_two_tone(gate_low, current_low, gate_tone, im3_dbc, compressive):
+    """a1 and a3 from the small-signal level and a two-tone's IM3.
+
+    The two-tone fixes |a3| / a1 through (3/16) |a3| X^2 / a1 at the gate
+    amplitude X of one tone, compression fixes the sign, and the low level
+    then fixes a1 through its fundamental a1 X + (3/16) a3 X^3.
+    """
+    values = (gate_low, current_low, gate_tone)
+    if not all(np.isfinite(value) and value > 0 for value in values) or not np.isfinite(im3_dbc):
+        raise MeasureError("the cubic needs positive amplitudes and a finite IM3")
+    ratio = 16 * 10 ** (im3_dbc / 20) / (3 * gate_tone ** 2) * (-1 if compressive else 1)
+    a1 = current_low / (gate_low * (1 + 3 / 16 * ratio * gate_low ** 2))
+    return positive("a1", float(a1)), float(ratio * a1)
 
 
 def cubic_im3(a1, a3, gate_amplitude):
