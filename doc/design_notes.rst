@@ -348,3 +348,88 @@ current, and a fit to the first form returns half the transconductance of
 an input device. The model now uses r_if / 2, and the fit at tt gives a1 of
 26.3 mS at 2.62 mA, near the 29.0 mS of gm at 2.35 mA in the operating
 point of the gain budget.
+
+1.22 Model cubic fitted to compression
+--------------------------------------
+
+The first fit took a3 from the single-tone compression between -40 and
+-10 dBm. The model then read an IIP3 of +4.6 dBm at ss_cold at the
+specification's tones, where the transistors give +0.5 dBm (make
+im3-corners), and a scratch copy with the core current halved kept the
+model at +9.9 dBm while its transistors gave -5.1 dBm at 20 MHz spacing. The
+quad's IM3 hardly shows in a single tone, so the iip3 row could pass a
+circuit whose linearity had failed. The size of a3 now comes from the
+transistors' two-tone at 20 MHz spacing, the shortest the bench can run,
+and compression gives only its sign. At every recorded corner that IM3 is
+at or above the one at the specification's tones, so the model errs low.
+The compression fit is still printed (a3_compression_ms_per_v2,
+iip3_compression_dbm) beside the model's own compression
+(compression_model_db), so the gap stays visible in every run.
+
+1.23 IM3 near the simulation's floor at tt
+------------------------------------------
+
+At tt the IM3 products of the im3 bench lie only 2 dB above the largest
+other bin between 95 and 106 MHz (-107.9 dBV against -109.9 dBV), while at
+ss_cold they lie 6.6 dB above it and at ff_hot 12 dB. Runs of the CI deck
+at tt with the largest step changed gave the IM3 below, all with
+Cp, on the extracted core, gear integration and reltol 1e-4. The ss_cold
+deck of the corner record was run once more at 2.5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step
+     - IM3 (dBc)
+     - IIP3 (dBm)
+     - CPU (s)
+   * - tt
+     - 2.5 ps
+     - -72.7
+     - +6.3
+     - 799
+   * - tt
+     - 5 ps (CI)
+     - -74.5
+     - +7.2
+     - 1032
+   * - tt
+     - 10 ps
+     - -69.7
+     - +4.9
+     - 918
+   * - tt
+     - 20 ps
+     - -69.8
+     - +4.9
+     - 904
+   * - ss_cold
+     - 2.5 ps
+     - -61.4
+     - +0.7
+     - 699
+   * - ss_cold
+     - 5 ps (record)
+     - -61.1
+     - +0.5
+     -
+
+The tt figure therefore moves by about 5 dB with the step and is a
+floor-limited reading, good to about +5 to +7 dBm of IIP3. The ss_cold
+figure, which sets the worst corner, moves by 0.3 dB between 5 and 2.5 ps.
+The CPU seconds of the 5 ps run come from the CI run with every core busy,
+the others from runs with two to six cores busy, so they compare only
+roughly.
+
+1.24 Run time of the im3 bench
+------------------------------
+
+The plan capped one im3 run at 360 s of CPU for a 100 ns window at 10 MHz
+spacing. The specification's tones need a 1 us window, ten times longer,
+and the runs of section 1.23 show that the step is set by the truncation
+error at the LO and RF edges, not by the largest step: 10 and 20 ps saved
+about 10 % of the CPU time and cost up to 5 dB of IM3 accuracy, and 2.5 ps
+cost no more than 5 ps. No attempt came within a factor of 2 of the cap,
+so the bench keeps its 5 ps step and a run limit of 90 minutes, and the
+cap stays unmet with its best figure in the pending list.
