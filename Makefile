@@ -16,7 +16,7 @@ RULES_GDS ?= build/layout/gilbert_core.gds
 RULES_TOP ?=
 
 .PHONY: all build netlists rtl layout extracted flow pytest rules test crossings im3-blocks \
-        im3-levels cp-sweep im3-corners model plots clean
+        im3-levels cp-sweep im3-corners model selftest-mismatch plots clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -165,6 +165,16 @@ model: build
 	  echo; echo "## Every figure at $$corner"; \
 	  grep ' = ' $(MODEL_RUNS)/$$corner/command.log || exit 1; \
 	done >> $(MODEL_RECORD)
+
+# ----------------------------------------------------------------------------
+# Whole self-test under mismatch, outside CI
+# ----------------------------------------------------------------------------
+# 16 fixed-seed samples at tt, with RF and without, six runs at a time.
+SELFTEST_RECORD := doc/records/selftest_mismatch.txt
+
+selftest-mismatch: build
+	benches/record.sh selftest-mismatch $(SELFTEST_RECORD) $(CONFIG) \
+	  "selftest --corner tt --samples 16 -j 6"
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, outside CI

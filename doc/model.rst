@@ -85,16 +85,16 @@ each parameter, its fit and the run it comes from (section 2.1).
      - low
    * - a1
      - S
-     - with a3, from the IF amplitude at -40 and -10 dBm (section 2.2)
-     - low, high
+     - from the IF amplitude at -40 dBm, with the small cubic share of a3 taken out (section 2.2)
+     - low
    * - a2
      - S/V
      - 0, because even order cancels in the differential IF, the only output the runs observe
      - none
    * - a3
      - S/V^2
-     - with a1, from the gain compression between -40 and -10 dBm
-     - low, high
+     - size from the IM3 of the two-tone at 20 MHz spacing, sign from the gain change between -40 and -10 dBm
+     - wide, low, high
    * - r_if
      - ohm
      - 2 RL in parallel with the 1 kohm IF load, RL = drop_if over one device's current
@@ -169,12 +169,12 @@ run, and each window spans whole periods of every tone that it measures.
      - whole macro, sequencer idle
      - 5.2 GHz at -40 dBm
      - 20 ns, then 40 ns
-     - hin, a1, a3
+     - hin, a1, sign of a3
    * - high
      - whole macro
      - 5.2 GHz at -10 dBm
      - 20 ns, then 40 ns
-     - a1, a3
+     - sign of a3, compression
    * - check
      - whole macro
      - 5.2 GHz at -30 dBm
@@ -189,7 +189,7 @@ run, and each window spans whole periods of every tone that it measures.
      - whole macro
      - 5.200 and 5.220 GHz at -30 dBm per tone
      - 20 ns, then 50 ns
-     - transistor IM3 at 20 MHz spacing
+     - size of a3, transistor IM3 at 20 MHz spacing
    * - detector
      - power_detector with bias_gen, strongarm as its load (clock low)
      - 100 MHz IF through 85 ohm per leg, 0, 10, 20 and 30 mV peak for 200 ns each
@@ -208,9 +208,17 @@ The current of one input device is the DC voltage of its coil over the
 coil's resistance, and RL is drop_if over that current. C is read from the
 cap_cmim between if_p and if_n inside gilbert_core in the netlist, at
 1.5 fF/um2 of area and 0.04 fF/um of edge, scaled by 0.9 at cap_bcs and 1.1
-at cap_wcs. a1 and a3 solve the IF equation of section 1.1 at -40 and
--10 dBm together, each with X = hin A and its own IF amplitude. A converted
-IF below 1 uV stops the bench.
+at cap_wcs. The IM3 r (as a ratio) of the wide run at X = hin A for one
+tone fixes |a3| / a1 = 16 r / (3 X^2), and a3 is negative when the gain at
+-10 dBm lies below the gain at -40 dBm. a1 then solves the IF equation of
+section 1.1 at -40 dBm. A converted IF below 1 uV stops the bench.
+
+The size of a3 comes from a two-tone and not from compression, because the
+quad's IM3 hardly shows in a single tone. A cubic fitted to compression
+read 4.1 dB of IIP3 above the transistors at ss_cold (design notes,
+section 1.22). The bench still prints that fit (a3_compression_ms_per_v2,
+iip3_compression_dbm) and the model's own compression
+(compression_model_db) beside the transistors' (compression_tran_db).
 
 2.3 Model runs and figures
 --------------------------
@@ -248,15 +256,15 @@ parameters for information. It exits non-zero when a simulation fails,
 when a figure can't be computed, and when Icarus and Verilator differ by
 more than 0.01 dB in any figure.
 
-In the runs of section 3 one corner took 95 to 101 s of wall time and 268
-to 287 s of CPU, Verilator's build included (cpu_s and wall_s).
+In the runs of section 3 one corner took 96 to 117 s of wall time and 272
+to 329 s of CPU, Verilator's build included (cpu_s and wall_s).
 
 3. Figures at the corners
 =========================
 
 The figures below come from the model record (make model), the model bench
 run by signoff sim at tt, ss_cold and ff_hot one after another at commit
-f224eba. Every model figure comes from the model fitted at that corner to
+014a760. Every model figure comes from the model fitted at that corner to
 the whole macro on transistors with the extracted core, and the transistor
 figures come from that macro itself. Icarus and Verilator gave the same
 figures to every printed digit.
@@ -273,14 +281,14 @@ The table gives the rows of the specification that the bench serves.
      - ff_hot
    * - iip3_dbm, model, 5.200 and 5.201 GHz (dBm)
      - at least -3, stretch +3 at tt
-     - +5.53
-     - +4.61
-     - +5.88
+     - +2.42
+     - -1.91
+     - +5.05
    * - cg_error_db (dB)
      - at most 1
-     - 0.0013
-     - 0.0002
-     - 0.0001
+     - 0.0010
+     - 0.0092
+     - 0.0003
    * - cg_tran_db, transistors, -30 dBm (dB)
      -
      - 3.539
@@ -288,9 +296,14 @@ The table gives the rows of the specification that the bench serves.
      - 3.829
    * - cg_model_db, model, -30 dBm (dB)
      -
-     - 3.541
-     - 2.591
-     - 3.829
+     - 3.538
+     - 2.581
+     - 3.828
+
+The iip3 row is met at every corner, with 1.1 dB to spare at ss_cold. The
+stretch row iip3_typical (+3 dBm at tt) is missed by 0.6 dB on the model,
+while the transistors give +4.9 to +7.2 dBm there at the specification's
+tones (design notes, section 1.23).
 
 The fitted parameters at each corner are listed below.
 
@@ -310,9 +323,9 @@ The fitted parameters at each corner are listed below.
      - 20.80
      - 31.50
    * - a3 (mS/V^2)
-     - -174.8
-     - -152.3
-     - -222.3
+     - -358.0
+     - -680.7
+     - -269.2
    * - r_if (ohm)
      - 170.3
      - 182.2
@@ -385,28 +398,29 @@ the model record.
      - -1.9
      - +5.1
    * - model, 1 MHz spacing (iip3_dbm)
-     - +5.5
-     - +4.6
-     - +5.9
+     - +2.4
+     - -1.9
+     - +5.0
    * - model, 20 MHz spacing
-     - +5.5
-     - +4.6
-     - +5.9
+     - +2.4
+     - -1.9
+     - +5.1
 
-The matching IM3 at 20 MHz spacing is -64.8, -56.2 and -70.1 dBc on
-transistors against -71.1, -69.2 and -71.8 dBc in the model. At the
-specification's tones the model lies 1.7 dB below the transistors at tt,
-4.1 dB above them at ss_cold and 0.8 dB below at ff_hot. At ss_cold, the
-corner that sets the IIP3 row, the model is optimistic.
+The model's cubic carries the transistors' IM3 at 20 MHz spacing (-64.8,
+-56.2 and -70.1 dBc at the three corners, against -64.8, -56.2 and -70.1
+dBc in the model). At the specification's tones it therefore lies 4.8 dB
+below the transistors at tt, 2.4 dB below at ss_cold and 1.7 dB below at
+ff_hot. The model errs low at every corner. At tt part of the gap is the
+transistors' floor-limited reading (design notes, section 1.23).
 
 4.2 Compression beyond the cubic
 --------------------------------
 
-a3 is fitted to the single-tone compression from -40 to -10 dBm, and the
-cubic reproduces that compression exactly. A memoryless cubic ties IM3 to
-compression: one with IM3 r (as a ratio) at -30 dBm per tone compresses a
--10 dBm tone by 20 log(1 - 100 r). The table compares the transistors'
-compression with what the cubic of their own IM3 would give.
+A memoryless cubic ties IM3 to compression: one with IM3 r (as a ratio) at
+-30 dBm per tone compresses a -10 dBm tone by 20 log(1 - 100 r). The
+model's cubic is sized by the transistors' IM3 at 20 MHz spacing, so it
+compresses more than the transistors do. The table compares the two with
+the cubic of the transistors' IM3 at 1 MHz spacing.
 
 .. list-table::
    :header-rows: 1
@@ -415,40 +429,34 @@ compression with what the cubic of their own IM3 would give.
      - tt
      - ss_cold
      - ff_hot
-   * - transistors, and the model's cubic
+   * - transistors
      - -0.25
      - -0.31
      - -0.23
+   * - model (compression_model_db)
+     - -0.51
+     - -1.46
+     - -0.28
    * - cubic of the transistors' IM3 at 1 MHz spacing
      - -0.17
      - -0.80
      - -0.19
-   * - cubic of the transistors' IM3 at 20 MHz spacing
-     - -0.51
-     - -1.46
-     - -0.28
 
-At tt and ff_hot the transistors compress 0.08 and 0.04 dB more than the
-third order of their 1 MHz IM3 accounts for, so the fitted a3 is larger
-than that third order and the model's IIP3 lies below the transistors'. At
-ss_cold they compress 0.49 dB less, because the quad's IM3 barely shows in
-a single tone, and the model's IIP3 lies above.
-
-The cubic has no support above -10 dBm. Its fundamental peaks and turns
-over at about +0.8, -0.2 and +1.1 dBm at tt, ss_cold and ff_hot, so the
-model must not be driven near 0 dBm.
+At -10 dBm the model therefore compresses 0.26, 1.15 and 0.05 dB more than
+the transistors at tt, ss_cold and ff_hot, so it understates a strong
+signal's IF by that much. Its fundamental peaks and turns over at about
+-2.4, -6.7 and +0.3 dBm, so the model must not be driven above about
+-10 dBm.
 
 4.3 Current loss
 ----------------
 
 A scratch copy with MP4 at 15 fingers of 4 um in place of 30, which halves
-the core current, gave a model IIP3 of +9.9 dBm at ss_cold (model bench,
-not kept), because the transistors' compression at -10 dBm fell to
--0.09 dB. The wide run of the same copy gave an IIP3 of -5.1 dBm on
-transistors at 20 MHz spacing. The iip3 row therefore stays met for a
-current loss that costs the transistors several dB of IIP3. The planted
-fault on the replica MN5 (section 4.5) takes the core to weak inversion,
-where the gain expands, and the row then fails.
+the core current, gave a model IIP3 of +9.9 dBm at ss_cold with the cubic
+fitted to compression (model bench, not kept), while its transistors gave
+-5.1 dBm at 20 MHz spacing. With the cubic sized by that two-tone, the
+model follows the -5.1 dBm and the iip3 row would fail. That copy was not
+run again after the change of fit.
 
 4.4 Detector law
 ----------------
@@ -464,10 +472,9 @@ above them.
 
 The fault replica_sized_as_m1 draws MN5, the replica of M1 in bias_gen,
 at M1's own size (192 um in 48 fingers) in place of a sixteenth of it.
-Each input device then runs at 0.19 mA at ss_cold and 0.31 mA at tt, the
-gain expands by 3.6 and 1.8 dB from -40 to -10 dBm, and iip3_dbm falls to
--7.1 dBm at ss_cold and -3.6 dBm at tt, both below the -3 dBm limit. The
-transistors give -8.2 and -4.0 dBm at 20 MHz spacing there. These come
-from the model bench on patched copies of the tree, at commit 7e94609 for
-ss_cold, and for tt at commit 6e4784f, before the IF shunt cap took its
-corner scale, which is 1.0 at tt.
+Each input device then runs at about 0.2 mA at ss_cold and 0.31 mA at tt,
+and the gain expands by 1.8 dB from -40 to -10 dBm at tt, so a3 turns
+positive. iip3_dbm falls to -8.1 dBm at ss_cold and -4.0 dBm at tt, both
+below the -3 dBm limit, with the transistors' IM3 at 20 MHz spacing
+carried by the model. These come from the model bench on a patched copy of
+the tree at commit 014a760 (signoff sim at ss_cold and tt).
