@@ -33,8 +33,9 @@ The table lists the faults found in the architecture.
        falling edge after t = 0. The co-simulation wrapper exports gm_off and
        a kit inverter makes gm_en, because d_cosim holds its outputs at 0 in
        the operating point.
-     - conversion bench (im1_ma and im2_ma beside cg_db); sequencer reset test
-       from an all-zero start (pending)
+     - conversion bench (im1_ma and im2_ma beside cg_db); reset test of the
+       sequencer bench (Icarus from unknown registers, Verilator from an
+       all-zero start, sequencer_reset row)
    * - R2
      - The squaring cell alone gives 10 to 17 mV at the weakest corner
        against an offset sigma near 20 mV, so a large share of good dies
@@ -44,7 +45,8 @@ The table lists the faults found in the architecture.
      - An AC-coupled IF gain stage of about x3.5 ahead of the squaring cell,
        at most 0.15 pF on each IF pin, and input pairs sized so that 3 sigma
        of the combined offset fits inside the 15 mV margin.
-     - detector_chain bench, project rows with 16 samples at tt
+     - detector_chain bench, project rows with 16 samples at tt; the whole
+       self-test with 16 samples at tt (make selftest-mismatch)
    * - R3
      - A beta multiplier that never starts settles at once on its leakage
        current, and a start-up branch that stays on holds the current high.
@@ -181,7 +183,7 @@ The table lists the five cases found, each with the run that showed it.
        current was doubled and the loads cut to about 100 ohm (design
        notes, section 1.16).
      - three-corner two-tone record (make im3-corners); iip3 row of the
-       model (pending)
+       model bench at every corner
    * - R13
      - With 10 MHz spacing IM3 rose 14.9 dB from -30 to -20 dBm per tone,
        not 20 dB. An intercept taken at one level is not a third-order
@@ -286,3 +288,75 @@ severe case; bias tracking of the M1 current against the reference; the
 corrected netlist, ripple and the self-test at the crossings, gate-oxide
 voltages at ff_hot and the rppd current density were not checked in that
 reading.
+
+5. Findings while building the model, the logic bench and the flow
+==================================================================
+
+The model, the sequencer's bench and its flow were checked against the
+transistor runs and the specification as they were built. The table lists
+the cases found, each with the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - With its cubic fitted to single-tone compression, the model read
+       +4.6 dBm of IIP3 at ss_cold against +0.5 dBm on the transistors, and
+       a copy with the core current halved kept the model at +9.9 dBm while
+       its transistors gave -5.1 dBm at 20 MHz spacing. The iip3 row could
+       pass a circuit whose linearity had failed.
+     - high
+     - The size of a3 comes from the transistors' two-tone at 20 MHz
+       spacing and compression gives only its sign, so the model errs low
+       at every corner (design notes, section 1.22).
+     - model bench at every corner (iip3 row, and the compression fit
+       printed beside it); fault replica_sized_as_m1
+   * - R22
+     - The model's LO sign, sampled every 5 ps, aliased an LO harmonic onto
+       5.3 GHz at -58 dBc, which put -56 dBc of IM3 into the model even
+       with a3 at zero.
+     - medium
+     - The sign is averaged over each step with the crossing interpolated
+       (design notes, section 1.20).
+     - tests of the model bench, which run the model in Icarus and recover
+       its own cubic
+   * - R23
+     - The model formed the IF from the whole differential current, so a
+       fitted a1 came out at half an input device's gm.
+     - medium
+     - The IF is r_if / 2 times the commutated current (design notes,
+       section 1.21).
+     - tests of the model bench; a1 of 26.3 mS at tt beside gm of 29 mS
+   * - R24
+     - At tt the im3 bench's IM3 lies 2 dB above the largest neighbouring
+       bin, and changing the largest step from 2.5 to 20 ps moved it by
+       5 dB, so the typical IIP3 is a floor-limited reading.
+     - low
+     - None in the circuit. The datasheet gives the tt figure as +5 to
+       +7 dBm, and the worst corner, which moves by 0.3 dB, sets the row.
+     - step runs of design notes, section 1.23
+   * - R25
+     - After the bias generator's schematic was redrawn, the patches of the
+       faults startup_cut and replica_sized_as_m1 no longer applied, so
+       neither fault could run.
+     - medium
+     - Both patches were made again against the redrawn schematic, with the
+       same one-line slips.
+     - the fault checks of the sign-off run
+   * - R26
+     - OpenSTA times no clock-gating check on cmp_clk, which is clk gated by
+       an AND with strobe_en, and rst_n has no synchroniser, so its removal
+       is not timed either.
+     - low
+     - None needed. strobe_en comes from a falling-edge register, so it
+       changes only while clk is low, and after reset every register but
+       the synchroniser's first stage reloads its reset value in the first
+       cycle.
+     - sequencer bench (cmp_clk glitch and strobe-count checks, reset in
+       every state); flow constraints
