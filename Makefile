@@ -102,10 +102,18 @@ CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_hot_low,ff_cold_wcs
 CROSSING_RECORD  := doc/records/crossings.txt
 
+# The hot low-supply crossings also run the detector chain with their own IF
+# amplitude (conversion if_mv at that crossing, rounded down), for the
+# self-test margin there.
+IF_FF_HOT_LOW := 0.0204
+IF_SS_HOT_LOW := 0.0205
+
 crossings: build
 	benches/record.sh crossings $(CROSSING_RECORD) $(CROSSINGS) \
 	  "startup --corner $(CROSSING_CORNERS) -j 2" \
 	  "detector_chain --at thr_shift=0 --samples 0 --corner $(CROSSING_CORNERS) -j 2" \
+	  "detector_chain --at thr_shift=0 --at if_peak=$(IF_FF_HOT_LOW) --samples 0 --corner ff_hot_low" \
+	  "detector_chain --at thr_shift=0 --at if_peak=$(IF_SS_HOT_LOW) --samples 0 --corner ss_hot_low" \
 	  "conversion --corner $(CROSSING_CORNERS) -j 2"
 
 # ----------------------------------------------------------------------------

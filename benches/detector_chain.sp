@@ -4,7 +4,7 @@ detector_chain: power detector and comparator, IF at the weakest level, then non
 * ============================================================================
 .param if_peak   = 19m
 .param if_cm     = {vdd - 0.27}
-.param thr_diff  = 16m
+.param thr_diff  = 18m
 .param thr_shift = 0
 .param if_stop   = 300n
 
@@ -61,7 +61,7 @@ Cw_n  det_n 0 10f
 * Decisions, read on each falling clock edge
 * ----------------------------------------------------------------------------
 .control
-save v(cmp_in) v(det_p) v(det_n) v(vdda)
+save v(cmp_in) v(det_p) v(det_n) v(vdda) v(thr_p) v(thr_n)
 tran 20p 590n 0 20p
 meas tran supply find v(vdda) at=10n
 let ones_rf = 0
@@ -78,11 +78,17 @@ meas tran det_rf  find v(det_p) at=200n
 meas tran detn_rf find v(det_n) at=200n
 meas tran det_off find v(det_p) at=500n
 meas tran detn_off find v(det_n) at=500n
+meas tran thr_v  find v(thr_p) at=500n
+meas tran thrn_v find v(thr_n) at=500n
 let det_rf_mv  = 1e3 * (det_rf - detn_rf)
 let det_off_mv = 1e3 * (det_off - detn_off)
+let margin_rf_mv  = det_rf_mv - 1e3 * (thr_v - thrn_v)
+let margin_off_mv = det_off_mv - 1e3 * (thr_v - thrn_v)
 echo "ones_rf = $&ones_rf"
 echo "ones_off = $&ones_off"
 echo "det_rf_mv = $&det_rf_mv"
 echo "det_off_mv = $&det_off_mv"
+echo "margin_rf_mv = $&margin_rf_mv"
+echo "margin_off_mv = $&margin_off_mv"
 .endc
 .end

@@ -8,7 +8,7 @@ selftest: production self-test with the sequencer acting, RF on or off
 .param frf2     = 5.21g
 .param ripple   = 0
 .param test_at  = 30n
-.param thr_diff = 16m
+.param thr_diff = 18m
 .include benches/receive.spice
 
 * test_en rises at 30 ns and the sequence ends at 725 ns, so done is read at

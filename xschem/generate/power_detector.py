@@ -68,13 +68,16 @@ cap("CC1", 200, -560, "if_p", "gain_gp", p("ccw", "23u"), p("ccw", "23u"), "0.8 
 cap("CC2", 500, -560, "if_n", "gain_gn", p("ccw", "23u"), p("ccw", "23u"), "matches CC1")
 res("RB1", 200, -420, "vbias", "gain_gp", "0.5u", p("rbl", "100u"), "52 kohm, AC-coupling corner near 3.5 MHz")
 res("RB2", 500, -420, "vbias", "gain_gn", "0.5u", p("rbl", "100u"), "matches RB1")
-res("RL1", 800, -560, "vdda", "amp_n", "2u", p("rll", "40u"), "5.2 kohm, 0.24 V drop, gain 3.8 at low frequency")
+res("RL1", 800, -560, "vdda", "amp_n", "2u", p("rll", "40u"), "5.2 kohm, about 0.23 V drop at tt")
 res("RL2", 1100, -560, "vdda", "amp_p", "2u", p("rll", "40u"), "matches RL1")
-nmos("M1", 800, -420, "amp_n", "gain_gp", "gain_tail", p("gw", "24u"), "0.3u", 6, "50 uA each, near the replica density")
-nmos("M2", 1100, -420, "amp_p", "gain_gn", "gain_tail", p("gw", "24u"), "0.3u", 6, "matches M1")
-for index in range(5):
-    nmos(f"MT{index + 1}", 800 + 200 * index, -250, "gain_tail", "vb_det", "vss", unit_w, unit_l, 1,
-         "five units, 100 uA" if index == 0 else "matches MT1")
+nmos("M1", 800, -420, "amp_n", "gain_gp", "gain_tail", p("gw", "36u"), "0.3u", 9, "80 uA each, near the replica density")
+nmos("M2", 1100, -420, "amp_p", "gain_gn", "gain_tail", p("gw", "36u"), "0.3u", 9, "matches M1")
+pmos("MP5", 1400, -560, "amp_n", "bias_mirror", "vdda", p("pw5", "96u"), "2u", 24,
+     "returns 30 uA of the 80 uA in M1, so gm rises while RL1 keeps its drop and its pole")
+pmos("MP6", 1700, -560, "amp_p", "bias_mirror", "vdda", p("pw5", "96u"), "2u", 24, "matches MP5")
+for index in range(8):
+    nmos(f"MT{index + 1}", 800 + 170 * index, -250, "gain_tail", "vb_det", "vss", unit_w, unit_l, 1,
+         "eight units, 160 uA" if index == 0 else "matches MT1")
 
 # squaring cell
 title(200, -60, "squaring cell")
@@ -108,7 +111,7 @@ cap("CF2", 2700, -100, "det_n", "vss", p("cfw", "14u"), p("cfw", "14u"), "matche
 
 # estimated wiring
 title(2400, 100, "estimated wiring")
-nets = [("gain_gp", "5f"), ("gain_gn", "5f"), ("amp_p", "15f"), ("amp_n", "15f"), ("lower_gp", "5f"),
+nets = [("gain_gp", "5f"), ("gain_gn", "5f"), ("amp_p", "20f"), ("amp_n", "20f"), ("lower_gp", "5f"),
         ("lower_gn", "5f"), ("quad_a", "5f"), ("quad_b", "5f"), ("sum_p", "10f"), ("sum_n", "10f"),
         ("gain_tail", "5f"), ("square_tail", "5f"), ("bias_mirror", "10f")]
 for index, (net, c) in enumerate(nets):
