@@ -7,20 +7,25 @@ selftest: production self-test with the sequencer acting, RF on or off
 .param prf2     = -300
 .param frf2     = 5.21g
 .param ripple   = 0
-.param test_at  = 30n
+.param test_at  = 10n
 .param thr_diff = 18m
 .include benches/receive.spice
 
-* test_en rises at 30 ns and the sequence ends at 725 ns, so done is read at
-* 770 ns. det is read 5 ns before the first strobe of each step, found from
-* cmp_clk itself. The largest step is 10 ps to hold the run to its CPU cap.
+* test_en rises at 10 ns and the sequence ends at 705 ns, so done is read at
+* 715 ns. det is read 5 ns before the first strobe of each step, found from
+* cmp_clk itself. The LO and RF hold the step near 2.5 ps, below the 10 ps
+* largest step. tstep only sets the 0.5 ns grid of the waveform table.
 .control
 save v(pass) v(done) v(vddd) v(xdut.gm_en) v(xdut.cmp_clk)
 + v(xdut.xanalog.det_p) v(xdut.xanalog.det_n) v(thr_p) v(thr_n)
-tran 10p 780n 0 10p
-meas tran done_v  find v(done) at=770n
-meas tran pass_v  find v(pass) at=770n
-meas tran vddd_v  find v(vddd) at=770n
+tran 0.5n 720n 0 10p
+rusage time
+rusage accept
+rusage rejected
+
+meas tran done_v  find v(done) at=715n
+meas tran pass_v  find v(pass) at=715n
+meas tran vddd_v  find v(vddd) at=715n
 meas tran level     find v(vddd) at=10n
 let half = level / 2
 meas tran on_first  when v(xdut.cmp_clk)=$&half rise=1
@@ -38,17 +43,21 @@ let margin_off_mv = 1e3 * ((det_off - detn_off) - (thr_v - thrn_v))
 echo "margin_on_mv = $&margin_on_mv"
 echo "margin_off_mv = $&margin_off_mv"
 
-* waveform for the datasheet's plot
-set wr_vecnames
-set wr_singlescale
-wrdata selftest.txt v(xdut.gm_en) v(xdut.cmp_clk) v(xdut.xanalog.det_p) v(xdut.xanalog.det_n)
-+ v(thr_p) v(thr_n) v(pass) v(done)
 if done_v gt vddd_v / 2
   let pass_bit = pass_v gt vddd_v / 2
   echo "done = 1"
   echo "pass = $&pass_bit"
 else
-  echo "selftest: done is low at 770 ns, so no pass bit is read"
+  echo "selftest: done is low at 715 ns, so no pass bit is read"
 end
+
+* waveform for the datasheet's plot on a 0.5 ns grid. linearize makes its
+* own plot the current one, so it comes after every meas.
+linearize v(xdut.gm_en) v(xdut.cmp_clk) v(xdut.xanalog.det_p) v(xdut.xanalog.det_n)
++ v(thr_p) v(thr_n) v(pass) v(done)
+set wr_vecnames
+set wr_singlescale
+wrdata selftest.txt v(xdut.gm_en) v(xdut.cmp_clk) v(xdut.xanalog.det_p) v(xdut.xanalog.det_n)
++ v(thr_p) v(thr_n) v(pass) v(done)
 .endc
 .end
