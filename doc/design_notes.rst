@@ -323,3 +323,223 @@ TopMetal1 straps 13.6 um into the core with 40 um of total strap width, so
 pdngen stopped with PDN-0185 before placement. The die is now fixed at
 96 um by 96 um with a core of 126 sites by 16 rows (60.48 um by 60.48 um),
 which the grid fits and the cells fill to about 40 %.
+
+1.20 Self-test margin at the hot low-supply crossings
+-----------------------------------------------------
+
+After the core resize the IF at RF -30 dBm fell by about 2.3 dB. The
+detector chain then gave 22.4 and 23.3 mV for a 19 mV IF at ss, 85 C,
+1.08 V and ff, 85 C, 1.08 V (crossings record of the previous revision), and
+26.4 and 27.5 mV for the IF of those crossings, only 10.4 and 11.5 mV above
+the 16 mV threshold. The self-test budget asks for 15 mV.
+
+Longer load resistors in the IF gain stage were tried first and bought
+little. Each output of the stage drives the gates of two quad devices
+(15u / 1.5u in weak inversion, about 0.1 pF each with their gate-to-bulk
+part), so the 5.2 kohm loads already set a pole near 150 MHz. The drop
+across the loads is largest hot with bcs resistors, and at ff, 85 C, 1.08 V
+the lower pair M5, M6 had only 28 mV of Vds above its saturation voltage.
+The table gives scratch runs of the detector alone at ss, 85 C, 1.08 V
+(gain and detector output) and at ff, 85 C, 1.08 V (headroom), on the
+schematic, with the decks not kept. The last row is the built netlist, with
+its detector output from make crossings. A negative headroom means triode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain stage
+     - Gain at 100 MHz
+     - Detector, IF 19 mV (mV)
+     - M5 Vds above saturation (mV)
+   * - first cut: five tail units, M1 and M2 24u, loads 40u
+     - 2.50
+     - 22.4
+     - +28
+   * - loads 52u
+     - 2.77
+     - 27.4
+     - -47
+   * - loads 67u, PMOS sources returning 20 uA a side
+     - 2.83
+     - 28.7
+     - +39
+   * - built: eight tail units, M1 and M2 36u, PMOS sources returning 30 uA
+       a side, loads 40u
+     - 3.19
+     - 35.9
+     - +39
+
+In the built stage the tail carries eight units (160 uA), M1 and M2 keep
+their current density at 36u with nine fingers, and MP5 and MP6 (96u / 2u,
+1.5 times the mirror diode MP1) return 30 uA to each output. The loads
+still carry about 50 uA, so the drop, the output common mode and the pole
+stay where they were while gm rises by about 1.6. The detector draws 60 uA
+more from vdda.
+
+The table below compares the stage before and after at each corner and
+crossing. The gain is amp_p - amp_n over if_p - if_n and the IF pin load is
+the imaginary part of the pin current at 100 MHz, both from an AC run of
+the detector and bias_gen alone (scratch deck, schematic). The detector
+output is from the detector_chain bench at 19 mV (signoff sim at tt,
+ss_cold and ff_hot, and make crossings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 20 MHz
+     - Gain at 100 MHz
+     - IF pin load (fF)
+     - Detector, IF 19 mV (mV)
+   * - tt
+     - 3.26 to 4.29
+     - 2.79 to 3.57
+     - 72 to 107
+     - 36.6 to 58.6
+   * - ss_cold
+     - 3.12 to 4.21
+     - 2.63 to 3.37
+     - 67 to 99
+     - 40.8 to 61.5
+   * - ff_hot
+     - 3.25 to 4.16
+     - 2.82 to 3.58
+     - 77 to 115
+     - 29.2 to 46.6
+   * - ss, 85 C, 1.08 V, wcs
+     - 2.97 to 3.89
+     - 2.50 to 3.19
+     - 69 to 102
+     - 22.4 to 35.9
+   * - ff, 85 C, 1.08 V, bcs
+     - 2.97 to 3.80
+     - 2.60 to 3.29
+     - 76 to 114
+     - 23.3 to 37.0
+   * - ff, -40 C, 1.32 V, wcs
+     - 3.77 to 5.03
+     - 3.11 to 4.00
+     - 74 to 110
+     - 66.2 to 99.6
+
+The IF pin load stays below the 0.15 pF of the budget. In the same AC runs
+the smallest margins of Vds over the saturation voltage are 39 mV for M5 at
+ff, 85 C, 1.08 V, 27 mV for MP5 at ss_cold, where the drop across the loads
+is smallest, and 47 mV for the tail units at ss_cold and ss, 85 C, 1.08 V.
+The outputs of the stage sit at 0.78 V or more at 1.08 V.
+
+The detector_chain bench keeps its 19 mV IF, because ss_cold still gives
+19.04 mV (make crossings). The weakest detector output for that IF is
+35.9 mV at ss, 85 C, 1.08 V, so the threshold (thr_diff in the detector_chain and selftest
+benches) moved from 16 mV to 18 mV, half of it. With the IF of the hot
+crossings (conversion if_mv of 20.45 and 20.58 mV, rounded down to 20.4 and
+20.5 mV) the detector gives 42.5 mV at ff, 85 C, 1.08 V and 41.6 mV at ss,
+85 C, 1.08 V, which is 24.5 and 23.6 mV above the threshold. Without IF it
+lies 18.0 mV below (make crossings).
+
+The larger gain also raises the detector's own offset. The 16 samples at
+tt give det_off_mv with a sigma of 4.70 mV (-8.3 to +9.7 mV), against
+3.25 mV (-5.6 to +5.7 mV) for the first cut with the same seeds (a scratch
+run with the first-cut netlist). With the comparator's 3.0 mV (section 1.10)
+the combined 3 sigma is 16.7 mV, against 13.3 mV before, and the margins of
+about 18 mV at the weakest crossing stay beyond it. Every one of the 16
+samples at tt, ss_cold and ff_hot decides 4 of 4 with IF and 0 of 4 without.
+
+The whole self-test on the extracted core (signoff sim of the selftest
+bench at tt, ss_cold and ff_hot, with rf_on 1 and 0) gives the results in
+the table. With RF the on margin is det minus threshold before the strobes
+with the bias on, and the off margin the same with the bias off. Without RF
+both margins are -18.0 mV at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pass, RF -30 dBm
+     - margin_on_mv
+     - margin_off_mv
+     - pass, no RF
+     - Before, with RF (mV)
+   * - tt
+     - 1
+     - +53.1
+     - -17.9
+     - 0
+     - +28.2, -15.9
+   * - ss_cold
+     - 1
+     - +36.6
+     - -17.8
+     - 0
+     - +19.3, -15.8
+   * - ff_hot
+     - 1
+     - +45.3
+     - -18.0
+     - 0
+     - +23.6, -16.0
+
+The figures before are those of the CI run of the previous revision.
+
+1.21 Self-test run time
+-----------------------
+
+One run of the selftest bench took about 670 CPU seconds on the extracted
+core, against the 300 s cap of the CPU budget. The figures below are
+ngspice's total analysis time (user CPU seconds, ``rusage time`` in the
+run's log) with the accepted time points, all at tt with rf_on 1 on the
+raised detector of section 1.20. The machine was shared during these runs,
+so the same time points took between 601 and 667 s, and the time points are
+the steadier measure of cost.
+
+The step is set by the truncation error on the 5.1 GHz LO and the 5.2 GHz
+RF. The self-test waveform of the previous revision (every time point of
+its tt run) stepped at about 2.4 ps with the transconductor on and 3.2 ps
+with it off (99 % of steps below 5.2 ps), so
+the 10 ps largest step never binds. ngspice also lowers trtol from 7 to 1
+because the sequencer is an XSPICE device. The table lists the attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CPU (s)
+     - Accepted time points
+     - margin_on_mv
+     - margin_off_mv
+   * - first bench: test_en at 30 ns, run to 780 ns, waveform table at every
+       time point (about 293,000 rows)
+     - 666
+     - 292,635
+     - +53.06
+     - -17.92
+   * - 1: test_en at 10 ns, done read at 715 ns, run to 720 ns, waveform
+       table on a 0.5 ns grid (1,441 rows)
+     - 601
+     - 267,547
+     - +53.06
+     - -17.92
+   * - 2: as 1, largest step 20 ps
+     - 668
+     - 267,537
+     - +53.06
+     - -17.92
+   * - 3: as 1, trtol 7 (``set xtrtol=7``)
+     - 366
+     - 145,945
+     - +52.08
+     - -17.92
+   * - 4: as 1, KLU in place of SPARSE
+     - 603
+     - 267,509
+     - +53.06
+     - -17.92
+
+Attempt 1 is kept. It removes 9 % of the time points and changes neither
+margin by more than 0.01 mV. A 20 ps largest step leaves the time points
+unchanged, as the step statistics predict. trtol 7 moves the on margin by
+0.98 mV and still takes 366 s, so it is not used. KLU gives no gain,
+because the device evaluation of the PSP models, not the matrix solve,
+takes the time. In the six runs of section 1.20 the kept bench took 569 to
+667 s (241,751 to 267,547 time points), about twice the cap, so it stands
+in the pending list.

@@ -247,11 +247,17 @@ lists the cases found, each with the run or calculation that showed it.
        11.5 mV above the 16 mV threshold, short of the plan's 15 mV margin
        beyond 3 sigma of the combined offset (about 13 mV).
      - medium
-     - Not fixed in this revision. A larger IF gain stage in the detector
-       (about x4.5 in place of x3.5) and a re-centred threshold would
-       restore the margin. The case is listed in the pending list.
-     - detector_chain at the crossings with the crossing's IF (pending
-       item selftest_margin_crossings)
+     - The IF gain stage has about 1.6 times its former gm (eight tail units,
+       M1 and M2 at 36 um, PMOS sources returning 30 uA a side, so the loads
+       keep their drop and pole), which gives 1.26 to 1.29 times the gain at
+       100 MHz. The threshold is 18 mV, half of the weakest output for a
+       19 mV IF (35.9 mV at ss, 85 C, 1.08 V). With their own IF the hot
+       crossings now give 24.5 and 23.6 mV above it, and 18.0 mV below it
+       without IF. The combined offset grew to about 16.7 mV (3 sigma),
+       which the 18 mV margins still clear (design notes, section 1.20).
+     - detector_chain at the hot low-supply crossings with their own IF
+       (make crossings); detector_chain rows, 16 samples at tt; selftest
+       rows at tt, ss_cold and ff_hot
    * - R18
      - Supply power at tt is 6.8 mW against the plan's target of 3.5 mW
        and its ceiling of 5 mW, and the core draws 2 x 2.6 mA against

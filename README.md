@@ -60,11 +60,18 @@ the drawn core).
 | Transconductor gates on, gm_on_ns (ns) | | 48.6 | 80.0 | 32.5 | startup |
 | Self-test pass bit, RF -30 dBm | 1 | 1 | 1 | 1 | selftest |
 | Self-test pass bit, no RF | 0 | 0 | 0 | 0 | selftest |
-| Detector minus threshold, RF on (mV) | at least +15 | +28.2 | +19.3 | +23.6 | selftest |
-| Detector minus threshold, bias off (mV) | at most -15 | -15.9 | -15.8 | -16.0 | selftest |
-| Detector output, IF 19 mV peak (mV) | | 36.6 | 40.8 | 29.2 | detector_chain |
-| Detector offset, 16 samples (mV, range) | | -5.6 to +5.7 | | | detector_chain |
+| Detector minus threshold, RF on (mV) | at least +15 | +53.1 | +36.6 | +45.3 | selftest |
+| Detector minus threshold, bias off (mV) | at most -15 | -17.9 | -17.8 | -18.0 | selftest |
+| Detector output, IF 19 mV peak (mV) | | 58.6 | 61.5 | 46.6 | detector_chain |
+| Detector offset, 16 samples (mV, range) | | -8.3 to +9.7 | | | detector_chain |
 | Comparator decisions, 16 samples and both threshold levels | all right | all right | all right | all right | detector_chain |
+
+The self-test and detector rows come from `signoff sim` runs of the
+selftest and detector_chain benches at the three corners, after the gain
+stage of the detector was raised (design notes, section 1.20). That change
+moved the conversion gain by 0.01 dB or less and raised supply power by
+0.06 mW at tt and 0.12 mW at ff_hot (conversion runs at both corners), so
+the other rows stand as the CI run gave them.
 
 Supply power is limited at tt only. The LO feedthrough of the worst sample
 (sample 13) is 4.8 dB inside the limit but short of the plan's -35 dBc
@@ -111,19 +118,20 @@ extracted core. Every row was met at each of them.
 
 | Crossing | cg_db (dB) | IF common mode (V) | M1 current (mA) | Supply (mW) | Detector, IF 19 mV (mV) | Decisions | Start-up settling (us) |
 |---|---|---|---|---|---|---|---|
-| ss_cold (ss, -40 C, 1.08 V, wcs) | 2.59 | 0.898 | 1.63 | 3.81 | 40.8 | 4 of 4 with IF, 0 without | 0.244 |
-| ff_hot_low (ff, 85 C, 1.08 V, bcs) | 3.21 | 0.754 | 3.48 | 8.11 | 23.3 | 4 of 4 with IF, 0 without | 0.074 |
-| ss_hot_low (ss, 85 C, 1.08 V, wcs) | 3.27 | 0.801 | 2.51 | 5.86 | 22.4 | 4 of 4 with IF, 0 without | 0.174 |
-| ff_cold_wcs (ff, -40 C, 1.32 V, wcs) | 3.53 | 1.091 | 2.06 | 5.87 | 66.2 | 4 of 4 with IF, 0 without | 0.016 |
+| ss_cold (ss, -40 C, 1.08 V, wcs) | 2.58 | 0.898 | 1.63 | 3.84 | 61.5 | 4 of 4 with IF, 0 without | 0.244 |
+| ff_hot_low (ff, 85 C, 1.08 V, bcs) | 3.20 | 0.754 | 3.48 | 8.20 | 37.0 | 4 of 4 with IF, 0 without | 0.074 |
+| ss_hot_low (ss, 85 C, 1.08 V, wcs) | 3.26 | 0.801 | 2.51 | 5.92 | 35.9 | 4 of 4 with IF, 0 without | 0.174 |
+| ff_cold_wcs (ff, -40 C, 1.32 V, wcs) | 3.52 | 1.091 | 2.06 | 5.93 | 99.6 | 4 of 4 with IF, 0 without | 0.016 |
 
 The IF common mode at ff_hot_low is 0.754 V, the lowest of all runs, just
 above the 0.75 V that the headroom budget asks for at 1.08 V. The self-test
 bench was not run at the crossings, because it is not the shortest bench of
-any block, so the self-test margin there is known only from the detector
-chain (23.3 and 22.4 mV against the 16 mV threshold when hot at 1.08 V, for
-a 19 mV IF). With the IF of those crossings the margin is 10 to 12 mV, short
-of the plan's 15 mV, and stands in signoff/pending (design review table,
-section 4, R17).
+any block, so the self-test margin there comes from the detector chain. The
+threshold is 18 mV, half of the weakest detector output for a 19 mV IF
+(35.9 mV at ss_hot_low). With the IF of the two hot crossings (20.4 mV at
+ff_hot_low and 20.5 mV at ss_hot_low) the detector lies 24.5 and 23.6 mV
+above the threshold, and 18.0 mV below it without IF (design notes,
+section 1.20).
 
 ## 3. Use
 
@@ -173,15 +181,18 @@ The table gives the CPU time of one run at tt on this machine's cores.
 | feedthrough | benches/feedthrough.sp | 16 samples | 43 | 90 |
 | ripple | benches/ripple.sp | 3 + 16 samples | 78 | 120 |
 | startup | benches/startup.sp | 3, and 3 under the planted fault | 4 | 30 |
-| selftest | benches/selftest.sp | 6 | 666 | 300 |
+| selftest | benches/selftest.sp | 6 | 667 | 300 |
 | detector_chain | benches/detector_chain.sp | 16 samples and 6 | 32 (28 CPU s alone at tt) | 30 |
 | im3 | benches/im3.py (two decks in parallel) | 1 | 1032 | 360 |
 
 The seconds are the median time from the first to the last file of each run
 folder in the CI run of section 2, where every ngspice run had one thread
 and the machine ran at 7.7 of its 8 cores and nothing else, so they stand
-close to the CPU time of a run. The self-test and the two-tone exceed their
-caps and stand in signoff/pending. Their run limits are 60 and 90 minutes.
+close to the CPU time of a run. The self-test figure is the CPU time in
+its own log at tt after the shorter lead-in of design notes section 1.21,
+where a run with the same time points took 601 s on a quieter machine. The
+self-test and the two-tone exceed their caps and stand in signoff/pending.
+Their run limits are 60 and 90 minutes.
 
 ## 5. Documents
 
