@@ -177,12 +177,12 @@ model: build
 # ----------------------------------------------------------------------------
 # Whole self-test under mismatch, outside CI
 # ----------------------------------------------------------------------------
-# 16 fixed-seed samples at tt, with RF and without, six runs at a time.
+# 16 fixed-seed samples at tt, with RF and without, seven runs at a time.
 SELFTEST_RECORD := doc/records/selftest_mismatch.txt
 
 selftest-mismatch: build
 	benches/record.sh selftest-mismatch $(SELFTEST_RECORD) $(CONFIG) \
-	  "selftest --corner tt --samples 16 -j 6"
+	  "selftest --corner tt --samples 16 -j 7"
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, outside CI
