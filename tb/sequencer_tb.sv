@@ -17,7 +17,7 @@ module sequencer_tb;
     localparam real RF_PEAK   = 0.0141;   // -30 dBm, pin voltage of a matched source
     localparam real LO_PEAK   = 0.447;
     localparam real VDDA      = 1.2;
-    localparam real THRESHOLD = 0.016;
+    localparam real THRESHOLD = 0.018;
 
     // Steps of a test, in cycles from the first discharge cycle
     localparam int DISCHARGE  = 0;
