@@ -177,12 +177,12 @@ model: build
 # ----------------------------------------------------------------------------
 # Whole self-test under mismatch, outside CI
 # ----------------------------------------------------------------------------
-# 16 fixed-seed samples at tt, with RF and without, seven runs at a time.
+# 16 fixed-seed samples at tt, with RF and without, eight runs at a time.
 SELFTEST_RECORD := doc/records/selftest_mismatch.txt
 
 selftest-mismatch: build
 	benches/record.sh selftest-mismatch $(SELFTEST_RECORD) $(CONFIG) \
-	  "selftest --corner tt --samples 16 -j 7"
+	  "selftest --corner tt --at rf_on=1,0 --samples 16 -j 8"
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, outside CI

@@ -19,7 +19,9 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "measure"))
+import core_netlist  # noqa: E402
 import spectrum  # noqa: E402
+from core_netlist import CMIM_AREA, CMIM_EDGE, CORE  # noqa: E402
 from spectrum import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -30,12 +32,8 @@ F_TONE2 = 5.201e9
 F_IF1   = F_TONE1 - spectrum.F_LO
 F_IF2   = F_TONE2 - spectrum.F_LO
 R_LOAD  = 1e3
-CORE    = "gilbert_core"
 CP_NETS = ({"rf_gp", "src_p"}, {"rf_gn", "src_n"})
 
-# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge
-CMIM_AREA = 1.5e-15
-CMIM_EDGE = 0.04e-15
 
 # 20 ns settling, then 1 us, one period of the 1 MHz spacing
 BODY = """
@@ -63,20 +61,10 @@ wrdata {table} v(if_p) v(if_n)
 # ----------------------------------------------------------------------------
 def cp_lines(netlist):
     """Indices of the cap_cmim lines in the core that join a gate to its source."""
-    found, inside = {0: [], 1: []}, False
     lines = netlist.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == CORE
-        elif keyword == ".ends":
-            inside = False
-        elif inside and len(words) > 3 and keyword[0] in "xc" and words[3].lower() == "cap_cmim":
-            nets = {words[1].lower(), words[2].lower()}
-            for side, wanted in enumerate(CP_NETS):
-                if nets == wanted:
-                    found[side].append(index)
+    found = {side: [index for index, words in core_netlist.core_cmims(lines)
+                    if core_netlist.nets(words) == wanted]
+             for side, wanted in enumerate(CP_NETS)}
     if not found[0] or not found[1] or len(found[0]) != len(found[1]):
         raise MeasureError(f"{CORE} holds {len(found[0])} and {len(found[1])} Cp capacitors "
                            "from gate to source, not one set on each side")

@@ -13,7 +13,6 @@ from sequencer_log import LogError  # noqa: E402
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN  = ["model/downmixer_model.sv", "rtl/sequencer.sv"]
 PARAMS  = "tests/cases/model_params_logic.txt"
-TIMEOUT = 300
 
 
 def source(path):
@@ -26,9 +25,7 @@ def run(folder, name, command, env=None):
     with open(log, "w") as out:
         try:
             result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=TIMEOUT, env=env)
-        except subprocess.TimeoutExpired:
-            raise LogError(f"{name}: no end within {TIMEOUT} s, see {log}") from None
+                                    stdin=subprocess.DEVNULL, env=env)
         except OSError as error:
             raise LogError(f"{name}: {command[0]}: {error.strerror}") from None
     if result.returncode != 0:

@@ -148,16 +148,7 @@ module downmixer_model #(
     logic cmp_clk;
     logic cmp_out;
 
-    sequencer control (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .test_en (test_en),
-        .cmp_out (cmp_out),
-        .gm_en   (gm_en),
-        .cmp_clk (cmp_clk),
-        .pass    (pass),
-        .done    (done)
-    );
+    sequencer control (.*);
 
     // ------------------------------------------------------------------------
     // Signal path

@@ -29,24 +29,7 @@ module model_tb;
     logic pass, done;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    downmixer_model #(.STEP_NS(STEP_NS)) dut (
-        .vdda    (vdda),
-        .vddd    (vddd),
-        .vss     (vss),
-        .rf_p    (rf_p),
-        .rf_n    (rf_n),
-        .lo_p    (lo_p),
-        .lo_n    (lo_n),
-        .if_p    (if_p),
-        .if_n    (if_n),
-        .thr_p   (thr_p),
-        .thr_n   (thr_n),
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .test_en (test_en),
-        .pass    (pass),
-        .done    (done)
-    );
+    downmixer_model #(.STEP_NS(STEP_NS)) dut (.*);
 
     initial begin
         void'($value$plusargs("vdd=%f", vdd));

@@ -49,24 +49,7 @@ module sequencer_tb;
     logic clk = 1'b0, rst_n = 1'b1, test_en = 1'b0;
     logic pass, done;
 
-    downmixer_model dut (
-        .vdda    (vdda),
-        .vddd    (vddd),
-        .vss     (vss),
-        .rf_p    (rf_p),
-        .rf_n    (rf_n),
-        .lo_p    (lo_p),
-        .lo_n    (lo_n),
-        .if_p    (if_p),
-        .if_n    (if_n),
-        .thr_p   (thr_p),
-        .thr_n   (thr_n),
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .test_en (test_en),
-        .pass    (pass),
-        .done    (done)
-    );
+    downmixer_model dut (.*);
 
     wire gm_en   = dut.control.gm_en;
     wire cmp_clk = dut.control.cmp_clk;

@@ -7,7 +7,9 @@ import re
 
 import numpy as np
 
+import core_netlist
 import spectrum
+from core_netlist import CMIM_AREA, CMIM_EDGE, CORE
 from spectrum import MeasureError
 
 F_LO   = spectrum.F_LO
@@ -15,12 +17,8 @@ F_RF   = spectrum.F_RF
 F_IF   = spectrum.F_IF
 R_LOAD = 1e3
 C_LOAD = 0.5e-12
-CORE   = "gilbert_core"
 
-# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge at typical, 10 %
-# lower at bcs and 10 % higher at wcs
-CMIM_AREA   = 1.5e-15
-CMIM_EDGE   = 0.04e-15
+# cap_cmim is 10 % lower at bcs and 10 % higher at wcs
 CMIM_CORNER = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
 
 # Order and units of the model's parameter file
@@ -144,23 +142,17 @@ def spice_number(text):
 
 def if_shunt_capacitance(netlist):
     """cap_cmim between if_p and if_n inside the core, from its w, l and m."""
-    total, inside, found = 0.0, False, 0
-    for line in netlist.splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == CORE
-        elif keyword == ".ends":
-            inside = False
-        elif inside and len(words) > 3 and keyword[0] == "x" and words[3].lower() == "cap_cmim" \
-                and {words[1].lower(), words[2].lower()} == {"if_p", "if_n"}:
-            sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
-            if "w" not in sizes or "l" not in sizes:
-                raise MeasureError(f"IF shunt cap has no w and l: {line.strip()}")
-            width, length = spice_number(sizes["w"]) * 1e6, spice_number(sizes["l"]) * 1e6
-            count = spice_number(sizes.get("m", "1"))
-            total += count * (CMIM_AREA * width * length + CMIM_EDGE * 2 * (width + length))
-            found += 1
+    total, found = 0.0, 0
+    for _, words in core_netlist.core_cmims(netlist.splitlines()):
+        if core_netlist.nets(words) != {"if_p", "if_n"}:
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+        if "w" not in sizes or "l" not in sizes:
+            raise MeasureError(f"IF shunt cap has no w and l: {' '.join(words)}")
+        width, length = spice_number(sizes["w"]) * 1e6, spice_number(sizes["l"]) * 1e6
+        count = spice_number(sizes.get("m", "1"))
+        total += count * (CMIM_AREA * width * length + CMIM_EDGE * 2 * (width + length))
+        found += 1
     if not found:
         raise MeasureError(f"{CORE} holds no cap_cmim between if_p and if_n")
     return total

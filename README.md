@@ -151,10 +151,11 @@ section 1.25).
 
 ## 3. Use
 
-The macro needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem,
-Magic, KLayout with its Python module, the IHP SG13G2 PDK under PDK_ROOT,
-and `signoff`, the sign-off tool that judges every row of the specification
-and the drawn core's DRC, LVS and extraction. Two commands do all the work
+The macro needs ngspice with XSPICE and d_cosim, Icarus Verilog,
+Verilator 5, xschem, Magic, KLayout with its Python module, Yosys and
+OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 PDK
+under PDK_ROOT, and `signoff`, the sign-off tool that judges every row of
+the specification and the drawn core's DRC, LVS and extraction. Two commands do all the work
 on a fresh machine:
 
 ```
@@ -181,6 +182,12 @@ that names its command and commit and keeps what signoff printed.
 | make im3-levels | the two-tone from -35 to -15 dBm per tone at tt | im3_levels.txt |
 | make cp-sweep | the two-tone at tt with Cp from 0 to 1.5 pF, and its plot | cp_sweep.txt |
 | make model | the model bench at tt, ss_cold and ff_hot, one at a time | model_corners.txt |
+| make selftest-mismatch | the whole self-test with 16 mismatch samples at tt, with RF and without | selftest_mismatch.txt |
+
+`make flow` runs the sequencer through the OpenROAD flow into build/flow,
+as the flow bench of the sign-off run does. `make plots` draws the
+datasheet's plots from the last whole sign-off run (make test) and the
+records, and needs matplotlib, cairosvg and Pillow.
 
 `make layout` draws the core (build/layout/gilbert_core.gds, never
 committed) and its picture, doc/images/gilbert_core_layout.png. `make rules`
