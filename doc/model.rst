@@ -209,7 +209,7 @@ coil's resistance, and RL is drop_if over that current. C is read from the
 cap_cmim between if_p and if_n inside gilbert_core in the netlist, at
 1.5 fF/um2 of area and 0.04 fF/um of edge, scaled by 0.9 at cap_bcs and 1.1
 at cap_wcs. The IM3 r (as a ratio) of the wide run at X = hin A for one
-tone fixes |a3| / a1 = 16 r / (3 X^2), and a3 is negative when the gain at
+tone fixes ``|a3| / a1 = 16 r / (3 X^2)``, and a3 is negative when the gain at
 -10 dBm lies below the gain at -40 dBm. a1 then solves the IF equation of
 section 1.1 at -40 dBm. A converted IF below 1 uV stops the bench.
 

@@ -1,0 +1,378 @@
+=====================================================================
+coe-downmixer-5g2: 5.2 GHz down-conversion mixer on IHP SG13G2
+=====================================================================
+
+1. Description
+==============
+
+coe-downmixer-5g2 is a double-balanced Gilbert down-conversion mixer macro
+for the 5 GHz WLAN receiver, on IHP SG13G2 sg13_lv devices. A 5.1 GHz LO at
+0 dBm converts the differential 5.2 GHz RF from the LNA to a differential
+100 MHz IF, which drives a 1 kohm, 0.5 pF load directly. The transconductor
+is an NMOS pair with a lumped degeneration coil in each source and a
+cap_cmim capacitor Cp across gate and source of each device. Cp adds to the
+gate-source capacitance in the term 1 + jw(Cgs + Cp)Zs that sets the
+pair's third-order distortion. A switching quad commutates the pair's
+current into rppd loads, with no tail source.
+
+A constant-gm beta multiplier with start-up biases every block, and the
+transconductor bias has an enable (gm_en). For production test, a power
+detector on the IF and a StrongARM comparator judge the IF against a
+threshold from the tester, and a SystemVerilog sequencer runs the test at
+50 MHz: it judges four strobes with the transconductor biased and four with
+it off, and sets pass only if the first four decide 1 and none of the
+second. A real-number SystemVerilog model of the macro runs in Icarus and
+Verilator for chip-level simulation.
+
+The Gilbert core is drawn in Magic. Every receive figure in this datasheet
+comes from its extracted layout, with the other blocks simulated from their
+schematics, unless the figure says otherwise.
+
+2. Block diagram
+================
+
+The signal path and the test loop are shown below.
+
+::
+
+   rf_p/n --> input_network --rf_gp/gn--> gilbert_core --if_p/n--+--> IF load 1 kohm || 0.5 pF
+   lo_p/n --> input_network --lo_gp/gn-->      |  src_p/n        |
+                ^ vb_gm   ^ vb_lo          coil x2 (Q 10)        +--> power_detector --det_p/n--+
+                |         |                                                                     v
+             bias_gen <-- gm_en <------ sequencer <-- cmp_out <-- strongarm <-- thr_p/n (tester)
+                |                        ^     |                     ^
+                +-- vb_det               |     +-- cmp_clk ----------+
+                                  clk, rst_n, test_en          pass, done
+
+The Gilbert core is drawn below as its xschem schematic, with the quad
+above the transconductor and Cp beside each input device.
+
+.. image:: images/gilbert_core_schematic.png
+   :width: 100%
+
+3. Pins
+=======
+
+The macro's pins are listed in the table below.
+
+============  =========  ==========================================================
+Pin           Direction  Function
+============  =========  ==========================================================
+vdda          supply     analog supply, 1.08 to 1.32 V
+vddd          supply     digital supply of the sequencer and pin buffers
+vss           supply     ground
+rf_p, rf_n    input      differential RF, 5.2 GHz, AC-coupled on chip
+lo_p, lo_n    input      differential LO, 5.1 GHz, 0 dBm, AC-coupled on chip
+if_p, if_n    output     differential IF, 100 MHz, into 1 kohm and 0.5 pF
+thr_p, thr_n  input      self-test threshold from the tester, common mode 0.8 vdda
+clk           input      sequencer clock, 50 MHz
+rst_n         input      asynchronous reset, active low
+test_en       input      starts the self-test on its rising edge (synchronised)
+pass          output     self-test result, valid while done is 1
+done          output     self-test finished, 1 until test_en falls
+============  =========  ==========================================================
+
+The source nodes src_p and src_n of the transconductor leave the core for
+the two degeneration coils, which are lumped models (Q of 10 at 5.2 GHz)
+outside the layout.
+
+4. Operating conditions
+=======================
+
+The macro is specified over the conditions below. The three corners that
+sign-off simulates are given with them.
+
+===================  ==============================  ==========================
+Condition            Range                           Sign-off corners
+===================  ==============================  ==========================
+Supply vdda, vddd    1.08 to 1.32 V                  tt 1.20 V, ss_cold 1.08 V,
+                                                     ff_hot 1.32 V
+Temperature          -40 to 85 C                     tt 27 C, ss_cold -40 C,
+                                                     ff_hot 85 C
+Process              MOS tt, ss, ff; passives        MOS tt/ss/ff with resistor
+                     typ, bcs, wcs                   and capacitor typ/wcs/bcs
+RF input             5.2 GHz, -30 dBm typical        from a 100 ohm source
+LO input             5.1 GHz, 0 dBm                  from a 100 ohm source
+IF load              1 kohm in parallel with 0.5 pF  as specified
+Sequencer clock      50 MHz                          50 MHz
+===================  ==============================  ==========================
+
+RF and LO powers are available powers of a 100 ohm differential source.
+Conversion gain is the differential IF amplitude at 100 MHz over half the
+source EMF, so it includes the input match.
+
+5. Electrical characteristics
+=============================
+
+The table below gives the main figures at each corner. Unless a row says
+otherwise, each comes from the whole-macro sign-off run of continuous
+integration at the revision named in section 10, on transistors, with the
+Gilbert core from its extracted layout and the other blocks from their
+schematics.
+
+========================================  ===========  =======  =======  =======  ==================
+Figure                                    Limit        tt       ss_cold  ff_hot   Source
+========================================  ===========  =======  =======  =======  ==================
+Conversion gain, RF -30 dBm (dB)          at least 0   3.53     2.58     3.82     conversion bench
+IIP3, tones 5.200 and 5.201 GHz (dBm)     at least -3  +2.67    -1.93    +5.07    model, fitted at
+                                                                                  each corner
+IIP3, same tones, transistors (dBm)       none         +7.2     +0.5     +6.7     make im3-corners
+Model gain minus transistor gain (dB)     at most 1    0.002    0.010    0.0003   model bench
+Supply power (mW)                         10 at tt     6.86     3.84     11.27    conversion bench
+LO feedthrough at the IF (dBc)            at most -20  -24.9    n/a      n/a      feedthrough bench,
+                                                                                  worst of 16 samples
+20 MHz supply ripple sideband (dBc)       at most -30  -50.1    -46.5    -50.9    ripple bench
+Bias settling after the supply ramp (us)  at most 2    0.14     0.24     0.06     startup bench
+Self-test pass, RF -30 dBm                1            1        1        1        selftest bench
+Self-test pass, no RF                     0            0        0        0        selftest bench
+========================================  ===========  =======  =======  =======  ==================
+
+Supply power is limited at tt only. The LO feedthrough is judged on 16
+mismatch samples at tt, whose values lie between -52.1 and -24.9 dBc. The
+transistor IIP3 row comes from the recorded two-tone run at the three
+corners (make im3-corners, at commit 2b93056, the same extracted core,
+before the detector's gain stage was raised),
+because a 1 us two-tone takes about 17 minutes on the extracted core and
+runs in CI at tt only. At tt its IM3 lies only 2 dB above the neighbouring
+bins of the spectrum, and runs with a largest step of 2.5 to 20 ps gave
++4.9 to +7.2 dBm (the im3 bench of the CI run, with the raised detector,
+gave +8.3 dBm), so the tt figure is a floor-limited reading. At ss_cold
+the same change of step moved it by 0.3 dB (design notes, section 1.23).
+
+6. Linearity and Cp
+===================
+
+Cp (0.15 pF per side, a 10 um square cap_cmim) is placed across gate and
+source of each transconductor device. The table below sets the two-tone
+figures with Cp beside those of the same netlist with Cp taken out, at
+-30 dBm per tone (im3 bench, extracted core, make im3-corners).
+
+=========  ================  ===============  ===================
+Corner     IIP3 with Cp      IIP3 without Cp  Gain with / without
+=========  ================  ===============  ===================
+tt         +7.2 dBm          +6.0 dBm         3.52 / 4.09 dB
+ss_cold    +0.5 dBm          +0.3 dBm         2.55 / 3.16 dB
+ff_hot     +6.7 dBm          +5.9 dBm         3.82 / 4.33 dB
+=========  ================  ===============  ===================
+
+On the drawn core, Cp buys 0.3 to 1.2 dB of IIP3 for 0.5 to 0.6 dB of
+gain, so the output intercept moves by less than 0.7 dB. Single-block runs
+place most of the IM3 in the switching quad rather than in the degenerated
+pair (transconductor alone -76.1 dBc, quad with linear currents -61.1 dBc
+at tt, make im3-blocks), which is where Cp cannot act. The Cp sweep below
+was run on the schematic before the core was drawn (make cp-sweep, tt): the
+output intercept rises by 1.6 dB at 0.5 pF, but the gain then falls below
+the 2 dB design target at ss_cold.
+
+.. image:: images/im3_cp.png
+
+The two-tone spectrum at tt (im3 bench of the CI run, extracted core,
+-30 dBm per tone) is shown below. The IM3 products at 99 and 102 MHz lie
+76.7 dB below the wanted tones, close to the neighbouring bins.
+
+.. image:: images/two_tone.png
+
+The figure below sets the gain and the IIP3 against corner. The model's
+IIP3 comes from the model bench of the CI run, the transistors' from the
+recorded corner run.
+
+.. image:: images/corners.png
+
+7. Production self-test
+=======================
+
+The sequencer runs the steps below after a rising edge of test_en has
+passed its two-flop synchroniser.
+
+==========  =======  ==========  ======================
+Step        gm_en    Comparator  Length at 50 MHz
+==========  =======  ==========  ======================
+discharge   0        idle        4 cycles (80 ns)
+on_settle   1        idle        12 cycles (240 ns)
+on_strobe   1        4 strobes   4 cycles (80 ns)
+off_settle  0        idle        8 cycles (160 ns)
+off_strobe  0        4 strobes   4 cycles (80 ns)
+done        1        idle        until test_en falls
+==========  =======  ==========  ======================
+
+pass is 1 only if the four strobes with the bias on all decide 1 and none
+of the four with the bias off does. cmp_out is sampled on the falling clock
+edge that ends each strobe. The steps before done take 32 cycles (640 ns),
+and the synchroniser adds two. If test_en falls during a test, the sequencer returns to
+idle with gm_en at 1 and pass and done at 0.
+
+The table below gives the detector output minus the threshold, read 5 ns
+before the first strobe of each step, from the selftest bench of the CI run
+(whole macro on transistors with the sequencer in Icarus, RF at -30 dBm,
+threshold 18 mV). The plan asks for at least +15 mV with the bias on and at
+most -15 mV with it off.
+
+=========  =============  ==============
+Corner     Bias on (mV)   Bias off (mV)
+=========  =============  ==============
+tt         +53.1          -17.9
+ss_cold    +36.6          -17.8
+ff_hot     +45.3          -18.0
+=========  =============  ==============
+
+The threshold (thr_p - thr_n) is 18 mV at a common mode of 0.8 vdda, half
+the weakest detector output for the weakest IF. Under mismatch the detector
+chain bench decides right in all 16 samples at tt, and at both ends of the
+threshold's common-mode window at every corner. At the hot low-supply
+crossings the margins are +23.6 and +24.5 mV with the bias on and -18.0 mV
+with it off (crossings record, make crossings).
+
+The waveform below shows one self-test with RF at -30 dBm at tt.
+
+.. image:: images/selftest.png
+
+The sequencer's own bench, reset test and OpenROAD flow are summarised in
+section 10.
+
+8. Real-number model
+====================
+
+downmixer_model is a real-number SystemVerilog model of the whole macro,
+with the transistor macro's ports (analog pins as reals) and the sequencer
+RTL inside. It runs in Icarus and in Verilator on a 5 ps step. The RF input
+is scaled to the gates (hin), passed through a cubic for each input device
+(a1, a3), commutated by the sign of the LO, and filtered by one pole
+(r_if, f_if). LO leakage is added at the IF, and the detector follows the
+mean square of the IF through one pole before the comparator decides
+against the threshold. Its 15 parameters come from a file that the model
+bench writes at each corner, so the model holds no fitted number. Its
+equations, parameter table and limits are given in the model chapter
+(Real-number model, sections 1 and 4).
+
+At each corner the model bench simulates the whole macro on transistors
+(RF at -40, -30 and -10 dBm, RF absent, and a two-tone at 5.200 and
+5.220 GHz) and the detector alone, fits the parameters, and runs the model
+in both simulators. The table below gives its figures, which come from the
+model fitted at that corner to the macro with the extracted core. Icarus
+and Verilator agree to every printed digit, and the bench fails if they
+differ by more than 0.01 dB.
+
+===================================  ===========  =======  =======  =======
+Figure                               Limit        tt       ss_cold  ff_hot
+===================================  ===========  =======  =======  =======
+IIP3, 5.200 and 5.201 GHz (dBm)      at least -3  +2.67    -1.93    +5.07
+Gain, model, RF -30 dBm (dB)                      3.533    2.573    3.825
+Gain, transistors, RF -30 dBm (dB)                3.534    2.583    3.824
+Gain error (dB)                      at most 1    0.002    0.010    0.0003
+===================================  ===========  =======  =======  =======
+
+The cubic is sized by the transistors' IM3 at 20 MHz spacing, the shortest
+two-tone that the bench can afford, because the quad's IM3 hardly shows in
+single-tone compression. The transistors show more IM3 at that spacing
+than at 1 MHz, and the model has no memory of the beat frequency, so at
+the specification's tones the model lies 4.5, 2.5 and 1.6 dB below the
+recorded transistor figures at tt, ss_cold and ff_hot. It compresses a
+-10 dBm tone 0.24, 1.16 and 0.05 dB more than the transistors, and must not
+be driven above about -10 dBm.
+
+9. Layout
+=========
+
+The Gilbert core is drawn in Magic from the kit's device generators
+(layout/gilbert_core.tcl). M1 and M2 are interleaved ABBA ABBA with dummy
+fingers, the quad is a one-row common centroid, each Cp sits beside its
+device, and every device has its own guard ring. The core measures
+4660.7 um2. It passes DRC and LVS in its own sign-off configuration, and
+the benches simulate its extraction (capacitance only), with parallel
+fingers merged as copies of one drawn finger.
+
+.. image:: images/gilbert_core_layout.png
+
+The degeneration coils, the loads on the IF and the other blocks are not
+drawn. The quad's centroid is one-dimensional and the loads have no dummy
+devices.
+
+10. Verification summary
+========================
+
+Continuous integration builds everything from source on a clean clone
+(netlists, sequencer, layout, extraction), runs the project's tests and its
+own rule check, and then runs signoff on both configurations. The table
+below gives what the CI run of revision @@REV@@ checked and what it found.
+Only a last line of SIGNOFF PASS is a sign-off.
+
+==============================  ============================================  ================
+Check                           Content                                       Result
+==============================  ============================================  ================
+downmixer, rows                 every row of the specification at tt,         20 of 20 met
+                                ss_cold and ff_hot, 16 mismatch samples at
+                                tt, whole macro on transistors, model,
+                                sequencer bench, reset test and flow
+downmixer, planted faults       startup_cut (start-up drain on nbias),        3 of 3 caught
+                                replica_sized_as_m1 (model IIP3),
+                                off_strobe_bias_on (sequencer)
+downmixer, verdict                                                            SIGNOFF PASS
+gilbert_core                    DRC, LVS, extraction, the core's own row,     6 of 6 passed
+                                layout fault quad_drain_swapped
+gilbert_core, verdict                                                         SIGNOFF PASS
+Project tests                   measurement, fit, flow, layout-rule and       @@TESTS@@ passed
+                                sequencer-log tests (pytest)
+Own rule check                  LU.b and wide-metal spacing on the core       no violation
+==============================  ============================================  ================
+
+The logic figures of that run are listed below.
+
+========================================  ==========  ========
+Figure                                    Limit       Result
+========================================  ==========  ========
+Failed checks of the sequencer bench      0           0
+Unknown outputs after reset               0           0
+Setup slack, slow and fast, 5 % derate    at least 0  +4.17 ns
+Hold slack, slow and fast, 5 % derate     at least 0  +0.10 ns
+Router violations                         0           0
+========================================  ==========  ========
+
+The runs below are too long for CI and are recorded with their command and
+commit: the crossings of supply and temperature (make crossings), the
+two-tone at three corners, at five levels and over Cp (make im3-corners,
+im3-levels, cp-sweep), the single-block two-tones (make im3-blocks), the
+model at three corners (make model) and the whole self-test with 16
+mismatch samples (make selftest-mismatch).
+
+Two items of the plan stay open and are printed by CI from the pending
+list. One self-test run takes 570 to 850 CPU seconds and one im3 run 700 to
+1030, against the plan's caps of 300 and 360 s, because the 5 GHz signals
+hold the time step near 2.5 ps. Both are shown out of reach by three
+recorded attempts (design notes, sections 1.24 and 1.26). The noise figure
+was not simulated, because ngspice has no periodic noise analysis, and the
+bias network was not run alone at the beat frequency.
+
+11. Comparison with the published design
+========================================
+
+The Cp technique comes from Murad et al., "A Design of 5.2 GHz CMOS
+Up-conversion Mixer with IF Input Active Balun" (IEEE Symposium on Wireless
+Technology and Applications, 2011), section II.B. The table below sets this
+macro beside that paper's own column of its Table I.
+
+======================  ==========================  ===========================
+Figure                  Murad et al., Table I       This macro, tt
+======================  ==========================  ===========================
+Process                 0.18 um CMOS                IHP SG13G2 (0.13 um) sg13_lv
+Supply                  1.8 V                       1.2 V
+Direction               up-conversion               down-conversion
+IF                      100 MHz (input)             100 MHz (output)
+LO                      5.1 GHz, -5 dBm             5.1 GHz, 0 dBm
+RF                      5.2 GHz (output)            5.2 GHz (input)
+Signal power            IF -30 dBm                  RF -30 dBm
+Conversion gain         6 dB                        3.54 dB
+IIP3                    8 dBm                       +7.2 dBm (transistors)
+OIP3                    10 dBm                      +0.8 dBm (into 1 kohm)
+Noise figure            26 dB                       not simulated
+Core power              2.48 mW                     6.80 mW (whole macro)
+======================  ==========================  ===========================
+
+The two designs differ in ways that the table does not show. The paper's
+mixer takes a 100 MHz IF and converts it up, so its IIP3 is referred to a
+100 MHz input, while this macro's is referred to the 5.2 GHz RF input, and
+its OIP3 here is the IF tone's power in the 1 kohm load. The paper's figures
+are SpectreRF simulations of a 0.18 um process at 1.8 V with on-chip
+inductors, and its power is that of the core mixer alone. This macro's
+power includes the bias, the test detector and the comparator, and its
+coils are lumped models. The noise figure of this macro was not simulated,
+because ngspice has no periodic noise analysis.
