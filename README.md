@@ -11,7 +11,9 @@ constant-gm bias with start-up feeds every block, and its transconductor
 bias has an enable. For production test, a power detector on the IF and a
 StrongARM comparator judge the IF against a tester threshold, run by a
 SystemVerilog sequencer at 50 MHz. The Gilbert core is drawn in Magic, and
-every receive figure comes from its extracted layout.
+every receive figure comes from its extracted layout. A real-number
+SystemVerilog model of the macro, fitted at each corner to the transistors,
+runs in Icarus and Verilator for chip-level simulation.
 
 ## 1. Block diagram
 
@@ -35,24 +37,27 @@ its Magic extraction (capacitance only, parallel fingers merged), the other
 leaves from their xschem schematics with estimated wire loads, the SPICE
 levels above them, and the sequencer in Icarus through d_cosim. The IIP3
 rows of the specification are judged on the real-number model, fitted at
-each corner to that same macro, and those figures say so.
+each corner to that same macro, and those figures say so. The datasheet
+(doc/datasheet.rst) gives the same figures with their sources.
 
 The table gives the main figures of the whole macro at each corner. They
-come from the `signoff run` of the clean-clone CI run of this revision (17.7
-minutes on 8 cores, verdicts SIGNOFF OPEN for the macro and SIGNOFF PASS for
-the drawn core).
+come from the `signoff run` of a clean-clone CI run of this revision
+(verdicts SIGNOFF PASS for the macro and for the drawn core; section 4
+gives the run's time).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, cg_db (dB) | at least 0 | 3.54 | 2.59 | 3.83 | conversion |
-| Gain from the RF pins, cg_pin_db (dB) | information | 1.16 | 0.54 | 1.20 | conversion |
-| IF amplitude at RF -30 dBm (mV peak) | | 21.3 | 19.1 | 22.0 | conversion |
+| Conversion gain, cg_db (dB) | at least 0 | 3.53 | 2.58 | 3.82 | conversion |
+| Gain from the RF pins, cg_pin_db (dB) | information | 1.16 | 0.53 | 1.19 | conversion |
+| IF amplitude at RF -30 dBm (mV peak) | | 21.2 | 19.0 | 22.0 | conversion |
 | M1 drain current in the transient (mA) | | 2.62 | 1.63 | 3.92 | conversion |
-| IF common mode (V) | | 0.931 | 0.898 | 0.953 | conversion |
-| Supply power (mW) | at most 10 at tt | 6.80 | 3.81 | 11.15 | conversion |
-| IM3 at -30 dBm per tone, with Cp (dBc) | printed | -74.5 | | | im3 |
-| IM3 at -30 dBm per tone, without Cp (dBc) | printed | -72.0 | | | im3 |
-| LO feedthrough, worst of 16 samples (dBc) | at most -20 | -24.8 | | | feedthrough |
+| IF common mode (V) | | 0.931 | 0.898 | 0.954 | conversion |
+| Supply power (mW) | at most 10 at tt | 6.86 | 3.84 | 11.27 | conversion |
+| IIP3, model, 5.200 and 5.201 GHz (dBm) | at least -3 | +2.67 | -1.93 | +5.07 | model |
+| Model gain minus transistor gain (dB) | at most 1 | 0.002 | 0.010 | 0.0003 | model |
+| IM3 at -30 dBm per tone, with Cp (dBc) | printed | -76.7 | | | im3 |
+| IM3 at -30 dBm per tone, without Cp (dBc) | printed | -71.9 | | | im3 |
+| LO feedthrough, worst of 16 samples (dBc) | at most -20 | -24.9 | | | feedthrough |
 | Ripple sideband (dBc) | at most -30 | -50.1 | -46.5 | -50.9 | ripple |
 | Ripple sideband, worst of 16 samples (dBc) | at most -30 | -49.7 | | | ripple |
 | Bias settling, later of a 50 ns and a 1 ms ramp (us) | at most 2 | 0.14 | 0.24 | 0.06 | startup |
@@ -63,20 +68,26 @@ the drawn core).
 | Self-test pass bit, no RF | 0 | 0 | 0 | 0 | selftest |
 | Detector minus threshold, RF on (mV) | at least +15 | +53.1 | +36.6 | +45.3 | selftest |
 | Detector minus threshold, bias off (mV) | at most -15 | -17.9 | -17.8 | -18.0 | selftest |
-| Detector output, IF 19 mV peak (mV) | | 58.6 | 61.5 | 46.6 | detector_chain |
-| Detector offset, 16 samples (mV, range) | | -8.3 to +9.7 | | | detector_chain |
 | Comparator decisions, 16 samples and both threshold levels | all right | all right | all right | all right | detector_chain |
 
-The self-test and detector rows come from `signoff sim` runs of the
-selftest and detector_chain benches at the three corners, after the gain
-stage of the detector was raised (design notes, section 1.25). That change
-moved the conversion gain by 0.01 dB or less and raised supply power by
-0.06 mW at tt and 0.12 mW at ff_hot (conversion runs at both corners), so
-the other rows stand as the CI run gave them.
+The logic of the same run is given below.
+
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+| Failed checks of the self-checking bench around the model | 0 | 0 | sequencer |
+| Unknown outputs after reset (Icarus from unknown registers, Verilator from zero) | 0 | 0 | sequencer |
+| Setup slack at the slow and fast corners, 5 % derate, 50 MHz (ns) | at least 0 | +4.17 | flow |
+| Hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | +0.10 | flow |
+| Router violations | 0 | 0 | flow |
+
+The four planted faults were caught: startup_cut (bias_startup),
+replica_sized_as_m1 (iip3 of the model), off_strobe_bias_on
+(sequencer_bench) and, in the drawn core's configuration,
+quad_drain_swapped (LVS).
 
 Supply power is limited at tt only. The LO feedthrough of the worst sample
-(sample 13) is 4.8 dB inside the limit but short of the plan's -35 dBc
-target; the other samples lie between -52.0 and -25.3 dBc. The conversion
+(sample 13) is 4.9 dB inside the limit but short of the plan's -35 dBc
+target; the samples lie between -52.1 and -24.9 dBc. The conversion
 gain on the schematic of the same core is 4.13 dB at tt, and 3.52 dB when
 the extraction is simulated finger by finger (design notes, section 1.17).
 
@@ -113,20 +124,18 @@ below the one-level figure at -30 dBm (design notes, section 1.18).
 
 The IIP3 rows are judged on the real-number model, which the model bench
 fits at each corner to the whole macro with the extracted core and runs in
-Icarus and Verilator (model chapter). The table gives its figures from the
-model record (`make model`).
-
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| IIP3, model, 5.200 and 5.201 GHz (dBm) | at least -3, stretch +3 at tt | +5.53 | +4.61 | +5.88 |
-| Model gain error at -30 dBm (dB) | at most 1 | 0.001 | 0.0002 | 0.0001 |
-| IIP3, transistors, 5.200 and 5.220 GHz (dBm) | information | +2.4 | -1.9 | +5.1 |
-
-Against the transistors at the specification's tones (+7.2, +0.5 and +6.7
-dBm above), the model reads 1.7 dB low at tt, 4.1 dB high at ss_cold and
-0.8 dB low at ff_hot. Its cubic is fitted to single-tone compression, which
-the quad's IM3 barely shows, and it has no memory of the beat frequency
-(model chapter, section 4).
+Icarus and Verilator (model chapter). Its cubic is sized by the
+transistors' two-tone at 5.200 and 5.220 GHz, the shortest the bench can
+afford, because the quad's IM3 hardly shows in single-tone compression: a
+first fit to compression read 4.1 dB above the transistors at ss_cold
+(design notes, section 1.22). The transistors show more IM3 at 20 MHz
+spacing than at 1 MHz, so the model's IIP3 (+2.67, -1.93 and +5.07 dBm in
+the CI run) lies 1.6 to 4.5 dB below the transistors' at the
+specification's tones above, and the model errs low at every corner. At
+tt the transistor figure itself is floor-limited: the im3 bench's IM3 lies
+2 dB above the neighbouring bins, and runs with a largest step of 2.5 to
+20 ps gave +4.9 to +7.2 dBm (design notes, section 1.23). The stretch row
+of +3 dBm at tt is missed on the model by 0.3 dB.
 
 The crossings of the specification's ranges were run once with each block's
 shortest bench (`make crossings`, doc/records/crossings.txt), on the
@@ -223,10 +232,27 @@ tt in the model record, since it holds three ngspice at once.
 
 ## 5. Documents
 
-The documents in doc/ are the gain budget, the design review table (the
-faults found in the plan and in the first whole-macro revision, with the
-test or run that covers each), the design notes (the failures met in
-design with their fixes, and the linearity attempts) and the model chapter
-(the real-number model's equations, its fit, its figures at the corners
-and the limits of its polynomial). doc/records holds the
-recorded runs, and doc/images the layout and the Cp sweep plot.
+The datasheet (doc/datasheet.rst) describes the macro for its users:
+pins, operating conditions, the figures at each corner with their sources,
+IM3 with and without Cp, the self-test, the model, the layout, the
+verification summary and a comparison with the published design that the
+Cp technique comes from. The other documents in doc/ are the gain budget,
+the design review table (the faults found in the plan, in the first
+whole-macro revision and while the model and the logic were built, with
+the test or run that covers each), the design notes (the failures met in
+design with their fixes, and the attempts on linearity and run time) and
+the model chapter (the real-number model's equations, its fit, its figures
+at the corners and the limits of its polynomial). doc/records holds the
+recorded runs, and doc/images the datasheet's plots, made by `make plots`
+(benches/measure/datasheet_plots.py), with the layout's picture from `make
+layout` and the Cp sweep plot from `make cp-sweep`.
+
+## 6. Open items
+
+CI prints signoff/pending before it runs. Two items of the plan stand
+there as out of reach after three recorded attempts each: the CPU time of
+one self-test run (570 to 850 s against a cap of 300 s) and of one im3 run
+(700 to 1030 s against 360 s), both held by a time step near 2.5 ps that
+the 5 GHz signals set (design notes, sections 1.24 and 1.26). Neither is a
+row of the specification. The noise figure was not simulated, because
+ngspice has no periodic noise analysis.
