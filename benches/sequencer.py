@@ -39,7 +39,7 @@ def run(folder, name, command, env=None):
 def icarus(folder, top):
     sources = [source(f"tb/{top}.sv")] + [source(path) for path in DESIGN]
     run(folder, f"{top}_icarus_build",
-        ["iverilog", "-g2012", "-s", top, "-o", f"{top}.vvp"] + sources)
+        ["iverilog", "-g2012", "-I", source("tb"), "-s", top, "-o", f"{top}.vvp"] + sources)
     return run(folder, f"{top}_icarus",
                ["vvp", "-n", f"{top}.vvp", f"+model_params={source(PARAMS)}"])
 
@@ -53,7 +53,7 @@ def verilator(folder, top):
     sources = [source(f"tb/{top}.sv")] + [source(path) for path in DESIGN]
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS")}
     run(folder, f"{top}_verilator_build",
-        ["verilator", "--binary", "--timing", "--build-jobs", "1", "--top-module", top,
+        ["verilator", "--binary", "--timing", "--build-jobs", "1", f"-I{source('tb')}", "--top-module", top,
          "-Mdir", "verilator"] + sources, env=env)
     return run(folder, f"{top}_verilator",
                [os.path.join("verilator", f"V{top}"), f"+model_params={source(PARAMS)}",

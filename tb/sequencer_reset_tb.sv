@@ -18,7 +18,7 @@ module sequencer_reset_tb;
     localparam real RF_PEAK     = 0.0141;
     localparam real LO_PEAK     = 0.447;
     localparam real VDDA        = 1.2;
-    localparam real THRESHOLD   = 0.016;
+    localparam real THRESHOLD   = 0.018;
 
     // rst_n falls after two rising clock edges, so an all-zero start is seen
     // clocked before any reset.
@@ -30,43 +30,13 @@ module sequencer_reset_tb;
 
     localparam int OUTPUTS = 6;
 
-    // ------------------------------------------------------------------------
-    // Macro model
-    // ------------------------------------------------------------------------
-    real  vdda = VDDA, vddd = VDDA, vss = 0.0;
-    real  rf_p = 0.0, rf_n = 0.0, lo_p = 0.0, lo_n = 0.0;
-    real  if_p, if_n;
-    real  thr_p = 0.8 * VDDA + THRESHOLD / 2.0;
-    real  thr_n = 0.8 * VDDA - THRESHOLD / 2.0;
-    logic clk = 1'b0, rst_n = 1'b1, test_en = 1'b0;
-    logic pass, done;
-
-    downmixer_model dut (.*);
-
-    wire gm_en   = dut.control.gm_en;
-    wire cmp_clk = dut.control.cmp_clk;
+    `include "macro_model.svh"
 
     // ------------------------------------------------------------------------
-    // Clock, RF, LO and control
+    // Control
     // ------------------------------------------------------------------------
-    always #(CLOCK_NS / 2.0) clk = !clk;
-
-    initial begin : sources
-        real seconds, rf, lo;
-        #0.002;
-        forever begin
-            seconds = $realtime * 1e-9;
-            rf      = RF_PEAK * $sin(2.0 * PI * F_RF * seconds);
-            lo      = LO_PEAK * $sin(2.0 * PI * F_LO * seconds);
-            rf_p    =  rf / 2.0;
-            rf_n    = -rf / 2.0;
-            lo_p    =  lo / 2.0;
-            lo_n    = -lo / 2.0;
-            #(STEP_NS);
-        end
-    end
-
     initial begin : control
+        rf_amplitude = RF_PEAK;
         #(RESET_FALL_NS);
         rst_n = 1'b0;
         #(RESET_RISE_NS - RESET_FALL_NS);
