@@ -330,14 +330,17 @@ Router violations                         0           0
 The runs below are too long for CI and are recorded with their command and
 commit: the crossings of supply and temperature (make crossings), the
 two-tone at three corners, at five levels and over Cp (make im3-corners,
-im3-levels, cp-sweep), the single-block two-tones (make im3-blocks), the
-model at three corners (make model) and the whole self-test with 16
-mismatch samples (make selftest-mismatch).
+im3-levels, cp-sweep), the single-block two-tones (make im3-blocks) and the
+model at three corners (make model). The whole self-test with 16 mismatch
+samples (make selftest-mismatch) has a target but no finished record: the
+14 samples with RF that were run all passed, two of them with the bias-off
+margin at -13.1 and -13.3 mV, inside the plan's 15 mV.
 
-Two items of the plan stay open and are printed by CI from the pending
-list. One self-test run takes 570 to 850 CPU seconds and one im3 run 700 to
-1030, against the plan's caps of 300 and 360 s, because the 5 GHz signals
-hold the time step near 2.5 ps. Both are shown out of reach by three
+Three items of the plan stay open and are printed by CI from the pending
+list: that record, and two run-time caps. One self-test run takes 570 to
+850 CPU seconds and one im3 run 700 to 1030, against the plan's caps of 300
+and 360 s, because the 5 GHz signals hold the time step near 2.5 ps. The
+caps are shown out of reach by three
 recorded attempts (design notes, sections 1.24 and 1.26). The noise figure
 was not simulated, because ngspice has no periodic noise analysis, and the
 bias network was not run alone at the beat frequency.

@@ -46,7 +46,8 @@ The table lists the faults found in the architecture.
        at most 0.15 pF on each IF pin, and input pairs sized so that 3 sigma
        of the combined offset fits inside the 15 mV margin.
      - detector_chain bench, project rows with 16 samples at tt; the whole
-       self-test with 16 samples at tt (make selftest-mismatch)
+       self-test with 16 samples at tt (make selftest-mismatch), whose run
+       is not finished and stands in the pending list
    * - R3
      - A beta multiplier that never starts settles at once on its leakage
        current, and a start-up branch that stays on holds the current high.

@@ -191,7 +191,7 @@ that names its command and commit and keeps what signoff printed.
 | make im3-levels | the two-tone from -35 to -15 dBm per tone at tt | im3_levels.txt |
 | make cp-sweep | the two-tone at tt with Cp from 0 to 1.5 pF, and its plot | cp_sweep.txt |
 | make model | the model bench at tt, ss_cold and ff_hot, one at a time | model_corners.txt |
-| make selftest-mismatch | the whole self-test with 16 mismatch samples at tt, with RF and without | selftest_mismatch.txt |
+| make selftest-mismatch | the whole self-test with 16 mismatch samples at tt, with RF and without | selftest_mismatch.txt (not yet recorded) |
 
 `make flow` runs the sequencer through the OpenROAD flow into build/flow,
 as the flow bench of the sign-off run does. `make plots` draws the
@@ -249,8 +249,10 @@ layout` and the Cp sweep plot from `make cp-sweep`.
 
 ## 6. Open items
 
-CI prints signoff/pending before it runs. Two items of the plan stand
-there as out of reach after three recorded attempts each: the CPU time of
+CI prints signoff/pending before it runs. The record of the whole
+self-test with 16 mismatch samples stands there unfinished: its target is
+built, and the 14 samples with RF that were run all passed. Two items of
+the plan stand there as out of reach after three recorded attempts each: the CPU time of
 one self-test run (570 to 850 s against a cap of 300 s) and of one im3 run
 (700 to 1030 s against 360 s), both held by a time step near 2.5 ps that
 the 5 GHz signals set (design notes, sections 1.24 and 1.26). Neither is a
