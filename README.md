@@ -217,7 +217,9 @@ The table gives the CPU time of one run at tt on this machine's cores.
 | selftest | benches/selftest.sp | 6 | 667 | 300 |
 | detector_chain | benches/detector_chain.sp | 16 samples and 6 | 32 (28 CPU s alone at tt) | 30 |
 | im3 | benches/im3.py (two decks in parallel) | 1 | 1032 | 360 |
-| model | benches/model.py (six decks, three at a time, and the model) | 3, and 3 under the planted fault | 287 | 360 |
+| model | benches/model.py (six decks, three at a time, and the model) | 3, and 3 under the planted fault | 329 | 360 |
+| sequencer | benches/sequencer.py (Icarus and Verilator) | 1, and 1 under the planted fault | 34 (alone) | 60 |
+| flow | flow/run.sh (OpenROAD on two threads, then OpenSTA) | 1 | 64 (wall, alone) | 300 |
 
 The seconds are the median time from the first to the last file of each run
 folder in the CI run of section 2, where every ngspice run had one thread
@@ -228,7 +230,9 @@ where a run with the same time points took 601 s on a quieter machine. The
 self-test and the two-tone exceed their caps and stand in signoff/pending.
 Their run limits are 60 and 90 minutes.
 The model bench's figure is the CPU time that it prints itself (cpu_s) at
-tt in the model record, since it holds three ngspice at once.
+tt in the model record, since it holds three ngspice at once. The sequencer
+and flow figures come from runs of `signoff sim` with the machine otherwise
+idle.
 
 ## 5. Documents
 
