@@ -293,7 +293,7 @@ devices.
 Continuous integration builds everything from source on a clean clone
 (netlists, sequencer, layout, extraction), runs the project's tests and its
 own rule check, and then runs signoff on both configurations. The table
-below gives what the CI run of revision @@REV@@ checked and what it found.
+below gives what the CI run of revision 3f3df15 checked and what it found.
 Only a last line of SIGNOFF PASS is a sign-off.
 
 ==============================  ============================================  ================
@@ -310,7 +310,7 @@ downmixer, verdict                                                            SI
 gilbert_core                    DRC, LVS, extraction, the core's own row,     6 of 6 passed
                                 layout fault quad_drain_swapped
 gilbert_core, verdict                                                         SIGNOFF PASS
-Project tests                   measurement, fit, flow, layout-rule and       @@TESTS@@ passed
+Project tests                   measurement, fit, flow, layout-rule and       300 passed
                                 sequencer-log tests (pytest)
 Own rule check                  LU.b and wide-metal spacing on the core       no violation
 ==============================  ============================================  ================
