@@ -10,10 +10,12 @@ feedthrough: LO at the IF output against the wanted tone, RF -20 dBm
 .param thr_diff = 0
 .include benches/receive.spice
 
-* 20 ns settling, then 20 ns (two IF periods) for the DFT
+* The RF gates' bias steps when the LO and RF start and settles through the
+* gate bias resistors, within 0.1 % by 60 ns, where the window opens.
+* 20 ns (two IF periods) for the DFT
 .control
 save v(if_p) v(if_n)
-tran 5p 40n 20n 5p
+tran 5p 80n 60n 5p
 linearize
 set wr_vecnames
 set wr_singlescale

@@ -3,7 +3,8 @@
 # im3.py   two-tone IM3, IIP3 and OIP3 with Cp and without
 # ============================================================================
 """Runs the two-tone receive deck on the netlist as built and on a copy
-without Cp, and prints IM3, IIP3, OIP3 and gain of each.
+without Cp, and prints IM3, IIP3, OIP3 and gain of each, with the floor of
+the IM3 bins from a single-tone run.
 
 SIGNOFF_PRF sets the power per tone (dBm, default -30). SIGNOFF_CP_PF, when
 set, resizes both Cp capacitors to that value in pF (0 removes them) and
@@ -33,12 +34,14 @@ F_IF1   = F_TONE1 - spectrum.F_LO
 F_IF2   = F_TONE2 - spectrum.F_LO
 R_LOAD  = 1e3
 CP_NETS = ({"rf_gp", "src_p"}, {"rf_gn", "src_n"})
+NO_TONE = -300
 
 
-# 20 ns settling, then 1 us, one period of the 1 MHz spacing
+# 100 ns lead-in, past the RF gates' bias settling, then 1 us, one period of
+# the 1 MHz spacing
 BODY = """
 .param prf    = {prf}
-.param prf2   = {prf}
+.param prf2   = {prf2}
 .param frf2   = {frf2:.6g}
 .param ripple = 0
 .param test_at  = 1
@@ -46,7 +49,7 @@ BODY = """
 {receive}
 .control
 save v(if_p) v(if_n)
-tran 5p 1020n 20n 5p
+tran 5p 1100n 100n 5p
 linearize
 set wr_vecnames
 set wr_singlescale
@@ -149,34 +152,46 @@ def figures(time, signal, prf):
     }
 
 
-def measure(path, prf):
+def window(path):
     table = spectrum.load(path, ["v(if_p)", "v(if_n)"])
     column = spectrum.trimmed(table, [F_IF1, F_IF2, F_IF2 - F_IF1, spectrum.F_LO])
-    return figures(column["time"], spectrum.if_signal(column), prf)
+    return column["time"], spectrum.if_signal(column)
+
+
+def measure(path, prf):
+    return figures(*window(path), prf)
+
+
+def floor(path, prf):
+    """The IM3 bins of a single-tone run, against its tone, held under the limit."""
+    time, signal = window(path)
+    spacing = F_IF2 - F_IF1
+    level = spectrum.floor_dbc(time, signal, F_IF1, [F_IF1 - spacing, F_IF2 + spacing])
+    return {"im3_dbc": spectrum.held_floor("im3", level, spectrum.im3_at_limit(prf))}
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def start(folder, name, header, cells, receive, prf):
+def start(folder, name, header, cells, receive, prf, prf2):
     netlist = os.path.join(folder, f"{name}_cells.spice")
     with open(netlist, "w") as handle:
         handle.write(cells)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(f"im3 {name}: two tones at {prf:g} dBm each\n")
+        handle.write(f"im3 {name}: tones at {prf:g} and {prf2:g} dBm\n")
         handle.write(f".include {header}\n.include {netlist}\n")
-        handle.write(BODY.format(prf=prf, frf2=F_TONE2, receive=receive, table=f"{name}.txt"))
+        handle.write(BODY.format(prf=prf, prf2=prf2, frf2=F_TONE2, receive=receive, table=f"{name}.txt"))
     log = os.path.join(folder, f"{name}.log")
     return subprocess.Popen(["ngspice", "-b", deck, "-o", log], cwd=folder), log
 
 
-def finish(folder, name, process, log, prf):
+def finish(folder, name, process, log, prf, reading):
     status = process.wait()
     text = open(log, errors="replace").read() if os.path.isfile(log) else ""
     if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"{name}: ngspice failed, see {log}")
-    return measure(os.path.join(folder, f"{name}.txt"), prf)
+    return reading(os.path.join(folder, f"{name}.txt"), prf)
 
 
 def setting(name, default):
@@ -210,9 +225,12 @@ def main(argv=None):
             netlists = {"cp": cells, "nocp": without_cp(cells)}
         else:
             netlists = {"cp": resized_cp(cells, sweep)}
-        runs = {label: start(folder, f"im3_{label}", header, text, receive, prf)
+        netlists["floor"] = netlists["cp"]
+        runs = {label: start(folder, f"im3_{label}", header, text, receive, prf,
+                             NO_TONE if label == "floor" else prf)
                 for label, text in netlists.items()}
-        results = {label: finish(folder, f"im3_{label}", process, log, prf)
+        results = {label: finish(folder, f"im3_{label}", process, log, prf,
+                                 floor if label == "floor" else measure)
                    for label, (process, log) in runs.items()}
     except (MeasureError, OSError) as error:
         print(f"im3: {error}", file=sys.stderr)

@@ -10,13 +10,23 @@ ripple: supply ripple sidebands of the IF tone, 20 mV peak at 20 MHz
 .param thr_diff = 0
 .include benches/receive.spice
 
-* 20 ns settling, then 50 ns (one ripple period) for the DFT
+* The RF gates' bias steps when the LO and RF start and settles through the
+* gate bias resistors, within 0.1 % by 60 ns, where the window opens.
+* 50 ns (one ripple period) for the DFT. A second run without ripple gives
+* the floor of the sideband bins.
 .control
 save v(if_p) v(if_n)
-tran 5p 70n 20n 5p
+tran 5p 110n 60n 5p
 linearize
 set wr_vecnames
 set wr_singlescale
 wrdata ripple.txt v(if_p) v(if_n)
+
+* floor run
+alterparam ripple = 0
+reset
+tran 5p 110n 60n 5p
+linearize
+wrdata ripple_floor.txt v(if_p) v(if_n)
 .endc
 .end

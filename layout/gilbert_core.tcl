@@ -17,9 +17,9 @@ set sw_l           0.13
 set sw_fingers     6
 set sw_units       2
 set rl_w           4.0
-set rl_l           1.3
-set cif_w          14.0
-set cif_l          14.0
+set rl_l           1.5
+set cif_w          30.0
+set cif_l          30.0
 set cp_w           10.0
 set cp_l           10.0
 

@@ -23,7 +23,7 @@ def two_tone(path, first, second, low, high, step=25e-12):
 @pytest.mark.parametrize("bench", ["gm_stage", "quad"])
 @pytest.mark.parametrize("low, high", [(20e-6, 2e-6), (2e-6, 20e-6)])
 def test_known_answer(tmp_path, capsys, bench, low, high):
-    filename = spectrum.BENCHES[bench][0]
+    filename = spectrum.BENCHES[bench][0][0]
     first, second = {"gm_stage": (5.200e9, 5.201e9), "quad": (100e6, 101e6)}[bench]
     two_tone(tmp_path / filename, first, second, low, high)
     assert spectrum.main([bench, "--dir", str(tmp_path)]) == 0

@@ -126,6 +126,40 @@ def test_measure_known_answer(tmp_path, low, high):
     assert values["cg_db"] == pytest.approx(3.01, abs=0.02)
 
 
+# ----------------------------------------------------------------------------
+# Floor of the IM3 bins
+# ----------------------------------------------------------------------------
+def single_tone(path, low, high):
+    time = np.arange(0, 1000e-9 + 2.5e-12, 50e-12) + 100e-9
+    signal = (0.02 * np.sin(2 * np.pi * 100e6 * time)
+              + low * np.sin(2 * np.pi * 99e6 * time) + high * np.sin(2 * np.pi * 102e6 * time))
+    write_table(path, {"time": time, "v(if_p)": signal / 2, "v(if_n)": -signal / 2})
+
+
+@pytest.mark.parametrize("low, high", [(4e-6, 1e-6), (1e-6, 4e-6)])
+def test_floor_known_answer(tmp_path, low, high):
+    path = tmp_path / "floor.txt"
+    single_tone(path, low, high)
+    assert im3.floor(str(path), -30)["im3_dbc"] == pytest.approx(20 * np.log10(4e-6 / 0.02), abs=0.05)
+
+
+def test_floor_above_limit_fails(tmp_path):
+    # -63 dBc, 1 dB short of 10 dB under the -54 dBc that IIP3 of -3 dBm gives at -30 dBm
+    path = tmp_path / "floor.txt"
+    single_tone(path, 0.02 * 10 ** (-63 / 20), 1e-6)
+    with pytest.raises(MeasureError):
+        im3.floor(str(path), -30)
+
+
+def test_floor_limit_follows_level(tmp_path):
+    # At -20 dBm per tone the product at the limit is -34 dBc, so -50 dBc passes.
+    path = tmp_path / "floor.txt"
+    single_tone(path, 0.02 * 10 ** (-50 / 20), 1e-6)
+    assert im3.floor(str(path), -20)["im3_dbc"] == pytest.approx(-50, abs=0.05)
+    with pytest.raises(MeasureError):
+        im3.floor(str(path), -30)
+
+
 def test_measure_ten_megahertz_spacing_fails(tmp_path):
     time = np.arange(0, 100e-9 + 2.5e-12, 50e-12) + 20e-9
     signal = 0.03 * np.sin(2 * np.pi * 100e6 * time) + 0.02 * np.sin(2 * np.pi * 110e6 * time)

@@ -22,8 +22,10 @@ def sine(time, amplitude, frequency, phase=0.0):
     return amplitude * np.sin(2 * np.pi * frequency * time + phase)
 
 
-def run(tmp_path, bench, columns, capsys):
+def run(tmp_path, bench, columns, capsys, floor_columns=None):
     write_table(tmp_path / f"{bench}.txt", columns)
+    if floor_columns is not None:
+        write_table(tmp_path / f"{bench}_floor.txt", floor_columns)
     status = spectrum.main([bench, "--dir", str(tmp_path)])
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines())
@@ -91,36 +93,106 @@ def test_conversion_uneven_grid_fails(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
-# Feedthrough and ripple
+# Feedthrough and its floor
 # ----------------------------------------------------------------------------
+def feedthrough_columns(time, below=1e-6, above=1e-6):
+    return {"time": time,
+            "v(if_p)": 0.9 + sine(time, 10e-3, 100e6) + sine(time, 1e-3, 5.1e9)
+            + sine(time, below, 5.05e9) + sine(time, above, 5.15e9),
+            "v(if_n)": 0.9 - sine(time, 10e-3, 100e6)}
+
+
 def test_feedthrough_known_answer(tmp_path, capsys):
-    time = grid(20e-9)
-    columns = {"time": time,
-               "v(if_p)": 0.9 + sine(time, 10e-3, 100e6) + sine(time, 1e-3, 5.1e9),
-               "v(if_n)": 0.9 - sine(time, 10e-3, 100e6)}
-    status, figures = run(tmp_path, "feedthrough", columns, capsys)
+    status, figures = run(tmp_path, "feedthrough", feedthrough_columns(grid(20e-9)), capsys)
     assert status == 0
     assert figures["lo_ft_dbc"] == pytest.approx(20 * math.log10(1 / 20), abs=0.01)
+    assert figures["lo_ft_floor_dbc"] == pytest.approx(20 * math.log10(1e-6 / 20e-3), abs=0.1)
+
+
+@pytest.mark.parametrize("below, above", [(40e-6, 10e-6), (10e-6, 40e-6)])
+def test_feedthrough_floor_takes_larger_neighbour(tmp_path, capsys, below, above):
+    status, figures = run(tmp_path, "feedthrough", feedthrough_columns(grid(20e-9), below, above), capsys)
+    assert status == 0
+    assert figures["lo_ft_floor_dbc"] == pytest.approx(20 * math.log10(40e-6 / 20e-3), abs=0.05)
+
+
+def test_feedthrough_high_floor_fails(tmp_path, capsys):
+    # -29 dBc beside the LO, 1 dB short of 10 dB under the -20 dBc limit
+    status, figures = run(tmp_path, "feedthrough",
+                          feedthrough_columns(grid(20e-9), 20e-3 * 10 ** (-29 / 20)), capsys)
+    assert status == 1
+    assert not figures
+
+
+# ----------------------------------------------------------------------------
+# Ripple and its floor
+# ----------------------------------------------------------------------------
+def ripple_columns(time, wanted, lower, upper):
+    return {"time": time,
+            "v(if_p)": 0.9 + sine(time, wanted, 100e6) + sine(time, lower, 80e6)
+            + sine(time, upper, 120e6),
+            "v(if_n)": 0.9 + 0 * time}
 
 
 @pytest.mark.parametrize("lower, upper", [(1e-3, 0.25e-3), (0.25e-3, 1e-3)])
 def test_ripple_takes_larger_sideband(tmp_path, capsys, lower, upper):
     time = grid(50e-9)
-    columns = {"time": time,
-               "v(if_p)": 0.9 + sine(time, 20e-3, 100e6) + sine(time, lower, 80e6)
-               + sine(time, upper, 120e6),
-               "v(if_n)": 0.9 + 0 * time}
-    status, figures = run(tmp_path, "ripple", columns, capsys)
+    status, figures = run(tmp_path, "ripple", ripple_columns(time, 20e-3, lower, upper), capsys,
+                          ripple_columns(time, 20e-3, 2e-6, 1e-6))
     assert status == 0
     assert figures["sideband_dbc"] == pytest.approx(20 * math.log10(1 / 20), abs=0.01)
     assert figures["sideband_low_dbc"] == pytest.approx(20 * math.log10(lower / 20e-3), abs=0.01)
+    assert figures["sideband_floor_dbc"] == pytest.approx(20 * math.log10(2e-6 / 20e-3), abs=0.05)
+
+
+@pytest.mark.parametrize("lower, upper", [(30e-6, 5e-6), (5e-6, 30e-6)])
+def test_ripple_floor_from_quiet_run(tmp_path, capsys, lower, upper):
+    # The floor is read against the quiet run's own tone, here 10 mV.
+    time = grid(50e-9)
+    status, figures = run(tmp_path, "ripple", ripple_columns(time, 20e-3, 1e-3, 1e-3), capsys,
+                          ripple_columns(time, 10e-3, lower, upper))
+    assert status == 0
+    assert figures["sideband_floor_dbc"] == pytest.approx(20 * math.log10(30e-6 / 10e-3), abs=0.05)
+
+
+def test_ripple_high_floor_fails(tmp_path, capsys):
+    # -39 dBc in the quiet run, 1 dB short of 10 dB under the -30 dBc limit
+    time = grid(50e-9)
+    level = 20e-3 * 10 ** (-39 / 20)
+    status, figures = run(tmp_path, "ripple", ripple_columns(time, 20e-3, 1e-3, 1e-3), capsys,
+                          ripple_columns(time, 20e-3, level, 0))
+    assert status == 1
+    assert not figures
+
+
+def test_ripple_without_quiet_run_fails(tmp_path, capsys):
+    time = grid(50e-9)
+    status, _ = run(tmp_path, "ripple", ripple_columns(time, 20e-3, 1e-3, 1e-3), capsys)
+    assert status == 1
 
 
 def test_ripple_short_window_fails(tmp_path, capsys):
     time = grid(40e-9)
     columns = {"time": time, "v(if_p)": sine(time, 1e-3, 100e6), "v(if_n)": 0 * time}
-    status, _ = run(tmp_path, "ripple", columns, capsys)
+    status, _ = run(tmp_path, "ripple", columns, capsys, columns)
     assert status == 1
+
+
+# ----------------------------------------------------------------------------
+# Floor rule
+# ----------------------------------------------------------------------------
+def test_im3_at_limit():
+    assert spectrum.im3_at_limit(-30) == pytest.approx(-54.0)
+    assert spectrum.im3_at_limit(-20) == pytest.approx(-34.0)
+
+
+@pytest.mark.parametrize("floor, held", [(-64.5, True), (-63.5, False)])
+def test_floor_held_ten_db_under(floor, held):
+    if held:
+        assert spectrum.held_floor("im3", floor, -54.0) == floor
+    else:
+        with pytest.raises(spectrum.MeasureError):
+            spectrum.held_floor("im3", floor, -54.0)
 
 
 # ----------------------------------------------------------------------------

@@ -136,14 +136,14 @@ T {leaks back through the gate} 1670 -168 0 0 0.2 0.2 {}
 T {resistors} 1670 -152 0 0 0.2 0.2 {}
 
 T {transconductor bias vb_gm} 2250 -960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -750 0 0 {name=MP4 l=1u w=120u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -750 0 0 {name=MP4 l=1u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 2270 -780 0 1 {name=l57 lab=vdda}
 C {lab_pin.sym} 2230 -750 0 0 {name=l58 lab=pbias}
 C {lab_pin.sym} 2270 -720 0 1 {name=l59 lab=replica_feed}
 C {lab_pin.sym} 2270 -750 0 1 {name=l60 lab=vdda}
-T {MP4  120u / 1u, ng 30} 2230 -705 0 0 0.2 0.2 {}
-T {30 fingers, 150 uA: 1/16 of} 2230 -689 0 0 0.2 0.2 {}
-T {the 2.4 mA in each M1, which} 2230 -673 0 0 0.2 0.2 {}
+T {MP4  100u / 1u, ng 25} 2230 -705 0 0 0.2 0.2 {}
+T {25 fingers, 125 uA: 1/16 of} 2230 -689 0 0 0.2 0.2 {}
+T {the 2.1 mA in each M1, which} 2230 -673 0 0 0.2 0.2 {}
 T {keeps the quad linear} 2230 -657 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -570 0 0 {name=MP5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 2270 -600 0 1 {name=l61 lab=replica_feed}

@@ -20,9 +20,9 @@ T {loads} 300 -580 0 0 0.3 0.3 {}
 N -160 -520 720 -520 {lab=vdda}
 N 0 -520 0 -490 {lab=vdda}
 N 720 -520 720 -490 {lab=vdda}
-C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=RL1 w=4u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 720 -460 0 0 {name=RL2 w=4u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RL1  rppd 4u / 1.3u} 20 -485 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=RL1 w=4u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 720 -460 0 0 {name=RL2 w=4u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RL1  rppd 4u / 1.5u} 20 -485 0 0 0.25 0.25 {}
 T {about 100 ohm, 0.33 V drop at 3.3 mA} 20 -462 0 0 0.2 0.2 {}
 T {hot with bcs resistors} 20 -444 0 0 0.2 0.2 {}
 T {RL2  matches RL1} 740 -485 0 0 0.25 0.25 {}
@@ -33,10 +33,10 @@ N 0 -370 330 -370 {lab=if_p}
 N 390 -370 720 -370 {lab=if_n}
 N -160 -300 0 -300 {lab=if_p}
 N 720 -300 880 -300 {lab=if_n}
-C {sg13g2_pr/cap_cmim.sym} 360 -370 3 0 {name=CIF model=cap_cmim w=14u l=14u m=1 spiceprefix=X hide_texts=true}
-T {CIF  cap_cmim 14u x 14u} 290 -420 0 0 0.25 0.25 {}
-T {0.3 pF, filters the LO residue} 290 -345 0 0 0.2 0.2 {}
-T {with the IF pole near 0.5 GHz} 290 -327 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 -370 3 0 {name=CIF model=cap_cmim w=30u l=30u m=1 spiceprefix=X hide_texts=true}
+T {CIF  cap_cmim 30u x 30u} 290 -420 0 0 0.25 0.25 {}
+T {1.4 pF, filters the LO residue} 290 -345 0 0 0.2 0.2 {}
+T {with the IF pole near 0.45 GHz} 290 -327 0 0 0.2 0.2 {}
 
 T {switching quad} 300 -290 0 0 0.3 0.3 {}
 N 0 -230 480 -230 {lab=if_p}

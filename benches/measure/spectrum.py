@@ -2,11 +2,14 @@
 # ============================================================================
 # spectrum.py   tone amplitudes and receive figures from bench waveforms
 # ============================================================================
-"""Reads the wrdata table a receive bench writes and prints its figures.
+"""Reads the wrdata tables a receive bench writes and prints its figures.
 
-The bench writes one table with a header (wr_vecnames, wr_singlescale) on a
+The bench writes tables with a header (wr_vecnames, wr_singlescale) on a
 uniform time grid (linearize). Every tone is taken by a single-bin DFT over
 the whole table, which must span whole periods of every tone it asks for.
+A product read from a bin is printed with the floor of the same bins, and
+the measurement fails where that floor is not well below the product at the
+row's limit.
 """
 
 import argparse
@@ -78,6 +81,40 @@ def db(ratio):
     return 20.0 * math.log10(ratio)
 
 
+def bin_width(time):
+    """Spacing of the DFT bins of a window of whole steps."""
+    return 1.0 / (len(time) * (time[1] - time[0]))
+
+
+# ----------------------------------------------------------------------------
+# Floors
+# ----------------------------------------------------------------------------
+# The floor must lie this far below the product's level at the row's limit
+FLOOR_MARGIN_DB = 10.0
+
+FEEDTHROUGH_LIMIT_DBC = -20.0
+RIPPLE_LIMIT_DBC      = -30.0
+IIP3_LIMIT_DBM        = -3.0
+
+
+def floor_dbc(time, signal, reference, frequencies):
+    """Largest of the bins at these frequencies against the reference tone."""
+    wanted = tone(time, signal, reference)
+    return db(max(tone(time, signal, frequency) for frequency in frequencies) / wanted)
+
+
+def im3_at_limit(prf):
+    """IM3 in dBc at this power per tone when IIP3 sits at the row's limit."""
+    return 2.0 * (prf - IIP3_LIMIT_DBM)
+
+
+def held_floor(name, floor, product_at_limit):
+    if floor > product_at_limit - FLOOR_MARGIN_DB:
+        raise MeasureError(f"{name}: floor {floor:.1f} dBc is not {FLOOR_MARGIN_DB:g} dB below "
+                           f"{product_at_limit:.1f} dBc, the product at the row's limit")
+    return floor
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -120,21 +157,31 @@ def conversion(table):
 def feedthrough(table):
     column = trimmed(table, [F_IF, F_LO])
     time, signal = column["time"], if_signal(column)
-    return {"lo_ft_dbc": db(tone(time, signal, F_LO) / tone(time, signal, F_IF))}
+    # The LO cannot be switched off, so the floor comes from the bins on
+    # either side of it, where no tone of the run falls.
+    spacing = bin_width(time)
+    floor = floor_dbc(time, signal, F_IF, [F_LO - spacing, F_LO + spacing])
+    return {"lo_ft_dbc": db(tone(time, signal, F_LO) / tone(time, signal, F_IF)),
+            "lo_ft_floor_dbc": held_floor("feedthrough", floor, FEEDTHROUGH_LIMIT_DBC)}
 
 
 F_RIPPLE = 20e6
 
 
-def ripple(table):
+def ripple(table, quiet):
     column = trimmed(table, [F_IF, F_RIPPLE])
     time, signal = column["time"], if_signal(column)
     wanted = tone(time, signal, F_IF)
     lower = tone(time, signal, F_IF - F_RIPPLE)
     upper = tone(time, signal, F_IF + F_RIPPLE)
+
+    # floor: the same bins in the run without ripple
+    column = trimmed(quiet, [F_IF, F_RIPPLE])
+    floor = floor_dbc(column["time"], if_signal(column), F_IF, [F_IF - F_RIPPLE, F_IF + F_RIPPLE])
     return {"sideband_dbc": db(max(lower, upper) / wanted),
             "sideband_low_dbc": db(lower / wanted),
-            "sideband_high_dbc": db(upper / wanted)}
+            "sideband_high_dbc": db(upper / wanted),
+            "sideband_floor_dbc": held_floor("ripple", floor, RIPPLE_LIMIT_DBC)}
 
 
 def weaker_tone(time, signal, first, second):
@@ -162,14 +209,14 @@ def two_tone(first, second):
 F_TONE2 = 5.201e9
 
 BENCHES = {
-    "conversion": ("conversion.txt", conversion,
+    "conversion": (["conversion.txt"], conversion,
                    ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(emf_ref)", "v(coil_ohm)",
                     "v(vdda)", "v(vddd)", "i(vdda)", "i(vddd)",
                     "v(xdut.xanalog.src_p)", "v(xdut.xanalog.src_n)"]),
-    "feedthrough": ("feedthrough.txt", feedthrough, ["v(if_p)", "v(if_n)"]),
-    "ripple": ("ripple.txt", ripple, ["v(if_p)", "v(if_n)"]),
-    "gm_stage": ("gm_stage.txt", two_tone(F_RF, F_TONE2), ["v(if_p)", "v(if_n)"]),
-    "quad": ("quad.txt", two_tone(F_RF - F_LO, F_TONE2 - F_LO), ["v(if_p)", "v(if_n)"]),
+    "feedthrough": (["feedthrough.txt"], feedthrough, ["v(if_p)", "v(if_n)"]),
+    "ripple": (["ripple.txt", "ripple_floor.txt"], ripple, ["v(if_p)", "v(if_n)"]),
+    "gm_stage": (["gm_stage.txt"], two_tone(F_RF, F_TONE2), ["v(if_p)", "v(if_n)"]),
+    "quad": (["quad.txt"], two_tone(F_RF - F_LO, F_TONE2 - F_LO), ["v(if_p)", "v(if_n)"]),
 }
 
 
@@ -178,10 +225,11 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    filename, measure, required = BENCHES[args.bench]
+    filenames, measure, required = BENCHES[args.bench]
     try:
-        table = load(os.path.join(args.dir, filename), [name.lower() for name in required])
-        figures = measure(table)
+        tables = [load(os.path.join(args.dir, filename), [name.lower() for name in required])
+                  for filename in filenames]
+        figures = measure(*tables)
     except MeasureError as error:
         print(f"{args.bench}: measurement failed: {error}", file=sys.stderr)
         return 1
