@@ -12,10 +12,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/downmixer.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-RULES_GDS ?= build/layout/gilbert_core.gds
-RULES_TOP ?=
+RULES_GDS      ?= build/layout/gilbert_core.gds
+RULES_TOP      ?=
+RULES_CURRENTS ?= layout/gilbert_core_currents.txt
 
-.PHONY: all build netlists rtl layout extracted flow pytest rules test crossings im3-blocks \
+.PHONY: all build netlists rtl layout extracted flow pytest rules currents test crossings im3-blocks \
         im3-levels cp-sweep im3-corners model selftest-mismatch plots clean
 
 all: build
@@ -80,10 +81,24 @@ build/extracted/gilbert_core_merged.spice: build/layout/gilbert_core.gds build/x
 	python3 layout/merge_fingers.py build/extracted/gilbert_core.spice $@
 
 # ----------------------------------------------------------------------------
-# Own check of LU.b and wide-metal spacing
+# Own check of LU.b, wide-metal spacing, and the current and resistance of
+# the core's paths
 # ----------------------------------------------------------------------------
 rules: layout
-	python3 layout/check_rules.py $(if $(RULES_TOP),--top $(RULES_TOP)) $(RULES_GDS)
+	python3 layout/check_rules.py $(if $(RULES_TOP),--top $(RULES_TOP)) \
+	  $(if $(RULES_CURRENTS),--currents $(RULES_CURRENTS)) $(RULES_GDS)
+
+# ----------------------------------------------------------------------------
+# Current table of the core's paths, outside CI
+# ----------------------------------------------------------------------------
+# Mean currents at ff_hot from a driven transient of the whole macro with the
+# core from its extraction
+CURRENTS_RUN := build/signoff/records/currents
+
+currents: build
+	signoff sim benches/currents.toml currents --corner ff_hot --out $(CURRENTS_RUN)
+	python3 benches/currents.py --table $(CURRENTS_RUN)/spec/currents/ff_hot/command.log \
+	  $(RULES_CURRENTS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

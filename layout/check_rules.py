@@ -223,9 +223,277 @@ def wide_spacing(metal, rule, dbu):
 
 
 # ----------------------------------------------------------------------------
+# Current and resistance of the paths in a current table
+# ----------------------------------------------------------------------------
+# A path's label (its table name, DEVICE.END) sits on each of its risers. The
+# riser joins its bus through the cut layer above it and reaches down through
+# every cut layer below it to the device; the units under the labels of one
+# path share its current equally. A pin's label (a name without a dot) sits on
+# the bus. Each table current leaves the wiring at that end, so those of one
+# bus sum to zero.
+#
+# Left out: the metal inside the kit's generator cells (finger Metal1, Metal2
+# strips, resistor heads), whose cuts are counted but whose lines are not, and
+# the spreading along a line, whose squares run between the centres of the cut
+# groups at its ends. Contacts on an rppd head are part of the resistor's model
+# (its head resistance), so they are judged for current only.
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS  = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# SG13G2 Process Specification, section 2.15, Maximum Current Densities
+# (11 years at 105 C), and section 2.8 for rppd
+CUT_LIMIT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+RPPD_MA_PER_UM = 1.2
+
+# Section 2.14, Contact & Via Resistances, and section 2.13, sheet
+# resistances, both at their targets; the contact is the one on Activ.
+CUT_OHM   = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
+SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+             "TopMetal1": 0.018}
+
+# From a path's device ends to the ends on its bus that take its current
+BUDGET_OHM = {"RL1.bottom": 1.0, "RL2.bottom": 1.0, "M1.source": 0.5, "M2.source": 0.5}
+
+PATH_NAME = re.compile(r"[A-Za-z]\w*(\.\w+)?")
+
+
+def line_limit_ma(layer, width):
+    if layer == "Metal1":
+        return 0.36 if width <= 0.36 else 1.0 * width
+    if layer == "TopMetal1":
+        return 15.0 * width
+    return 0.6 if width <= 0.3 else 2.0 * width
+
+
+def read_currents(path):
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such file")
+    currents = {}
+    for number, line in enumerate(open(path, errors="replace"), start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        where = f"{path}:{number}"
+        if len(fields) != 2 or not PATH_NAME.fullmatch(fields[0]):
+            raise CheckError(f"{where}: not a path and a current: {line.strip()}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise CheckError(f"{where}: not a number: {fields[1]}")
+        if not math.isfinite(value) or fields[0] in currents:
+            raise CheckError(f"{where}: {fields[0]} is not finite or given twice")
+        currents[fields[0]] = value
+    if not currents:
+        raise CheckError(f"{path}: no currents")
+    return currents
+
+
+@dataclass
+class Item:
+    what: str
+    current: float
+    limit: float
+
+
+@dataclass
+class Branch:
+    path: str
+    current: float
+    bus: tuple
+    tap: db.Point
+    ohm: float
+
+
+class Paths:
+    def __init__(self, flat, dbu):
+        self.flat = flat
+        self.dbu = dbu
+        self.own = {}
+        self.texts = {}
+        for name in STACK:
+            for purpose in ("text", "label", "pin"):
+                key = f"{name}.{purpose}"
+                index = flat.layout.find_layer(*flat.layer_map[key]) if key in flat.layer_map else None
+                if index is None:
+                    continue
+                iterator = flat.cell.begin_shapes_rec(index)
+                while not iterator.at_end():
+                    shape = iterator.shape()
+                    if shape.is_text():
+                        point = iterator.trans() * shape.text.trans.disp
+                        self.texts.setdefault(shape.text_string, []).append((name, db.Point(point)))
+                    iterator.next()
+        self.items = []
+
+    def layer(self, name):
+        if name not in self.own:
+            self.own[name] = (self.flat[f"{name}.drawing"],
+                              self.own_shapes(name))
+        return self.own[name]
+
+    def own_shapes(self, name):
+        index = self.flat.layout.find_layer(*self.flat.layer_map[f"{name}.drawing"])
+        return db.Region() if index is None else db.Region(self.flat.cell.shapes(index)).merged()
+
+    def piece_at(self, name, point):
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        pieces = self.layer(name)[0].interacting(probe)
+        if pieces.count() != 1:
+            raise CheckError(f"{pieces.count()} pieces of {name} under a label at "
+                             f"{point.x * self.dbu:.3f}, {point.y * self.dbu:.3f} um")
+        return pieces
+
+    def cut_group(self, what, cut, pieces, current):
+        cuts = self.flat[f"{cut}.drawing"].interacting(pieces)
+        count = cuts.count()
+        if count:
+            self.items.append(Item(f"{what} {count} {cut}", current / count, CUT_LIMIT_MA[cut]))
+        return cuts
+
+    def lines(self, what, name, cuts_a, cuts_b, current):
+        """Squares of the drawn lines of one level, between its two cut groups."""
+        own = self.layer(name)[1].interacting(cuts_a)
+        squares = 0.0
+        for piece in own.each():
+            box = piece.bbox()
+            long_side = max(box.width(), box.height())
+            width = piece.area() / long_side * self.dbu
+            self.items.append(Item(f"{what} {name} {width:.2f} um", current / own.count(),
+                                   line_limit_ma(name, width)))
+            a, b = cuts_a.bbox().center(), cuts_b.bbox().center()
+            run = abs(a.x - b.x) if box.width() >= box.height() else abs(a.y - b.y)
+            squares = max(squares, run * self.dbu / width)
+        return squares * SHEET_OHM[name] / max(own.count(), 1)
+
+    def resistor_body(self, what, contacts, current):
+        heads = self.flat["GatPoly.drawing"].interacting(contacts)
+        bodies = self.flat["PolyRes.drawing"].interacting(heads.sized(1))
+        for body in bodies.each():
+            row = contacts.bbox()
+            box = body.bbox()
+            width = (box.width() if row.width() >= row.height() else box.height()) * self.dbu
+            self.items.append(Item(f"{what} rppd {width:.2f} um", current, RPPD_MA_PER_UM * width))
+        return not bodies.is_empty()
+
+    def branch(self, path, current, level, point):
+        """Walk one labelled riser up to its bus and down to its device."""
+        riser = self.piece_at(level, point)
+        up = CUTS[STACK.index(level) + 1]
+        up_cuts = self.cut_group(path, up, riser, current)
+        buses = self.layer(STACK[STACK.index(level) + 1])[0].interacting(up_cuts)
+        if up_cuts.is_empty() or buses.count() != 1:
+            raise CheckError(f"{path}: riser on {level} reaches {buses.count()} buses")
+
+        ohm = CUT_OHM[up] / up_cuts.count()
+        pieces, cuts_above = riser, up_cuts
+        for name in reversed(STACK[:STACK.index(level) + 1]):
+            cut = CUTS[STACK.index(name)]
+            cuts = self.cut_group(path, cut, pieces, current)
+            if cuts.is_empty():
+                raise CheckError(f"{path}: no {cut} under its {name}")
+            ohm += self.lines(path, name, cuts_above, cuts, current)
+            on_resistor = cut == "Cont" and self.resistor_body(path, cuts, current)
+            if not on_resistor:
+                ohm += CUT_OHM[cut] / cuts.count()
+            if cut == "Cont":
+                break
+            pieces = self.layer(STACK[STACK.index(name) - 1])[0].interacting(cuts)
+            cuts_above = cuts
+        key = f"{STACK[STACK.index(level) + 1]} {buses.bbox()}"
+        return Branch(path, current, key, up_cuts.bbox().center(), ohm), buses
+
+
+def current_paths(flat, dbu, currents):
+    paths = Paths(flat, dbu)
+    branches, buses = [], {}
+    for path, current in currents.items():
+        labels = paths.texts.get(path, [])
+        if "." in path:
+            if not labels:
+                raise CheckError(f"path {path} of the table has no label in the layout")
+            for level, point in labels:
+                branch, bus = paths.branch(path, current / len(labels), level, point)
+                branches.append(branch)
+                buses[branch.bus] = (STACK[STACK.index(level) + 1], bus)
+    for path, current in currents.items():
+        if "." in path:
+            continue
+        found = [(level, point) for level, point in paths.texts.get(path, [])
+                 if any(level == layer and not bus.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
+                        for layer, bus in buses.values())]
+        if len(found) != 1:
+            raise CheckError(f"pin {path} of the table has {len(found)} labels on a bus")
+        level, point = found[0]
+        key = next(key for key, (layer, bus) in buses.items()
+                   if layer == level and not bus.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty())
+        branches.append(Branch(path, current, key, point, 0.0))
+
+    potentials = {}
+    for key, (layer, bus) in buses.items():
+        ends = sorted((branch for branch in branches if branch.bus == key),
+                      key=lambda branch: (branch.tap.x, branch.tap.y))
+        box = bus.bbox()
+        along = (lambda point: point.x) if box.width() >= box.height() else (lambda point: point.y)
+        ends.sort(key=lambda branch: along(branch.tap))
+        width = bus.area() / max(box.width(), box.height()) * dbu
+        total = sum(branch.current for branch in ends)
+        largest = max(abs(branch.current) for branch in ends)
+        if abs(total) > 0.02 * largest:
+            raise CheckError(f"currents on the {layer} bus of {ends[0].path} sum to {total:.3f} mA, not zero")
+        flow, potential = 0.0, 0.0
+        for index, branch in enumerate(ends):
+            potentials[id(branch)] = potential - branch.current * branch.ohm
+            flow -= branch.current
+            if index + 1 < len(ends):
+                run = abs(along(ends[index + 1].tap) - along(branch.tap)) * dbu
+                paths.items.append(Item(f"{layer} bus of {branch.path} {width:.2f} um", abs(flow),
+                                        line_limit_ma(layer, width)))
+                potential -= flow * SHEET_OHM[layer] * run / width
+    return paths.items, branches, potentials
+
+
+def budgets(branches, potentials):
+    results = []
+    for path, limit in BUDGET_OHM.items():
+        name = "resistance_" + path.replace(".", "_").lower()
+        own = [branch for branch in branches if branch.path == path]
+        if not own:
+            results.append(Result(name, None, f"no path {path} in the table"))
+            continue
+        current = sum(branch.current for branch in own)
+        targets = [branch for branch in branches if branch.bus == own[0].bus
+                   and branch.current * current < 0]
+        if not targets or any(branch.bus != own[0].bus for branch in own):
+            results.append(Result(name, None, f"{path} has no single bus with ends that take its current"))
+            continue
+        drop, worst = max((potentials[id(a)] - potentials[id(b)], b.path) for a in own for b in targets)
+        ohm = abs(drop / current)
+        results.append(Result(name, int(ohm > limit),
+                              f"{ohm:.3f} ohm to {worst} at {abs(current):.3f} mA (limit {limit:g} ohm)"))
+    return results
+
+
+def current_checks(flat, dbu, currents):
+    items, branches, potentials = current_paths(flat, dbu, currents)
+    results = []
+    for name, kind in (("current_cuts", lambda item: item.what.split()[-1] in CUT_LIMIT_MA),
+                       ("current_lines", lambda item: item.what.split()[-1] == "um")):
+        chosen = [item for item in items if kind(item)]
+        if not chosen:
+            results.append(Result(name, None, "nothing to judge"))
+            continue
+        worst = max(chosen, key=lambda item: item.current / item.limit)
+        over = sum(item.current > item.limit for item in chosen)
+        results.append(Result(name, over, f"worst {worst.what} at {worst.current:.3f} mA, "
+                                          f"{100 * worst.current / worst.limit:.0f} % of "
+                                          f"{worst.limit:.3f} mA, {len(chosen)} judged"))
+    return results + budgets(branches, potentials)
+
+
+# ----------------------------------------------------------------------------
 # Whole check
 # ----------------------------------------------------------------------------
-def check(path, top_name=None, pdk_root=None):
+def check(path, top_name=None, pdk_root=None, currents=None):
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CheckError("PDK_ROOT is not set")
@@ -239,6 +507,8 @@ def check(path, top_name=None, pdk_root=None):
         results.append(Result("wide_space", None, "no metal on " + ", ".join(METAL_LAYERS)))
     else:
         results += [wide_spacing(metals[rule.layer], rule, layout.dbu) for rule in SPACING_RULES]
+    if currents:
+        results += current_checks(flat, layout.dbu, read_currents(currents))
     return results
 
 
@@ -247,10 +517,11 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell (default: the only top cell)")
     parser.add_argument("--pdk-root", help="default: $PDK_ROOT")
+    parser.add_argument("--currents", help="current table of the paths, for the current and resistance check")
     args = parser.parse_args(argv)
 
     try:
-        results = check(args.gds, args.top, args.pdk_root)
+        results = check(args.gds, args.top, args.pdk_root, args.currents)
     except CheckError as error:
         print(f"check_rules: {error}", file=sys.stderr)
         return 2

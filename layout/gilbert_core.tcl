@@ -150,9 +150,14 @@ proc ring_links {cell y edges} {
 set risers {}
 array set taps {}
 
-proc riser {net x y_from y_to} {
+proc riser {net x y_from y_to {path ""}} {
     set h [expr {$::riser_w / 2.0}]
     rect metal3 [expr {$x - $h}] $y_from [expr {$x + $h}] $y_to
+    if {$path ne ""} {
+        set ym [snap [expr {($y_from + $y_to) / 2.0}]]
+        box [snap $x]um ${ym}um [snap $x]um ${ym}um
+        label $path c metal3
+    }
     lappend ::risers [list $net [expr {$x - $h}] [expr {min($y_from, $y_to)}] \
                                 [expr {$x + $h}] [expr {max($y_from, $y_to)}]]
     square via3 $x $y_to $::via_w
@@ -303,9 +308,9 @@ foreach name $quad {
     lassign $quad_net($name) drain gate source
     lassign [mos_unit $sw_cell ${name}_$count($name) $x $sw_y $sw_finger_w $sw_fingers \
                  $drain $gate $source] xd yd xs ys xg yg
-    riser $drain  $xd $yd $bus_y($drain)
+    riser $drain  $xd $yd $bus_y($drain) $name.drain
     lappend sw_drain_x $xd
-    riser $source $xs $ys $bus_y($source)
+    riser $source $xs $ys $bus_y($source) $name.source
     lappend sw_source_x $xs
     riser $gate   $xg $yg $bus_y($gate)
     incr count($name)
@@ -346,8 +351,8 @@ foreach name $order {
         set gate [expr {$name eq "M1" ? "rf_gp" : "rf_gn"}]
         lassign [mos_unit $cell ${name}_$count($name) $x $gm_y $gm_finger_w $gm_fingers \
                      drain_$side $gate src_$side {} $sw_source_x] xd yd xs ys xg yg
-        riser drain_$side $xd $yd $bus_y(drain_$side)
-        riser src_$side   $xs $ys $bus_y(src_$side)
+        riser drain_$side $xd $yd $bus_y(drain_$side) $name.drain
+        riser src_$side   $xs $ys $bus_y(src_$side) $name.source
         riser $gate       $xg $yg $bus_y($gate)
     }
     incr count($name)
@@ -373,8 +378,8 @@ foreach {name net} {RL1 if_p RL2 if_n} {
     rect metal2 [expr {$xr - 0.4}] [expr {$y_bottom + 0.15}] [expr {$xr + 0.4}] [expr {$rl_y - $tab_drop}]
     square via2 $xr [expr {$rl_top + $tab_drop - 0.3}] $via_w
     square via2 $xr [expr {$rl_y - $tab_drop + 0.3}] $via_w
-    riser vdda $xr [expr {$rl_top + $tab_drop - 0.3}] $bus_y(vdda)
-    riser $net $xr [expr {$rl_y - $tab_drop + 0.3}] $bus_y($net)
+    riser vdda $xr [expr {$rl_top + $tab_drop - 0.3}] $bus_y(vdda) $name.top
+    riser $net $xr [expr {$rl_y - $tab_drop + 0.3}] $bus_y($net) $name.bottom
     set x [expr {$x + $rl_pitch}]
 }
 set rl_right $x
