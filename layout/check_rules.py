@@ -251,7 +251,8 @@ CUT_OHM   = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "
 SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
              "TopMetal1": 0.018}
 
-# From a path's device ends to the ends on its bus that take its current
+# From a path's device ends to the taps on its bus of the ends that take its
+# current (the drain node, the coil pin)
 BUDGET_OHM = {"RL1.bottom": 1.0, "RL2.bottom": 1.0, "M1.source": 0.5, "M2.source": 0.5}
 
 PATH_NAME = re.compile(r"[A-Za-z]\w*(\.\w+)?")
@@ -299,9 +300,15 @@ class Item:
 class Branch:
     path: str
     current: float
-    bus: tuple
+    bus: str
     tap: db.Point
     ohm: float
+    tap_volts: float = 0.0
+    end_volts: float = 0.0
+
+
+def holds(region, point):
+    return not region.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
 
 
 class Paths:
@@ -327,8 +334,7 @@ class Paths:
 
     def layer(self, name):
         if name not in self.own:
-            self.own[name] = (self.flat[f"{name}.drawing"],
-                              self.own_shapes(name))
+            self.own[name] = (self.flat[f"{name}.drawing"], self.own_shapes(name))
         return self.own[name]
 
     def own_shapes(self, name):
@@ -336,8 +342,7 @@ class Paths:
         return db.Region() if index is None else db.Region(self.flat.cell.shapes(index)).merged()
 
     def piece_at(self, name, point):
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        pieces = self.layer(name)[0].interacting(probe)
+        pieces = self.layer(name)[0].interacting(db.Region(db.Box(point, point).enlarged(1)))
         if pieces.count() != 1:
             raise CheckError(f"{pieces.count()} pieces of {name} under a label at "
                              f"{point.x * self.dbu:.3f}, {point.y * self.dbu:.3f} um")
@@ -347,23 +352,32 @@ class Paths:
         cuts = self.flat[f"{cut}.drawing"].interacting(pieces)
         count = cuts.count()
         if count:
-            self.items.append(Item(f"{what} {count} {cut}", current / count, CUT_LIMIT_MA[cut]))
+            self.items.append(Item(f"{what} {count} {cut}", abs(current) / count, CUT_LIMIT_MA[cut]))
         return cuts
 
     def lines(self, what, name, cuts_a, cuts_b, current):
-        """Squares of the drawn lines of one level, between its two cut groups."""
+        """Resistance of the drawn lines of one level, between its two cut groups.
+
+        The current runs along the axis on which the groups' centres lie
+        apart by at least a quarter of the line; where they lie on top of
+        each other, the line is judged on its narrower side with no squares.
+        """
         own = self.layer(name)[1].interacting(cuts_a)
-        squares = 0.0
+        a, b = cuts_a.bbox().center(), cuts_b.bbox().center()
+        ohm = 0.0
         for piece in own.each():
             box = piece.bbox()
-            long_side = max(box.width(), box.height())
-            width = piece.area() / long_side * self.dbu
-            self.items.append(Item(f"{what} {name} {width:.2f} um", current / own.count(),
+            if abs(a.y - b.y) >= max(abs(a.x - b.x), box.height() / 4):
+                width, run = box.width(), abs(a.y - b.y)
+            elif abs(a.x - b.x) >= box.width() / 4:
+                width, run = box.height(), abs(a.x - b.x)
+            else:
+                width, run = min(box.width(), box.height()), 0
+            width *= self.dbu
+            self.items.append(Item(f"{what} {name} {width:.2f} um", abs(current) / own.count(),
                                    line_limit_ma(name, width)))
-            a, b = cuts_a.bbox().center(), cuts_b.bbox().center()
-            run = abs(a.x - b.x) if box.width() >= box.height() else abs(a.y - b.y)
-            squares = max(squares, run * self.dbu / width)
-        return squares * SHEET_OHM[name] / max(own.count(), 1)
+            ohm = max(ohm, SHEET_OHM[name] * run * self.dbu / width)
+        return ohm / max(own.count(), 1)
 
     def resistor_body(self, what, contacts, current):
         heads = self.flat["GatPoly.drawing"].interacting(contacts)
@@ -372,12 +386,16 @@ class Paths:
             row = contacts.bbox()
             box = body.bbox()
             width = (box.width() if row.width() >= row.height() else box.height()) * self.dbu
-            self.items.append(Item(f"{what} rppd {width:.2f} um", current, RPPD_MA_PER_UM * width))
+            self.items.append(Item(f"{what} rppd {width:.2f} um", abs(current), RPPD_MA_PER_UM * width))
         return not bodies.is_empty()
 
     def branch(self, path, current, level, point):
         """Walk one labelled riser up to its bus and down to its device."""
         riser = self.piece_at(level, point)
+        held = [name for name, spots in self.texts.items() if "." in name
+                for spot_level, spot in spots if spot_level == level and holds(riser, spot)]
+        if len(held) > 1:
+            raise CheckError(f"{path}: one riser on {level} holds the labels {', '.join(sorted(held))}")
         up = CUTS[STACK.index(level) + 1]
         up_cuts = self.cut_group(path, up, riser, current)
         buses = self.layer(STACK[STACK.index(level) + 1])[0].interacting(up_cuts)
@@ -419,22 +437,18 @@ def current_paths(flat, dbu, currents):
         if "." in path:
             continue
         found = [(level, point) for level, point in paths.texts.get(path, [])
-                 if any(level == layer and not bus.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
-                        for layer, bus in buses.values())]
+                 if any(level == layer and holds(bus, point) for layer, bus in buses.values())]
         if len(found) != 1:
             raise CheckError(f"pin {path} of the table has {len(found)} labels on a bus")
         level, point = found[0]
-        key = next(key for key, (layer, bus) in buses.items()
-                   if layer == level and not bus.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty())
+        key = next(key for key, (layer, bus) in buses.items() if layer == level and holds(bus, point))
         branches.append(Branch(path, current, key, point, 0.0))
 
-    potentials = {}
+    # Potentials along each bus from its first end, in mV
     for key, (layer, bus) in buses.items():
-        ends = sorted((branch for branch in branches if branch.bus == key),
-                      key=lambda branch: (branch.tap.x, branch.tap.y))
         box = bus.bbox()
         along = (lambda point: point.x) if box.width() >= box.height() else (lambda point: point.y)
-        ends.sort(key=lambda branch: along(branch.tap))
+        ends = sorted((branch for branch in branches if branch.bus == key), key=lambda branch: along(branch.tap))
         width = bus.area() / max(box.width(), box.height()) * dbu
         total = sum(branch.current for branch in ends)
         largest = max(abs(branch.current) for branch in ends)
@@ -442,17 +456,18 @@ def current_paths(flat, dbu, currents):
             raise CheckError(f"currents on the {layer} bus of {ends[0].path} sum to {total:.3f} mA, not zero")
         flow, potential = 0.0, 0.0
         for index, branch in enumerate(ends):
-            potentials[id(branch)] = potential - branch.current * branch.ohm
+            branch.tap_volts = potential
+            branch.end_volts = potential - branch.current * branch.ohm
             flow -= branch.current
             if index + 1 < len(ends):
                 run = abs(along(ends[index + 1].tap) - along(branch.tap)) * dbu
                 paths.items.append(Item(f"{layer} bus of {branch.path} {width:.2f} um", abs(flow),
                                         line_limit_ma(layer, width)))
                 potential -= flow * SHEET_OHM[layer] * run / width
-    return paths.items, branches, potentials
+    return paths.items, branches
 
 
-def budgets(branches, potentials):
+def budgets(branches):
     results = []
     for path, limit in BUDGET_OHM.items():
         name = "resistance_" + path.replace(".", "_").lower()
@@ -466,7 +481,7 @@ def budgets(branches, potentials):
         if not targets or any(branch.bus != own[0].bus for branch in own):
             results.append(Result(name, None, f"{path} has no single bus with ends that take its current"))
             continue
-        drop, worst = max((potentials[id(a)] - potentials[id(b)], b.path) for a in own for b in targets)
+        drop, worst = max((a.end_volts - b.tap_volts, b.path) for a in own for b in targets)
         ohm = abs(drop / current)
         results.append(Result(name, int(ohm > limit),
                               f"{ohm:.3f} ohm to {worst} at {abs(current):.3f} mA (limit {limit:g} ohm)"))
@@ -474,7 +489,7 @@ def budgets(branches, potentials):
 
 
 def current_checks(flat, dbu, currents):
-    items, branches, potentials = current_paths(flat, dbu, currents)
+    items, branches = current_paths(flat, dbu, currents)
     results = []
     for name, kind in (("current_cuts", lambda item: item.what.split()[-1] in CUT_LIMIT_MA),
                        ("current_lines", lambda item: item.what.split()[-1] == "um")):
@@ -487,7 +502,7 @@ def current_checks(flat, dbu, currents):
         results.append(Result(name, over, f"worst {worst.what} at {worst.current:.3f} mA, "
                                           f"{100 * worst.current / worst.limit:.0f} % of "
                                           f"{worst.limit:.3f} mA, {len(chosen)} judged"))
-    return results + budgets(branches, potentials)
+    return results + budgets(branches)
 
 
 # ----------------------------------------------------------------------------

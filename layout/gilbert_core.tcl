@@ -26,15 +26,30 @@ set cp_l           10.0
 # ----------------------------------------------------------------------------
 # Wiring
 # ----------------------------------------------------------------------------
+# Widths carry the ff_hot currents of layout/gilbert_core_currents.txt with
+# margin; the source buses and risers are sized for the 0.5 ohm budget to
+# the coil pins.
 set bus_w          0.8
-set bus_pitch      1.6
-set riser_w        0.6
+set bus_gap        0.6
+set riser_w        1.2
+set sw_riser_w     1.0
 set via_w          0.5
+set cut_inset      0.05
 set tab_drop       1.0
+set rl_tab         1.8
 set channel_gap    1.0
 set row_gap        2.0
 set top_tab_w      2.8
 set top_via_w      1.2
+array set wide_bus {
+    vdda     7.0
+    if_p     6.0
+    if_n     6.0
+    drain_p  2.0
+    drain_n  2.0
+    src_p    8.0
+    src_n    8.0
+}
 
 set out_gds   [lindex $argv end]
 set grid      0.005
@@ -150,31 +165,65 @@ proc ring_links {cell y edges} {
 set risers {}
 array set taps {}
 
-proc riser {net x y_from y_to {path ""}} {
-    set h [expr {$::riser_w / 2.0}]
-    rect metal3 [expr {$x - $h}] $y_from [expr {$x + $h}] $y_to
-    if {$path ne ""} {
-        set ym [snap [expr {($y_from + $y_to) / 2.0}]]
-        box [snap $x]um ${ym}um [snap $x]um ${ym}um
-        label $path c metal3
+proc bus_width {net} {
+    if {[info exists ::wide_bus($net)]} {
+        return $::wide_bus($net)
     }
-    lappend ::risers [list $net [expr {$x - $h}] [expr {min($y_from, $y_to)}] \
-                                [expr {$x + $h}] [expr {max($y_from, $y_to)}]]
-    square via3 $x $y_to $::via_w
-    lappend ::taps($net) $x
+    return $::bus_w
 }
 
-# Pick the position nearest to x, within lo and hi, that keeps clear of
-# the risers that cross the channel from the other row.
-proc clear_x {x lo hi blocked} {
-    set space [expr {$::riser_w + 0.4}]
+# Cut array over a rectangle, inset so that both metals enclose it
+proc cuts {layer x1 y1 x2 y2} {
+    set d $::cut_inset
+    rect $layer [expr {min($x1, $x2) + $d}] [expr {min($y1, $y2) + $d}] \
+                [expr {max($x1, $x2) - $d}] [expr {max($y1, $y2) - $d}]
+}
+
+proc metal3_shape {net x1 y1 x2 y2} {
+    rect metal3 $x1 $y1 $x2 $y2
+    lappend ::risers [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                                [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+# Metal3 riser from y_from onto the near half of its bus, with a Via3 array
+# there. Risers from above and below then stay apart on a shared bus, which
+# check_rules.py needs to tell the paths apart; the label names the path.
+proc riser {net x y_from width path} {
+    set h [expr {$width / 2.0}]
+    set hb [expr {[bus_width $net] / 2.0}]
+    set yb $::bus_y($net)
+    set sign [expr {$yb > $y_from ? 1 : -1}]
+    set y_near [expr {$yb - $sign * $hb}]
+    set y_to [expr {$yb - $sign * 0.15}]
+    metal3_shape $net [expr {$x - $h}] $y_from [expr {$x + $h}] $y_to
+    cuts via3 [expr {$x - $h}] $y_near [expr {$x + $h}] $y_to
+    set ym [snap [expr {$y_near - $sign * 0.5}]]
+    box [snap $x]um ${ym}um [snap $x]um ${ym}um
+    label $path c metal3
+    lappend ::taps($net) [expr {$x - $h}] [expr {$x + $h}]
+}
+
+# Gate line on Metal2 down to its bus, then a Metal3 jog onto it
+proc gate_line {net x y_from} {
+    set yb $::bus_y($net)
+    rect metal2 [expr {$x - 0.4}] $y_from [expr {$x + 0.4}] [expr {$yb - 0.4}]
+    square via2 $x $yb $::via_w
+    set xv [expr {$x + 0.7}]
+    metal3_shape $net [expr {$x - 0.25}] [expr {$yb - 0.25}] [expr {$xv + 0.25}] [expr {$yb + 0.25}]
+    square via3 $xv $yb $::via_w
+    lappend ::taps($net) $xv
+}
+
+# Pick the position nearest to x, within lo and hi, that keeps a riser of
+# this width clear of the blocked risers, each given as x and width.
+proc clear_x {x lo hi blocked width} {
     for {set step 0} {$step < 400} {incr step} {
         foreach sign {1 -1} {
             set c [expr {$x + $sign * $step * 0.05}]
             if {$c < $lo || $c > $hi} continue
             set ok 1
-            foreach b $blocked {
-                if {abs($c - $b) < $space} {set ok 0; break}
+            foreach {b b_width} $blocked {
+                if {abs($c - $b) < ($width + $b_width) / 2.0 + 0.4} {set ok 0; break}
             }
             if {$ok} {return $c}
         }
@@ -182,7 +231,7 @@ proc clear_x {x lo hi blocked} {
     error "no clear riser position near $x"
 }
 
-# Metal3 risers of different nets must not touch
+# Metal3 shapes of different nets must not touch
 proc check_risers {} {
     set n [llength $::risers]
     for {set i 0} {$i < $n} {incr i} {
@@ -217,7 +266,9 @@ proc unit_geometry {cell x y} {
     return [list $x0 $pitch $yc $yg]
 }
 
-proc mos_unit {cell inst x y finger_w fingers drain gate source {source_blocked {}} {drain_blocked {}}} {
+# The drain riser leaves upwards and the source riser downwards, each from a
+# Via2 array on its strap; the gate goes down on Metal2 beside the source.
+proc mos_unit {cell inst x y finger_w fingers name drain gate source drain_w source_w {drain_blocked {}}} {
     place $cell $inst $x $y
     lassign [unit_geometry $cell $x $y] x0 pitch yc yg
     set xn [expr {$x0 + $fingers * $pitch}]
@@ -225,35 +276,38 @@ proc mos_unit {cell inst x y finger_w fingers drain gate source {source_blocked 
     set xm [expr {$x + $w / 2.0}]
 
     # drain and source straps
-    set drain_y1  [expr {$yc + 0.12 * $finger_w}]
-    set drain_y2  [expr {$yc + 0.40 * $finger_w}]
-    set source_y1 [expr {$yc - 0.40 * $finger_w}]
-    set source_y2 [expr {$yc - 0.12 * $finger_w}]
+    set drain_y1  [expr {$yc + 0.08 * $finger_w}]
+    set drain_y2  [expr {$yc + 0.44 * $finger_w}]
+    set source_y1 [expr {$yc - 0.44 * $finger_w}]
+    set source_y2 [expr {$yc - 0.08 * $finger_w}]
+    set source_x1 [expr {$x0 + $pitch - 0.1}]
+    set source_x2 [expr {$xn - $pitch + 0.1}]
     rect metal2 [expr {$x0 - 0.1}] $drain_y1 [expr {$xn + 0.1}] $drain_y2
-    rect metal2 [expr {$x0 + $pitch - 0.1}] $source_y1 [expr {$xn - $pitch + 0.1}] $source_y2
+    rect metal2 $source_x1 $source_y1 $source_x2 $source_y2
 
-    # gate tab out under the guard ring
     set xg [expr {$xm + $w / 4.0}]
     set tab_bottom [expr {$y - $::tab_drop}]
-    rect metal2 [expr {$xg - 0.4}] $tab_bottom [expr {$xg + 0.4}] [expr {$yg + 0.1}]
-
     if {$drain eq "vss"} {
         # dummy: drain, source and gate joined and tied to the ring
+        rect metal2 [expr {$xg - 0.4}] $tab_bottom [expr {$xg + 0.4}] [expr {$yg + 0.1}]
         rect metal2 [expr {$x0 - 0.1}] $tab_bottom [expr {$xn + 0.1}] $drain_y2
         set ring_y [lindex [at $cell B $x $y] 1]
         rect metal1 [expr {$xm - 0.4}] $tab_bottom [expr {$xm + 0.4}] $ring_y
         square via1 $xm [expr {$tab_bottom + 0.3}] $::via_w
         return
     }
+    gate_line $gate $xg [expr {$yg + 0.1}]
 
-    set xd [clear_x $xm $x0 $xn $drain_blocked]
-    set xs [clear_x [expr {$xm - $w / 4.0}] [expr {$x0 + $pitch}] [expr {$xg - 0.9}] $source_blocked]
-    set ymid_d [expr {($drain_y1 + $drain_y2) / 2.0}]
-    set ymid_s [expr {($source_y1 + $source_y2) / 2.0}]
-    square via2 $xd $ymid_d $::via_w
-    square via2 $xs $ymid_s $::via_w
-    square via2 $xg [expr {$tab_bottom + 0.3}] $::via_w
-    return [list $xd $ymid_d $xs $ymid_s $xg [expr {$tab_bottom + 0.3}]]
+    set h [expr {$drain_w / 2.0}]
+    set xd [clear_x $xm [expr {$x0 + $h}] [expr {$xn - $h}] $drain_blocked $drain_w]
+    cuts via2 [expr {$xd - $h}] $drain_y1 [expr {$xd + $h}] $drain_y2
+    riser $drain $xd $drain_y1 $drain_w $name.drain
+
+    set hs [expr {$source_w / 2.0}]
+    set xs [expr {min(max($xm, $source_x1 + $hs), $source_x2 - $hs)}]
+    cuts via2 [expr {$xs - $hs}] $source_y1 [expr {$xs + $hs}] $source_y2
+    riser $source $xs $source_y2 $source_w $name.source
+    return [list $xd $drain_w $xs $source_w]
 }
 
 # ----------------------------------------------------------------------------
@@ -261,13 +315,14 @@ proc mos_unit {cell inst x y finger_w fingers drain gate source {source_blocked 
 # ----------------------------------------------------------------------------
 # From the bottom: RF and source buses, transconductor row, drain and LO
 # buses, quad row, IF buses, load resistors and IF capacitor, supply bus.
-# Buses from y upwards, one a pitch; returns the base of the row above them.
+# Buses from y upwards, a gap apart; returns the base of the row above them.
 proc channel {y nets} {
     foreach net $nets {
-        set ::bus_y($net) $y
-        set y [expr {$y + $::bus_pitch}]
+        set h [expr {[bus_width $net] / 2.0}]
+        set ::bus_y($net) [expr {$y + $h}]
+        set y [expr {$y + 2 * $h + $::bus_gap}]
     }
-    return [expr {$::bus_y([lindex $nets end]) + $::bus_w / 2.0 + 0.5 + $::tab_drop}]
+    return [expr {$y - $::bus_gap + 0.5 + $::tab_drop}]
 }
 
 set gm_y   [channel 0.0 {rf_gn rf_gp src_n src_p}]
@@ -277,8 +332,9 @@ set sw_y   [channel [expr {$gm_top + $channel_gap}] {drain_p drain_n lo_gn lo_gp
 set sw_top [expr {$sw_y + [height $sw_cell]}]
 
 set rl_y   [channel [expr {$sw_top + $channel_gap}] {if_p if_n}]
+set rl_y   [expr {$rl_y + $rl_tab - $tab_drop}]
 set rl_top [expr {$rl_y + [height $rl_cell]}]
-set bus_y(vdda) [expr {$rl_top + $tab_drop + 0.5}]
+set bus_y(vdda) [expr {$rl_top + $rl_tab + 0.5 + $wide_bus(vdda) / 2.0}]
 
 # ----------------------------------------------------------------------------
 # Switching quad: common centroid M3 M4 M5 M6 M6 M5 M4 M3
@@ -301,18 +357,13 @@ set sw_pitch [width $sw_cell]
 set x [expr {-[llength $quad] * $sw_pitch / 2.0}]
 set sw_left $x
 set sw_edges [list $x]
-set sw_drain_x {}
-set sw_source_x {}
+set sw_sources {}
 foreach name {M3 M4 M5 M6} {set count($name) 0}
 foreach name $quad {
     lassign $quad_net($name) drain gate source
     lassign [mos_unit $sw_cell ${name}_$count($name) $x $sw_y $sw_finger_w $sw_fingers \
-                 $drain $gate $source] xd yd xs ys xg yg
-    riser $drain  $xd $yd $bus_y($drain) $name.drain
-    lappend sw_drain_x $xd
-    riser $source $xs $ys $bus_y($source) $name.source
-    lappend sw_source_x $xs
-    riser $gate   $xg $yg $bus_y($gate)
+                 $name $drain $gate $source $sw_riser_w $sw_riser_w] - - xs source_w
+    lappend sw_sources $xs $source_w
     incr count($name)
     set x [expr {$x + $sw_pitch}]
     lappend sw_edges $x
@@ -344,16 +395,15 @@ set count(dummy) 0
 foreach name $order {
     if {$name eq "dummy"} {
         set cell $dummy_cell
-        mos_unit $cell dummy_$count(dummy) $x $gm_y $gm_finger_w $dummy_fingers vss vss vss
+        mos_unit $cell dummy_$count(dummy) $x $gm_y $gm_finger_w $dummy_fingers dummy vss vss vss 0 0
     } else {
         set cell $gm_cell
         set side [expr {$name eq "M1" ? "p" : "n"}]
         set gate [expr {$name eq "M1" ? "rf_gp" : "rf_gn"}]
-        lassign [mos_unit $cell ${name}_$count($name) $x $gm_y $gm_finger_w $gm_fingers \
-                     drain_$side $gate src_$side {} $sw_source_x] xd yd xs ys xg yg
-        riser drain_$side $xd $yd $bus_y(drain_$side) $name.drain
-        riser src_$side   $xs $ys $bus_y(src_$side) $name.source
-        riser $gate       $xg $yg $bus_y($gate)
+        lassign [unit_geometry $cell $x $gm_y] x0 pitch
+        set source_w [expr {($gm_fingers - 2) * $pitch}]
+        mos_unit $cell ${name}_$count($name) $x $gm_y $gm_finger_w $gm_fingers \
+            $name drain_$side $gate src_$side $riser_w $source_w $sw_sources
     }
     incr count($name)
     set x [expr {$x + [width $cell]}]
@@ -365,21 +415,25 @@ ring_links $gm_cell $gm_y $gm_edges
 # ----------------------------------------------------------------------------
 # Load resistors side by side, IF capacitor to their right
 # ----------------------------------------------------------------------------
+# Each head's Metal2 widens into a tab beyond the ring, with a Via2 array
+# under a riser as wide as the head.
 set rl_pitch [width $rl_cell]
 set x [expr {-($rl_pitch + [width $rl_cell]) / 2.0}]
 set rl_left $x
+set head_w [expr {$rl_w - 0.14}]
 foreach {name net} {RL1 if_p RL2 if_n} {
     place $rl_cell $name $x $rl_y
     lassign [at $rl_cell R1 $x $rl_y] xr y_top
     lassign [at $rl_cell R2 $x $rl_y] - y_bottom
-    set half [expr {$rl_w / 2.0 - 0.5}]
-    set xr [clear_x $xr [expr {$xr - $half}] [expr {$xr + $half}] $sw_drain_x]
-    rect metal2 [expr {$xr - 0.4}] [expr {$y_top - 0.15}] [expr {$xr + 0.4}] [expr {$rl_top + $tab_drop}]
-    rect metal2 [expr {$xr - 0.4}] [expr {$y_bottom + 0.15}] [expr {$xr + 0.4}] [expr {$rl_y - $tab_drop}]
-    square via2 $xr [expr {$rl_top + $tab_drop - 0.3}] $via_w
-    square via2 $xr [expr {$rl_y - $tab_drop + 0.3}] $via_w
-    riser vdda $xr [expr {$rl_top + $tab_drop - 0.3}] $bus_y(vdda) $name.top
-    riser $net $xr [expr {$rl_y - $tab_drop + 0.3}] $bus_y($net) $name.bottom
+    set h [expr {$head_w / 2.0}]
+    set tab_top    [expr {$rl_top + $rl_tab}]
+    set tab_bottom [expr {$rl_y - $rl_tab}]
+    rect metal2 [expr {$xr - $h}] [expr {$y_top - 0.15}] [expr {$xr + $h}] $tab_top
+    rect metal2 [expr {$xr - $h}] [expr {$y_bottom + 0.15}] [expr {$xr + $h}] $tab_bottom
+    cuts via2 [expr {$xr - $h}] $rl_top [expr {$xr + $h}] $tab_top
+    cuts via2 [expr {$xr - $h}] $rl_y [expr {$xr + $h}] $tab_bottom
+    riser vdda $xr $rl_top $head_w $name.top
+    riser $net $xr $rl_y $head_w $name.bottom
     set x [expr {$x + $rl_pitch}]
 }
 set rl_right $x
@@ -421,15 +475,19 @@ foreach net [array names taps] {
     set xs [lsort -real $taps($net)]
     set x1 [expr {[lindex $xs 0] - 1.0}]
     set x2 [expr {[lindex $xs end] + 1.0}]
-    set hb [expr {$bus_w / 2.0}]
+    set hb [expr {[bus_width $net] / 2.0}]
     rect metal4 $x1 [expr {$bus_y($net) - $hb}] $x2 [expr {$bus_y($net) + $hb}]
-    set bus_left($net) $x1
+    set pin_x($net) [expr {$x1 + 0.5}]
 }
+
+# The coil pins sit at the middle of the source buses, so the units at either
+# end see the same bus resistance.
+set pin_x(src_p) 0.0
+set pin_x(src_n) 0.0
 
 set port_index 0
 foreach net {vdda rf_gp rf_gn src_p src_n lo_gp lo_gn if_p if_n} {
-    set lx [expr {$bus_left($net) + 0.5}]
-    box [snap $lx]um [snap $bus_y($net)]um [snap $lx]um [snap $bus_y($net)]um
+    box [snap $pin_x($net)]um [snap $bus_y($net)]um [snap $pin_x($net)]um [snap $bus_y($net)]um
     label $net c metal4
     port make [incr port_index]
 }
@@ -453,8 +511,7 @@ label vss c metal1
 port make [incr port_index]
 
 foreach net {drain_p drain_n} {
-    set lx [expr {$bus_left($net) + 0.5}]
-    box [snap $lx]um [snap $bus_y($net)]um [snap $lx]um [snap $bus_y($net)]um
+    box [snap $pin_x($net)]um [snap $bus_y($net)]um [snap $pin_x($net)]um [snap $bus_y($net)]um
     label $net c metal4
 }
 

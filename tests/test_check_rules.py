@@ -34,6 +34,9 @@ def write_gds(path, shapes, child_boxes=(), child_offset=(0, 0), top="core"):
         layer = layout.layer(*LAYERS[name])
         if isinstance(shape, db.Polygon):
             top_cell.shapes(layer).insert(shape)
+        elif isinstance(shape[0], str):
+            text, x, y = shape
+            top_cell.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
         else:
             top_cell.shapes(layer).insert(db.DBox(*shape))
     if child_boxes:
@@ -306,3 +309,200 @@ def test_command_line_exit_status(tmp_path):
     run = subprocess.run([sys.executable, script, path], capture_output=True, text=True)
     assert run.returncode == 1
     assert run.stdout.startswith("lu_b: 1 violations, farthest N+ ")
+
+
+# ----------------------------------------------------------------------------
+# Current and resistance of labelled paths
+# ----------------------------------------------------------------------------
+CUT       = 0.19
+CUT_PITCH = 0.41
+COLUMNS   = 30
+PAD_W     = 12.6
+BUS_Y     = 10.0
+BUS_W     = 5.0
+CUTS      = (150, 150, 150, 150)
+
+
+def cut_array(layer, x, y, count, columns=COLUMNS):
+    """count cuts in rows of up to columns, the first row's left cut at x, y."""
+    return [(f"{layer}.drawing", (x + (k % columns) * CUT_PITCH, y + (k // columns) * CUT_PITCH,
+                                  x + (k % columns) * CUT_PITCH + CUT, y + (k // columns) * CUT_PITCH + CUT))
+            for k in range(count)]
+
+
+def path_stack(name, x, cuts=CUTS, riser_w=PAD_W):
+    """One labelled path: contacts and Via1 under pads, a Metal3 riser from
+    y = 0 up onto a Metal4 bus, Via2 at its foot and Via3 on the bus."""
+    contacts, via1, via2, via3 = cuts
+    left = x - PAD_W / 2
+    columns = min(COLUMNS, int((riser_w - 0.1 + 0.22) / CUT_PITCH))
+    shapes = [("Metal1.drawing", (left, -6, left + PAD_W, -2)), ("Metal2.drawing", (left, -6, left + PAD_W, 2)),
+              ("Metal3.drawing", (x - riser_w / 2, 0, x + riser_w / 2, BUS_Y + 1.0)),
+              ("Metal3.text", (name, x, 5.0))]
+    start = lambda count: x - ((count - 1) * CUT_PITCH + CUT) / 2  # noqa: E731
+    shapes += cut_array("Cont", start(COLUMNS), -5.9, contacts)
+    shapes += cut_array("Via1", start(COLUMNS), -3.9, via1)
+    shapes += cut_array("Via2", start(columns), 0.05, via2, columns)
+    shapes += cut_array("Via3", start(columns), BUS_Y - 1.9, via3, columns)
+    return shapes
+
+
+def bus(x1, x2, pins=()):
+    shapes = [("Metal4.drawing", (x1, BUS_Y - 2.0, x2, BUS_Y - 2.0 + BUS_W))]
+    return shapes + [("Metal4.text", (pin, x, BUS_Y)) for pin, x in pins]
+
+
+def table(tmp_path, currents, name="currents.txt"):
+    path = tmp_path / name
+    path.write_text("# path current_ma\n" + "".join(f"{key} {value}\n" for key, value in currents.items()))
+    return str(path)
+
+
+def current_results(tmp_path, shapes, currents):
+    gds = write_gds(tmp_path / "paths.gds", CLEAN + shapes)
+    return {result.name: result for result in check_rules.check(gds, currents=table(tmp_path, currents))}
+
+
+def stack_ohm(cuts):
+    """Hand count of path_stack with full rows: each cut group in parallel,
+    each line's squares between the centres of the cut groups at its ends."""
+    contacts, via1, via2, via3 = cuts
+    centre = lambda y, count: y + ((count - 1) // COLUMNS * CUT_PITCH + CUT) / 2  # noqa: E731
+    lines = (0.110 * (centre(-3.9, via1) - centre(-5.9, contacts))
+             + 0.088 * (centre(0.05, via2) - centre(-3.9, via1))
+             + 0.088 * (centre(BUS_Y - 1.9, via3) - centre(0.05, via2))) / PAD_W
+    return 17.0 / contacts + 9.0 / via1 + 9.0 / via2 + 9.0 / via3 + lines
+
+
+@pytest.mark.parametrize("current, violations", [(4.7, 0), (4.9, 1)])
+def test_resistor_body_and_head(tmp_path, current, violations):
+    # A 4 um rppd body carries 4.8 mA; its head contacts count for current only
+    resistor = [("GatPoly.drawing", (-7, -6.2, 7, -3.8)), ("PolyRes.drawing", (-2, -9, 2, -6.2))]
+    shapes = path_stack("RL1.bottom", 0) + bus(-7, 7, [("if_p", 0)]) + resistor
+    results = current_results(tmp_path, shapes, {"RL1.bottom": -current, "if_p": current})
+    assert results["current_lines"].violations == violations
+    assert f"worst RL1.bottom rppd 4.00 um at {current:.3f} mA" in results["current_lines"].figure
+    assert ohm(results["resistance_rl1_bottom"]) == pytest.approx(stack_ohm(CUTS) - 17.0 / CUTS[0], rel=2e-3)
+
+
+def ohm(result):
+    return figure(result, r"([\d.]+) ohm")
+
+
+@pytest.mark.parametrize("via2, violations", [(1, 1), (2, 0)])
+def test_single_cut_over_its_current(tmp_path, via2, violations):
+    shapes = path_stack("M1.source", 0, cuts=(150, 150, via2, 150)) + bus(-7, 7, [("src_p", 0)])
+    cuts = current_results(tmp_path, shapes, {"M1.source": -0.5, "src_p": 0.5})["current_cuts"]
+    assert cuts.violations == violations
+    assert f"worst M1.source {via2} Via2 at {0.5 / via2:.3f} mA" in cuts.figure
+
+
+@pytest.mark.parametrize("width, violations", [(1.01, 0), (0.99, 1)])
+def test_riser_width_against_its_current(tmp_path, width, violations):
+    shapes = path_stack("M1.source", 0, cuts=(150, 150, 6, 6), riser_w=width) + bus(-7, 7, [("src_p", 0)])
+    lines = current_results(tmp_path, shapes, {"M1.source": -2.0, "src_p": 2.0})["current_lines"]
+    assert lines.violations == violations
+    assert f"worst M1.source Metal3 {width:.2f} um at 2.000 mA" in lines.figure
+
+
+@pytest.mark.parametrize("width, violations", [(0.36, 0), (0.30, 1)])
+def test_narrow_bus_against_its_current(tmp_path, width, violations):
+    # 0.65 mA: 0.72 mA is allowed on 0.36 um of Metal4, 0.6 mA on 0.3 um
+    shapes = [shape for shape in path_stack("M1.source", 0) if not shape[0].startswith("Via3")]
+    shapes += cut_array("Via3", -6.04, BUS_Y - 2.0 + (width - CUT) / 2, COLUMNS)
+    shapes += [("Metal4.drawing", (-7, BUS_Y - 2.0, 17, BUS_Y - 2.0 + width)),
+               ("Metal4.text", ("src_p", 16.9, BUS_Y - 2.0 + width / 2))]
+    lines = current_results(tmp_path, shapes, {"M1.source": -0.65, "src_p": 0.65})["current_lines"]
+    assert lines.violations == violations
+    assert f"worst Metal4 bus of M1.source {width:.2f} um at 0.650 mA" in lines.figure
+
+
+@pytest.mark.parametrize("path, pin, limit", [("M1.source", "src_p", 0.5), ("RL1.bottom", "if_p", 1.0)])
+@pytest.mark.parametrize("margin, violations", [(0.96, 0), (1.04, 1)])
+def test_resistance_budget(tmp_path, path, pin, limit, margin, violations):
+    # Contacts that put the hand count at margin times the limit
+    spare = limit * margin - stack_ohm(CUTS)
+    contacts = round(17.0 / (17.0 / CUTS[0] + spare))
+    cuts = (contacts, *CUTS[1:])
+    expected = stack_ohm(cuts)
+    shapes = path_stack(path, 0, cuts=cuts) + bus(-7, 7, [(pin, 0)])
+    name = "resistance_" + path.replace(".", "_").lower()
+    result = current_results(tmp_path, shapes, {path: -1.0, pin: 1.0})[name]
+    assert ohm(result) == pytest.approx(expected, rel=2e-3)
+    assert result.violations == int(expected > limit)
+    assert (expected > limit) == bool(violations)
+
+
+def test_bus_resistance_counted(tmp_path):
+    # 20 um of a 5 um bus: 4 squares, 0.352 ohm on top of the stack
+    shapes = path_stack("M1.source", 0) + bus(-7, 21, [("src_p", 20)])
+    result = current_results(tmp_path, shapes, {"M1.source": -2.0, "src_p": 2.0})["resistance_m1_source"]
+    assert ohm(result) == pytest.approx(stack_ohm(CUTS) + 0.088 * 20 / 5, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_farther_unit_sets_the_resistance(tmp_path, order):
+    # Two units share 2 mA; the far one sees 20 um of bus at 1 mA more
+    positions = [0, 20][::order]
+    shapes = sum((path_stack("M1.source", x) for x in positions), []) + bus(-7, 27, [("src_p", 0)])
+    result = current_results(tmp_path, shapes, {"M1.source": -2.0, "src_p": 2.0})["resistance_m1_source"]
+    expected = (1.0 * stack_ohm(CUTS) + 1.0 * 0.088 * 20 / 5) / 2.0
+    assert ohm(result) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_cut_is_reported(tmp_path, order):
+    names = ["M3.source", "M4.source"][::order]
+    cuts = (150, 150, 1, 150)
+    shapes = path_stack(names[0], 0, cuts=cuts) + path_stack(names[1], 20, cuts=cuts) + bus(-7, 27, [("drain_p", 10)])
+    currents = {"M3.source": -0.30, "M4.source": -0.35, "drain_p": 0.65}
+    cuts = current_results(tmp_path, shapes, currents)["current_cuts"]
+    assert cuts.violations == 0
+    assert "worst M4.source 1 Via2 at 0.350 mA, 88 %" in cuts.figure
+
+
+BUDGETED = {"M1.source": "src_p", "M2.source": "src_n", "RL1.bottom": "if_p", "RL2.bottom": "if_n"}
+GOOD_TABLE = "".join(f"{path} -1.0\n{pin} 1.0\n" for path, pin in BUDGETED.items())
+
+
+def paths_main(tmp_path, currents_text):
+    shapes = []
+    for index, (path, pin) in enumerate(BUDGETED.items()):
+        shapes += path_stack(path, 20 * index) + bus(20 * index - 7, 20 * index + 7, [(pin, 20 * index)])
+    gds = write_gds(tmp_path / "paths.gds", CLEAN + shapes)
+    path = tmp_path / "currents.txt"
+    if currents_text is not None:
+        path.write_text(currents_text)
+    return check_rules.main([gds, "--currents", str(path)])
+
+
+def test_table_passes(tmp_path, capsys):
+    assert paths_main(tmp_path, "# generated\n" + GOOD_TABLE) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1 + len(check_rules.SPACING_RULES) + 2 + len(BUDGETED)
+    assert all(" 0 violations, " in line for line in lines)
+    assert any(line.startswith("resistance_rl2_bottom: ") for line in lines)
+
+
+@pytest.mark.parametrize("text", [
+    None, "", "# no currents\n",
+    GOOD_TABLE + "M1.source -1.0\n",
+    GOOD_TABLE.replace("M1.source -1.0", "M1.source -1.0 mA"),
+    GOOD_TABLE.replace("M1.source -1.0", "M1.source minus"),
+    GOOD_TABLE.replace("M1.source -1.0", "M1.source nan"),
+    GOOD_TABLE.replace("M1.source -1.0", "M1 source -1.0"),
+    GOOD_TABLE.replace("M1.source -1.0", "M1.source -2.0"),
+    GOOD_TABLE.replace("RL2.bottom -1.0\n", ""),
+    GOOD_TABLE + "M3.drain 1.0\n",
+    GOOD_TABLE + "vdda 1.0\n",
+])
+def test_bad_table_fails(tmp_path, text):
+    assert paths_main(tmp_path, text) == 2
+
+
+def test_riser_holding_two_paths_fails(tmp_path):
+    shapes = path_stack("M1.source", 0) + [("Metal3.text", ("M2.source", 0, 3.0))] + bus(-7, 7, [("src_p", 0)])
+    gds = write_gds(tmp_path / "paths.gds", CLEAN + shapes)
+    currents = table(tmp_path, {"M1.source": -1.0, "M2.source": -1.0, "src_p": 2.0})
+    with pytest.raises(check_rules.CheckError, match="holds the labels"):
+        check_rules.check(gds, currents=currents)
