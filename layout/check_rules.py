@@ -251,9 +251,10 @@ CUT_OHM   = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "
 SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
              "TopMetal1": 0.018}
 
-# From a path's device ends to the taps on its bus of the ends that take its
-# current (the drain node, the coil pin)
-BUDGET_OHM = {"RL1.bottom": 1.0, "RL2.bottom": 1.0, "M1.source": 0.5, "M2.source": 0.5}
+# From a path's device ends to the taps on its bus of the drains it feeds, or
+# to the pin it feeds
+BUDGETS = {"RL1.bottom": (1.0, "drain"), "RL2.bottom": (1.0, "drain"),
+           "M1.source": (0.5, "pin"), "M2.source": (0.5, "pin")}
 
 PATH_NAME = re.compile(r"[A-Za-z]\w*(\.\w+)?")
 
@@ -469,17 +470,18 @@ def current_paths(flat, dbu, currents):
 
 def budgets(branches):
     results = []
-    for path, limit in BUDGET_OHM.items():
+    for path, (limit, target) in BUDGETS.items():
         name = "resistance_" + path.replace(".", "_").lower()
         own = [branch for branch in branches if branch.path == path]
         if not own:
             results.append(Result(name, None, f"no path {path} in the table"))
             continue
         current = sum(branch.current for branch in own)
-        targets = [branch for branch in branches if branch.bus == own[0].bus
+        kind = (lambda name: name.endswith(".drain")) if target == "drain" else (lambda name: "." not in name)
+        targets = [branch for branch in branches if branch.bus == own[0].bus and kind(branch.path)
                    and branch.current * current < 0]
         if not targets or any(branch.bus != own[0].bus for branch in own):
-            results.append(Result(name, None, f"{path} has no single bus with ends that take its current"))
+            results.append(Result(name, None, f"{path} has no single bus with a {target} that takes its current"))
             continue
         drop, worst = max((a.end_volts - b.tap_volts, b.path) for a in own for b in targets)
         ohm = abs(drop / current)

@@ -16,8 +16,8 @@ set sw_finger_w    4.0
 set sw_l           0.13
 set sw_fingers     6
 set sw_units       2
-set rl_w           4.0
-set rl_l           1.3
+set rl_w           8.0
+set rl_l           2.87
 set cif_w          14.0
 set cif_l          14.0
 set cp_w           10.0
@@ -36,17 +36,17 @@ set sw_riser_w     1.0
 set via_w          0.5
 set cut_inset      0.05
 set tab_drop       1.0
-set rl_tab         1.8
+set rl_tab         2.4
 set channel_gap    1.0
 set row_gap        2.0
 set top_tab_w      2.8
 set top_via_w      1.2
 array set wide_bus {
     vdda     7.0
-    if_p     6.0
-    if_n     6.0
-    drain_p  2.0
-    drain_n  2.0
+    if_p     8.0
+    if_n     8.0
+    drain_p  3.0
+    drain_n  3.0
     src_p    8.0
     src_n    8.0
 }
@@ -416,9 +416,11 @@ ring_links $gm_cell $gm_y $gm_edges
 # Load resistors side by side, IF capacitor to their right
 # ----------------------------------------------------------------------------
 # Each head's Metal2 widens into a tab beyond the ring, with a Via2 array
-# under a riser as wide as the head.
+# under a riser as wide as the head. RL1 sits over the middle of the quad,
+# where its riser down to the lower IF bus passes between the if_n drain
+# risers; RL2 lands on the upper bus and crosses none.
 set rl_pitch [width $rl_cell]
-set x [expr {-($rl_pitch + [width $rl_cell]) / 2.0}]
+set x [expr {-[width $rl_cell] / 2.0}]
 set rl_left $x
 set head_w [expr {$rl_w - 0.14}]
 foreach {name net} {RL1 if_p RL2 if_n} {
@@ -430,10 +432,12 @@ foreach {name net} {RL1 if_p RL2 if_n} {
     set tab_bottom [expr {$rl_y - $rl_tab}]
     rect metal2 [expr {$xr - $h}] [expr {$y_top - 0.15}] [expr {$xr + $h}] $tab_top
     rect metal2 [expr {$xr - $h}] [expr {$y_bottom + 0.15}] [expr {$xr + $h}] $tab_bottom
-    cuts via2 [expr {$xr - $h}] $rl_top [expr {$xr + $h}] $tab_top
-    cuts via2 [expr {$xr - $h}] $rl_y [expr {$xr + $h}] $tab_bottom
-    riser vdda $xr $rl_top $head_w $name.top
-    riser $net $xr $rl_y $head_w $name.bottom
+    set via_top    [expr {$y_top + 0.2}]
+    set via_bottom [expr {$y_bottom - 0.2}]
+    cuts via2 [expr {$xr - $h}] $via_top [expr {$xr + $h}] $tab_top
+    cuts via2 [expr {$xr - $h}] $via_bottom [expr {$xr + $h}] $tab_bottom
+    riser vdda $xr $via_top $head_w $name.top
+    riser $net $xr $via_bottom $head_w $name.bottom
     set x [expr {$x + $rl_pitch}]
 }
 set rl_right $x

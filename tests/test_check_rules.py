@@ -378,11 +378,12 @@ def stack_ohm(cuts):
 def test_resistor_body_and_head(tmp_path, current, violations):
     # A 4 um rppd body carries 4.8 mA; its head contacts count for current only
     resistor = [("GatPoly.drawing", (-7, -6.2, 7, -3.8)), ("PolyRes.drawing", (-2, -9, 2, -6.2))]
-    shapes = path_stack("RL1.bottom", 0) + bus(-7, 7, [("if_p", 0)]) + resistor
-    results = current_results(tmp_path, shapes, {"RL1.bottom": -current, "if_p": current})
+    shapes = path_stack("RL1.bottom", 0) + path_stack("M3.drain", 20) + bus(-7, 27) + resistor
+    results = current_results(tmp_path, shapes, {"RL1.bottom": -current, "M3.drain": current})
     assert results["current_lines"].violations == violations
     assert f"worst RL1.bottom rppd 4.00 um at {current:.3f} mA" in results["current_lines"].figure
-    assert ohm(results["resistance_rl1_bottom"]) == pytest.approx(stack_ohm(CUTS) - 17.0 / CUTS[0], rel=2e-3)
+    expected = stack_ohm(CUTS) - 17.0 / CUTS[0] + 0.088 * 20 / BUS_W
+    assert ohm(results["resistance_rl1_bottom"]) == pytest.approx(expected, rel=2e-3)
 
 
 def ohm(result):
@@ -417,20 +418,34 @@ def test_narrow_bus_against_its_current(tmp_path, width, violations):
     assert f"worst Metal4 bus of M1.source {width:.2f} um at 0.650 mA" in lines.figure
 
 
-@pytest.mark.parametrize("path, pin, limit", [("M1.source", "src_p", 0.5), ("RL1.bottom", "if_p", 1.0)])
+@pytest.mark.parametrize("path, target, limit", [("M1.source", "src_p", 0.5), ("RL1.bottom", "M3.drain", 1.0)])
 @pytest.mark.parametrize("margin, violations", [(0.96, 0), (1.04, 1)])
-def test_resistance_budget(tmp_path, path, pin, limit, margin, violations):
-    # Contacts that put the hand count at margin times the limit
-    spare = limit * margin - stack_ohm(CUTS)
+def test_resistance_budget(tmp_path, path, target, limit, margin, violations):
+    # Contacts that put the hand count, with the bus up to the drain's tap or
+    # the pin's label, at margin times the limit
+    distance = 20 if "." in target else 5
+    bus_ohm = 0.088 * distance / BUS_W
+    spare = limit * margin - stack_ohm(CUTS) - bus_ohm
     contacts = round(17.0 / (17.0 / CUTS[0] + spare))
-    cuts = (contacts, *CUTS[1:])
-    expected = stack_ohm(cuts)
-    shapes = path_stack(path, 0, cuts=cuts) + bus(-7, 7, [(pin, 0)])
+    expected = stack_ohm((contacts, *CUTS[1:])) + bus_ohm
+    shapes = path_stack(path, 0, cuts=(contacts, *CUTS[1:])) + bus(-7, 27)
+    if "." in target:
+        shapes += path_stack(target, distance)
+    else:
+        shapes += [("Metal4.text", (target, distance, BUS_Y))]
     name = "resistance_" + path.replace(".", "_").lower()
-    result = current_results(tmp_path, shapes, {path: -1.0, pin: 1.0})[name]
+    result = current_results(tmp_path, shapes, {path: -1.0, target: 1.0})[name]
     assert ohm(result) == pytest.approx(expected, rel=2e-3)
-    assert result.violations == int(expected > limit)
+    assert result.violations == violations
     assert (expected > limit) == bool(violations)
+
+
+def test_drain_budget_ignores_pin(tmp_path):
+    # The IF pin takes a trace of current; the drain node is the quad's tap
+    shapes = path_stack("RL1.bottom", 0) + path_stack("M3.drain", 20) + bus(-7, 47, [("if_p", 46)])
+    currents = {"RL1.bottom": -1.0, "M3.drain": 0.999, "if_p": 0.001}
+    result = current_results(tmp_path, shapes, currents)["resistance_rl1_bottom"]
+    assert "to M3.drain" in result.figure
 
 
 def test_bus_resistance_counted(tmp_path):
@@ -461,14 +476,19 @@ def test_worst_cut_is_reported(tmp_path, order):
     assert "worst M4.source 1 Via2 at 0.350 mA, 88 %" in cuts.figure
 
 
-BUDGETED = {"M1.source": "src_p", "M2.source": "src_n", "RL1.bottom": "if_p", "RL2.bottom": "if_n"}
-GOOD_TABLE = "".join(f"{path} -1.0\n{pin} 1.0\n" for path, pin in BUDGETED.items())
+BUDGETED = {"M1.source": "src_p", "M2.source": "src_n", "RL1.bottom": "M3.drain", "RL2.bottom": "M4.drain"}
+GOOD_TABLE = "".join(f"{path} -1.0\n{target} 1.0\n" for path, target in BUDGETED.items())
 
 
 def paths_main(tmp_path, currents_text):
     shapes = []
-    for index, (path, pin) in enumerate(BUDGETED.items()):
-        shapes += path_stack(path, 20 * index) + bus(20 * index - 7, 20 * index + 7, [(pin, 20 * index)])
+    for index, (path, target) in enumerate(BUDGETED.items()):
+        x = 40 * index
+        shapes += path_stack(path, x) + bus(x - 7, x + 27)
+        if "." in target:
+            shapes += path_stack(target, x + 20)
+        else:
+            shapes += [("Metal4.text", (target, x + 5, BUS_Y))]
     gds = write_gds(tmp_path / "paths.gds", CLEAN + shapes)
     path = tmp_path / "currents.txt"
     if currents_text is not None:

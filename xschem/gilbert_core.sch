@@ -20,9 +20,9 @@ T {loads} 300 -580 0 0 0.3 0.3 {}
 N -160 -520 720 -520 {lab=vdda}
 N 0 -520 0 -490 {lab=vdda}
 N 720 -520 720 -490 {lab=vdda}
-C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=RL1 w=4u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 720 -460 0 0 {name=RL2 w=4u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RL1  rppd 4u / 1.3u} 20 -485 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=RL1 w=8u l=2.87u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 720 -460 0 0 {name=RL2 w=8u l=2.87u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RL1  rppd 8u / 2.87u} 20 -485 0 0 0.25 0.25 {}
 T {about 100 ohm, 0.33 V drop at 3.3 mA} 20 -462 0 0 0.2 0.2 {}
 T {hot with bcs resistors} 20 -444 0 0 0.2 0.2 {}
 T {RL2  matches RL1} 740 -485 0 0 0.25 0.25 {}
