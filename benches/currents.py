@@ -29,7 +29,8 @@ INSTANCE = "xdut.xanalog.xcore"
 START    = 20e-9
 STOP     = 60e-9
 
-# Device, the net at its gate or head, and the net of each end
+# Device, its model, the net at its gate (unused for a resistor) and the net
+# at each end
 DEVICES = [
     ("RL1", "rppd",         "vdda",  {"top": "vdda", "bottom": "if_p"}),
     ("RL2", "rppd",         "vdda",  {"top": "vdda", "bottom": "if_n"}),
@@ -156,14 +157,19 @@ def run(folder, header, cells):
     if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"ngspice failed, see {log}")
 
-    table = spectrum.load(os.path.join(folder, "currents.txt"), [name.lower() for name in names])
+    return window_means(os.path.join(folder, "currents.txt"), sources)
+
+
+def window_means(path, sources):
+    """Mean of each path's signed sum of source currents over the window."""
+    table = spectrum.load(path, [vector(source).lower() for parts in sources.values() for source, _ in parts])
     time = table["time"]
-    if time[0] > START + 1e-12 or time[-1] < STOP - 1e-12:
-        raise MeasureError(f"table spans {time[0]:.3g} to {time[-1]:.3g} s, not the window")
+    if abs(time[0] - START) > 1e-12 or abs(time[-1] - STOP) > 1e-12:
+        raise MeasureError(f"{path}: spans {time[0]:.4g} to {time[-1]:.4g} s, not the window")
     means = {}
-    for path, parts in sources.items():
+    for name, parts in sources.items():
         total = sum(sign * table[vector(source).lower()] for source, sign in parts)
-        means[path] = np.trapezoid(total, time) / (time[-1] - time[0])
+        means[name] = np.trapezoid(total, time) / (time[-1] - time[0])
     return means
 
 

@@ -45,8 +45,8 @@ array set wide_bus {
     vdda     7.0
     if_p     8.0
     if_n     8.0
-    drain_p  3.0
-    drain_n  3.0
+    drain_p  2.0
+    drain_n  2.0
     src_p    8.0
     src_n    8.0
 }
