@@ -236,7 +236,8 @@ def wide_spacing(metal, rule, dbu):
 # strips, resistor heads), whose cuts are counted but whose lines are not, and
 # the spreading along a line, whose squares run between the centres of the cut
 # groups at its ends. Contacts on an rppd head are part of the resistor's model
-# (its head resistance), so they are judged for current only.
+# (its head resistance), so they are judged for current only. Paths with no
+# mean current (gates, capacitor plates) carry no label and are not judged.
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS  = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
