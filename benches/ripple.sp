@@ -12,8 +12,8 @@ ripple: supply ripple sidebands of the IF tone, 20 mV peak at 20 MHz
 
 * The RF gates' bias steps when the LO and RF start and settles through the
 * gate bias resistors, within 0.1 % by 60 ns, where the window opens.
-* 50 ns (one ripple period) for the DFT. A second run without ripple gives
-* the floor of the sideband bins.
+* 50 ns (one ripple period) for the DFT. benches/ripple.py runs this deck
+* again without ripple for the floor of the sideband bins.
 .control
 save v(if_p) v(if_n)
 tran 5p 110n 60n 5p
@@ -22,11 +22,5 @@ set wr_vecnames
 set wr_singlescale
 wrdata ripple.txt v(if_p) v(if_n)
 
-* floor run
-alterparam ripple = 0
-reset
-tran 5p 110n 60n 5p
-linearize
-wrdata ripple_floor.txt v(if_p) v(if_n)
 .endc
 .end

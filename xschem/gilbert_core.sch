@@ -20,10 +20,10 @@ T {loads} 300 -580 0 0 0.3 0.3 {}
 N -160 -520 720 -520 {lab=vdda}
 N 0 -520 0 -490 {lab=vdda}
 N 720 -520 720 -490 {lab=vdda}
-C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=RL1 w=4u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 720 -460 0 0 {name=RL2 w=4u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RL1  rppd 4u / 1.5u} 20 -485 0 0 0.25 0.25 {}
-T {about 100 ohm, 0.33 V drop at 3.3 mA} 20 -462 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=RL1 w=8u l=3.27u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 720 -460 0 0 {name=RL2 w=8u l=3.27u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RL1  rppd 8u / 3.27u} 20 -485 0 0 0.25 0.25 {}
+T {about 115 ohm, 0.31 V drop at 3.0 mA} 20 -462 0 0 0.2 0.2 {}
 T {hot with bcs resistors} 20 -444 0 0 0.2 0.2 {}
 T {RL2  matches RL1} 740 -485 0 0 0.25 0.25 {}
 
@@ -91,10 +91,10 @@ N 640 -20 700 -20 {lab=rf_gn}
 N 700 -20 880 -20 {lab=rf_gn}
 N 20 -20 20 40 {lab=rf_gp}
 N 700 -20 700 40 {lab=rf_gn}
-C {sg13g2_pr/cap_cmim.sym} 20 70 0 0 {name=CP1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 700 70 0 0 {name=CP2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X hide_texts=true}
-T {CP1  cap_cmim 10u x 10u} -150 50 0 0 0.2 0.2 {}
-T {0.15 pF gate to source} -150 68 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 20 70 0 0 {name=CP1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 700 70 0 0 {name=CP2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X hide_texts=true}
+T {CP1  cap_cmim 12u x 12u} -150 50 0 0 0.2 0.2 {}
+T {0.22 pF gate to source} -150 68 0 0 0.2 0.2 {}
 T {CP2  as CP1} 740 50 0 0 0.2 0.2 {}
 N 120 10 120 100 {lab=src_p}
 N 20 100 120 100 {lab=src_p}
