@@ -53,13 +53,13 @@ flow:
 	flow/run.sh build/flow
 
 # ----------------------------------------------------------------------------
-# Layout of the Gilbert core
+# Layouts of the drawn leaves
 # ----------------------------------------------------------------------------
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_PNG := doc/images/gilbert_core_layout.png
 
-layout: build/layout/gilbert_core.gds
+layout: build/layout/gilbert_core.gds build/layout/input_network.gds
 
 # Magic leaves EXTBlock off its rppd bodies, so extblock.py adds it.
 build/layout/gilbert_core.gds: layout/gilbert_core.tcl layout/extblock.py layout/render.py
@@ -70,6 +70,15 @@ build/layout/gilbert_core.gds: layout/gilbert_core.tcl layout/extblock.py layout
 	@test -s $@ || { cat $(@D)/gilbert_core.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 	klayout -zz -r layout/render.py -rd gds=$@ -rd png=$(LAYOUT_PNG)
+
+build/layout/input_network.gds: layout/input_network.tcl layout/common.tcl layout/extblock.py layout/render.py
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/input_network.tcl $(CURDIR)/$@ >input_network.log 2>&1 \
+	  || { cat input_network.log; exit 1; }
+	@test -s $@ || { cat $(@D)/input_network.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+	klayout -zz -r layout/render.py -rd gds=$@ -rd png=doc/images/input_network_layout.png
 
 # Magic's extraction, with the parallel fingers merged for simulation
 extracted: build/extracted/gilbert_core_merged.spice

@@ -21,12 +21,12 @@ T {RF coupling and gate bias} -60 -420 0 0 0.3 0.3 {}
 N -200 -320 -30 -320 {lab=rf_p}
 N 30 -320 120 -320 {lab=rf_gp}
 N 120 -320 280 -320 {lab=rf_gp}
-C {sg13g2_pr/cap_cmim.sym} 0 -320 3 0 {name=C1 model=cap_cmim w=52u l=52u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 0 -320 1 0 {name=C1 model=cap_cmim w=52u l=52u m=1 spiceprefix=X hide_texts=true}
 T {C1  cap_cmim 52u x 52u} -60 -380 0 0 0.2 0.2 {}
 T {4 pF, 8 ohm at 5.2 GHz} -60 -362 0 0 0.2 0.2 {}
 N 120 -320 120 -290 {lab=rf_gp}
 N 120 -230 120 -200 {lab=vb_gm}
-C {sg13g2_pr/cap_cmim.sym} 0 -80 3 0 {name=C2 model=cap_cmim w=52u l=52u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 0 -80 1 0 {name=C2 model=cap_cmim w=52u l=52u m=1 spiceprefix=X hide_texts=true}
 T {R1  rppd 1u / 7.4u} 140 -295 0 0 0.2 0.2 {}
 T {2 kohm, 40 times the source leg} 140 -277 0 0 0.2 0.2 {}
 T {9 ns with C1 for gm_en} 140 -259 0 0 0.2 0.2 {}
@@ -45,12 +45,12 @@ T {LO coupling and gate bias} 580 -420 0 0 0.3 0.3 {}
 N 440 -320 610 -320 {lab=lo_p}
 N 670 -320 760 -320 {lab=lo_gp}
 N 760 -320 920 -320 {lab=lo_gp}
-C {sg13g2_pr/cap_cmim.sym} 640 -320 3 0 {name=C3 model=cap_cmim w=26u l=26u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 640 -320 1 0 {name=C3 model=cap_cmim w=26u l=26u m=1 spiceprefix=X hide_texts=true}
 T {C3  cap_cmim 26u x 26u} 580 -380 0 0 0.2 0.2 {}
 T {1 pF, five times the quad gates} 580 -362 0 0 0.2 0.2 {}
 N 760 -320 760 -290 {lab=lo_gp}
 N 760 -230 760 -200 {lab=vb_lo}
-C {sg13g2_pr/cap_cmim.sym} 640 -80 3 0 {name=C4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 640 -80 1 0 {name=C4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X hide_texts=true}
 T {R3  rppd 1u / 19u} 780 -295 0 0 0.2 0.2 {}
 T {5 kohm, little LO loss} 780 -277 0 0 0.2 0.2 {}
 T {5 ns settling with C3} 780 -259 0 0 0.2 0.2 {}
@@ -65,3 +65,4 @@ N 760 -80 920 -80 {lab=lo_gn}
 C {sg13g2_pr/rppd.sym} 760 -140 2 0 {name=R4 w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {C4  as C3} 580 -55 0 0 0.2 0.2 {}
 T {resistor bodies on vss} -60 30 0 0 0.2 0.2 {}
+T {cap top plates on the gate side, bottom plates on the pins} -60 48 0 0 0.2 0.2 {}
