@@ -122,11 +122,13 @@ proc coupling_pair {cap res x0 tab_w strap_w pins gates bias} {
     rect metal2 [expr {$xm - $hr}] [expr {$yb - $hw}] [expr {$xm + $hr}] $::top_y
     set ::pin_at($bias) [list metal2 $xm [expr {$::top_y - 0.5}]]
 
-    # Guard rings up to the substrate line. The stub covers only the upper
-    # half of the ring; Magic's extraction hangs on a parent shape whose
-    # edge lies on the lower edge of the ring's Metal1.
-    set ring_y [expr {$res_y + [height $res] - 0.18}]
-    rect metal1 [expr {$xm - 0.6}] $ring_y [expr {$xm + 0.6}] $::vss_y
+    # Guard rings up to the substrate line. Magic's bounding box of the
+    # resistor reaches past its ring, so the top of the ring is found by
+    # mirroring the bottom label B about the cell centre.
+    set ring_y [expr {2 * ($res_y + [height $res] / 2.0) - [lindex [at $res B 0 $res_y] 1]}]
+    foreach x [list [expr {$xm - $res_w / 2.0}] [expr {$xm + $res_w / 2.0}]] {
+        rect metal1 [expr {$x - 0.5}] [expr {$ring_y - 0.05}] [expr {$x + 0.5}] $::vss_y
+    }
     return $xm
 }
 
@@ -141,7 +143,8 @@ set lo_mid [coupling_pair $lo_cap $lo_res $lo_x $lo_tab_w $lo_strap_w \
 # Substrate line and ports
 # ----------------------------------------------------------------------------
 set hv [expr {$vss_w / 2.0}]
-rect metal1 [expr {$rf_mid - 0.6}] [expr {$vss_y - $hv}] [expr {$lo_mid + 0.6}] [expr {$vss_y + $hv}]
+rect metal1 [expr {$rf_mid - [width $rf_res] / 2.0 - 0.5}] [expr {$vss_y - $hv}] \
+            [expr {$lo_mid + [width $lo_res] / 2.0 + 0.5}] [expr {$vss_y + $hv}]
 set pin_at(vss) [list metal1 [expr {($rf_mid + $lo_mid) / 2.0}] $vss_y]
 
 set port_index 0
