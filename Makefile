@@ -96,6 +96,7 @@ build/extracted/gilbert_core_merged.spice: build/layout/gilbert_core.gds build/x
 rules: layout
 	python3 layout/check_rules.py $(if $(RULES_TOP),--top $(RULES_TOP)) \
 	  $(if $(RULES_CURRENTS),--currents $(RULES_CURRENTS)) $(RULES_GDS)
+	python3 layout/check_rules.py build/layout/input_network.gds
 
 # ----------------------------------------------------------------------------
 # Current table of the core's paths, outside CI

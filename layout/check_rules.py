@@ -178,8 +178,12 @@ def latch_up(flat, dbu):
     nplus = (active - psd - flat["nSD.block"] - wells).merged()
     ties = ((active & psd) - wells).merged()
 
+    # A cell of passives has ties and no N+. Without any active area the layer
+    # map or the layout is wrong, so the check cannot run.
+    if active.is_empty():
+        return Result("lu_b", None, "no active area")
     if nplus.is_empty():
-        return Result("lu_b", None, "no N+ area outside an NWell")
+        return Result("lu_b", 0, f"no N+ area outside an NWell, {ties.count()} ties")
     areas = f"{nplus.count()} N+ areas, {ties.count()} ties"
     if ties.is_empty():
         return Result("lu_b", nplus.count(), f"no substrate tie, {areas}")

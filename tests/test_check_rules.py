@@ -288,8 +288,13 @@ def test_two_top_cells_fail(tmp_path):
     assert check_rules.main([path]) == 2
 
 
-def test_no_nplus_fails(tmp_path, capsys):
-    assert check_rules.main([write_gds(tmp_path / "case.gds", TIE + METAL)]) == 2
+def test_no_nplus_passes_with_ties(tmp_path, capsys):
+    assert check_rules.main([write_gds(tmp_path / "case.gds", TIE + METAL)]) == 0
+    assert "lu_b: 0 violations, no N+ area outside an NWell, 1 ties" in capsys.readouterr().out
+
+
+def test_no_active_fails(tmp_path, capsys):
+    assert check_rules.main([write_gds(tmp_path / "case.gds", METAL)]) == 2
     assert "lu_b: cannot run" in capsys.readouterr().out
 
 
