@@ -17,7 +17,7 @@ RULES_TOP      ?=
 RULES_CURRENTS ?= layout/gilbert_core_currents.txt
 
 .PHONY: all build netlists rtl layout extracted flow pytest rules currents test crossings im3-blocks \
-        im3-levels cp-sweep im3-corners model selftest-mismatch plots clean
+        im3-levels cp-sweep im3-corners model linearity selftest-mismatch plots clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -198,6 +198,15 @@ model: build
 	  echo; echo "## Every figure at $$corner"; \
 	  grep ' = ' $(MODEL_RUNS)/$$corner/command.log || exit 1; \
 	done >> $(MODEL_RECORD)
+
+# ----------------------------------------------------------------------------
+# Model IIP3 beside the transistors', outside CI
+# ----------------------------------------------------------------------------
+# Reads the two records above, so run make im3-corners and make model first.
+LINEARITY_RECORD := doc/records/linearity.txt
+
+linearity:
+	python3 benches/measure/linearity.py doc/records/im3_corners.txt $(MODEL_RECORD) $(LINEARITY_RECORD)
 
 # ----------------------------------------------------------------------------
 # Whole self-test under mismatch, outside CI

@@ -653,3 +653,44 @@ because the device evaluation of the PSP models, not the matrix solve,
 takes the time. In the six runs of section 1.25 the kept bench took 569 to
 667 s (241,751 to 267,547 time points), about twice the cap, so it stands
 in the pending list.
+
+1.27 IF amplitude drifting in the DFT windows
+---------------------------------------------
+
+The receive benches opened their windows at 20 ns, and a single tone showed
+bins beside the 100 MHz tone at -55 dBc at ss_cold and -63 dBc at tt at
+every level. A 300 ns run of the conversion deck, read in 10 ns slices
+(scratch decks, not kept), found the cause. When the LO and RF start at
+t = 0 the DC of the RF gates steps up by 2.6 mV at ss_cold and 1.4 mV at
+tt, and it relaxes through the 2 kohm gate bias resistors into vb_gm, which
+itself moves by about 1 mV, with a time constant near 15 ns. M1's current
+and the IF amplitude follow it down (19.34 to 18.97 mV at ss_cold, 21.48
+to 21.21 mV at tt). The amplitude is within 0.1 % of its final value from
+60 ns and within 0.05 % from about 70 ns. vb_lo keeps drifting for more
+than 300 ns but moves the IF amplitude by less than 0.05 %.
+
+The same runs give the floor beside the tone for each lead-in. With a
+50 ns window the bins at 20 MHz from the tone read -55.0, -64.3, -74.5,
+-87.0 and -90.8 dBc at ss_cold for lead-ins of 20, 40, 60, 80 and 100 ns,
+and -63.2, -74.3, -88.0, -97.3 and -98.3 dBc at tt.
+
+A shorter gate time constant would need a smaller bias resistor or
+coupling capacitor, and both cost RF level at the gates, where the worst
+corner has little gain to spare. The windows move instead. Conversion,
+feedthrough and ripple open at 60 ns, and the two-tone benches at 100 ns,
+because their IM3 must stand clear of a floor near -64 dBc. Every bench
+that reads a product from a bin prints the floor of those bins and fails
+where the floor is less than 10 dB below the product at the row's limit.
+Ripple and IM3 take the floor from a run without the product (no ripple,
+one tone). Feedthrough takes it from the bins on either side of 5.1 GHz
+in its own run, because the LO cannot be removed.
+
+1.28 A second transient in a co-simulated deck
+----------------------------------------------
+
+The ripple floor was first taken from a second ``tran`` after
+``alterparam ripple = 0`` and ``reset`` in the same deck. The Icarus
+co-simulation cannot be started twice (section 1.2), so the second run got
+a sequencer with no ports and made no progress in 20 minutes. The ripple
+bench is now a command bench (benches/ripple.py) that runs the deck and a
+copy without ripple side by side.

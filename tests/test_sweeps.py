@@ -235,7 +235,8 @@ def test_plot_of_record_without_printout_fails():
 def test_corners_sample():
     record, whole = sweeps.record("corners", case("im3_corners.log"), "im3_corners.txt", "tt,ss_cold,ff_hot")
     assert whole
-    assert "| ss_cold |          -50.80 |    -4.60 |   -12.30 |             -48.20 |    -5.90 |   -13.00 |" in record
+    assert "| ss_cold |          -50.80 |    -4.60 |   -12.30 |             -48.20 |    -5.90 |   -13.00 |" \
+        "                  -92.30 |" in record
     assert "The lowest IIP3 with Cp is -4.60 dBm, at ss_cold." in record
     assert "The lowest IIP3 without Cp is -5.90 dBm, at ss_cold." in record
 
@@ -258,3 +259,10 @@ def test_dbv_known_answer():
     assert sweeps.dbv(1000) == pytest.approx(0)
     assert sweeps.dbv(10) == pytest.approx(-40)
     assert math.isclose(sweeps.dbv(2000), 6.0206, abs_tol=1e-4)
+
+
+def test_corner_without_floor_fails():
+    text = case("im3_corners.log").replace(", im3_floor_dbc=-97.0", "")
+    record, whole = sweeps.record("corners", text, "im3_corners.txt")
+    assert not whole
+    assert "ff_hot: no value of im3_floor_dbc" in record

@@ -229,13 +229,16 @@ def corners_table(runs, corners, swept, values):
         raise SweepError("a corner run sweeps no parameter")
     wanted = [f"{name}_{label}_{unit}" for label, _ in LABELS
               for name, unit in (("im3", "dbc"), ("iip3", "dbm"), ("oip3", "dbm"))]
+    wanted.append("im3_floor_dbc")
     table = collect(runs, corners, swept, values, wanted)
     rows = [[corner] + [f"{figures[name]:.2f}" for name in wanted] for corner, _, figures in table]
     header = ["Corner"]
     for _, words in LABELS:
         header += [f"IM3 dBc {words}", "IIP3 dBm", "OIP3 dBm"]
+    header.append("IM3 bins, one tone, dBc")
     lines = ["## 1. Two-tone figures at each corner", "",
-             "The tones are at the default level of the bench.", ""]
+             "The tones are at the default level of the bench. The last column is the floor "
+             "of the IM3 bins in a run with one tone.", ""]
     lines += render(header, rows)
     worst = []
     for label, words in LABELS:
