@@ -91,10 +91,10 @@ N 640 -20 700 -20 {lab=rf_gn}
 N 700 -20 880 -20 {lab=rf_gn}
 N 20 -20 20 40 {lab=rf_gp}
 N 700 -20 700 40 {lab=rf_gn}
-C {sg13g2_pr/cap_cmim.sym} 20 70 0 0 {name=CP1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 700 70 0 0 {name=CP2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X hide_texts=true}
-T {CP1  cap_cmim 12u x 12u} -150 50 0 0 0.2 0.2 {}
-T {0.22 pF gate to source} -150 68 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 20 70 0 0 {name=CP1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 700 70 0 0 {name=CP2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X hide_texts=true}
+T {CP1  cap_cmim 10u x 10u} -150 50 0 0 0.2 0.2 {}
+T {0.15 pF gate to source} -150 68 0 0 0.2 0.2 {}
 T {CP2  as CP1} 740 50 0 0 0.2 0.2 {}
 N 120 10 120 100 {lab=src_p}
 N 20 100 120 100 {lab=src_p}
