@@ -211,12 +211,14 @@ linearity:
 # ----------------------------------------------------------------------------
 # Whole self-test under mismatch, outside CI
 # ----------------------------------------------------------------------------
-# 16 fixed-seed samples at tt, with RF and without, eight runs at a time.
+# 16 fixed-seed samples at tt, with RF and without, eight runs at a time
+# unless SELFTEST_JOBS says otherwise.
 SELFTEST_RECORD := doc/records/selftest_mismatch.txt
+SELFTEST_JOBS   ?= 8
 
 selftest-mismatch: build
 	benches/record.sh selftest-mismatch $(SELFTEST_RECORD) $(CONFIG) \
-	  "selftest --corner tt --at rf_on=1,0 --samples 16 -j 8"
+	  "selftest --corner tt --at rf_on=1,0 --samples 16 -j $(SELFTEST_JOBS)"
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, outside CI
