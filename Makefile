@@ -63,7 +63,7 @@ LAYOUT_PNG := doc/images/gilbert_core_layout.png
 layout: build/layout/gilbert_core.gds build/layout/input_network.gds
 
 # Magic leaves EXTBlock off its rppd bodies, so extblock.py adds it.
-build/layout/gilbert_core.gds: layout/gilbert_core.tcl layout/extblock.py layout/render.py
+build/layout/gilbert_core.gds: layout/gilbert_core.tcl layout/common.tcl layout/extblock.py layout/render.py
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/gilbert_core.tcl $(CURDIR)/$@ >gilbert_core.log 2>&1 \

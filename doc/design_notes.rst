@@ -694,3 +694,109 @@ co-simulation cannot be started twice (section 1.2), so the second run got
 a sequencer with no ports and made no progress in 20 minutes. The ripple
 bench is now a command bench (benches/ripple.py) that runs the deck and a
 copy without ripple side by side.
+
+1.29 Core current, load and IF shunt cap for the balun's room
+-------------------------------------------------------------
+
+The macro drew 6.86 mW at tt, and the LO balun planned for the next
+revision needs about 4 mW inside the 10 mW limit. The core current was
+lowered for a macro of at most 6.0 mW at tt. The targets were at least
+2 dB of conversion gain and at least 0 dBm of IIP3 (transistors, the
+specification's tones) at every corner on the extracted core, and a worst
+LO feedthrough sample of -30 dBc. The core current is set by the finger
+count of MP4 in bias_gen, which feeds the 1/16 replica of M1. Every figure
+below is from signoff sim of the extracted core with the receive decks of
+that attempt (conversion at the three corners, feedthrough over 16 samples
+at tt, im3 at ss_cold with a 1 us window from 100 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt power (mW)
+     - cg_db tt / ss_cold / ff_hot (dB)
+     - Worst feedthrough (dBc)
+     - IIP3 ss_cold (dBm)
+   * - before: MP4 30 fingers, RL 4u / 1.3u, CIF 14u, Cp 10u
+     - 6.86
+     - 3.53 / 2.58 / 3.82
+     - -24.9
+     - +0.5 (window from 20 ns)
+   * - 1: MP4 26 fingers, CIF 26u
+     - 6.08
+     - 2.89 / 1.87 / 3.39
+     -
+     -
+   * - 2: MP4 25 fingers, RL 4u / 1.5u, CIF 26u
+     - 5.87
+     - 3.51 / 2.49 / 4.02
+     - -30.5
+     -
+   * - 3: as 2, CIF 30u
+     -
+     -
+     -
+     - -0.95
+   * - 4: as 3 on the redrawn wiring and the drawn input network, RL
+       8u / 3.27u, Cp 12u
+     - 5.85
+     - 3.00 / 1.96 / 3.54
+     -
+     - -0.67
+   * - kept: as 4 with Cp 10u
+     - 5.84
+     - 3.05 / 2.02 / 3.57
+     - see the CI run
+     - see make im3-corners
+
+Lower current cost gain in attempt 1, because gm falls with the current.
+The loads then grew by about 13 % so that RL times the current, and with
+it the headroom, stayed as it was. IIP3 at ss_cold fell by about 1.4 dB
+for 15 % less current, which matches the quad as the source of IM3
+(section 1.16): its IM3 follows the RF current over the quad's DC current.
+A larger Cp (attempt 4) bought 0.3 dB of IIP3 for 0.4 dB of gain at
+ss_cold, because the transconductor is not where the IM3 comes from, and
+it took the worst-corner gain under 2 dB. Cp went back to 0.15 pF. The
+redrawn wiring and the drawn input network cost about 0.4 dB of gain
+between them (sections 1.30 and 1.31). The kept design meets the power and
+gain targets and misses the 0 dBm IIP3 target at ss_cold, which stays in
+the pending list with its best figure. The specification's limit is
+-3 dBm.
+
+The IF shunt capacitor went from 0.3 to 1.4 pF (30u x 30u). At 5.1 GHz the
+IF node is set by its capacitance, so the LO residue falls with it, while
+the IF pole moves from about 1 GHz to about 0.45 GHz and costs about
+0.2 dB at 100 MHz.
+
+1.30 Single cuts on milliamp risers
+-----------------------------------
+
+The first core wiring had one Via2 and one Via3 on each 0.6 um Metal3
+riser and 0.8 um Metal4 buses carrying up to 7.9 mA at ff_hot. The
+project's current and resistance check found 80 cuts and 22 lines over
+their limits (worst 983 % and 491 %) and 20 ohm from each load to its
+drains. The risers now have via arrays over their whole overlap with the
+straps and buses, risers are 1 to 5.1 um wide, and the buses are wide
+(vdda 7 um, IF 8 um, sources 8 um). The kit's rppd of 4 um width has 11
+contacts and 9 Via1 on each head (119 % and 109 % of their limits at
+ff_hot, and 1 ohm of Via1 alone), so the loads are now 8 um wide with 23
+contacts and 19 Via1 a head. The coil pins moved to the middle of the
+source buses, where the path from the bus end alone was about 0.5 ohm.
+Risers of one net landing from above and below first merged on a bus and
+shared their cuts in the check, so they now land on opposite halves of the
+bus, and the check fails if one riser holds two labels. A scratch copy of
+the extraction with each path's resistance in series moved M1's current at
+tt by 1.8 % (2.617 to 2.571 mA) and the IF common mode by 1 mV, against
+2.62 to 2.25 mA and 44 mV for the first wiring.
+
+1.31 Drawing the input network
+------------------------------
+
+Magic's cap_cmim generator stops at 30 um a side, so the 52 um RF coupling
+caps need ``wmax 75 lmax 75``, inside the kit's MIM.g area rule. LVS
+compares which plate of a MIM is which, so the schematic's caps were
+turned to put the bottom plate on the pin side, as the drawing has it. A
+substrate stub placed from Magic's bounding box of the rppd cell, which is
+0.28 um larger than its ring, stopped 0.05 um short of the ring (M1.b),
+and one extraction ran for more than 13 CPU minutes on that gap. The stubs
+now take the ring's position from its label.

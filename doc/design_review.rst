@@ -367,3 +367,83 @@ the cases found, each with the run that showed it.
        cycle.
      - sequencer bench (cmp_clk glitch and strobe-count checks, reset in
        every state); flow constraints
+
+6. Review of the signed-off revision
+====================================
+
+A reader who had no part in the design read the signed-off revision as an
+analog designer and ran short decks of its CI run on the extracted core,
+with one setting changed where named. Each finding below was checked by a
+run or a count of the layout. The table lists the cases and the runs that
+now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The receive windows opened at 20 ns, while the IF amplitude was
+       still falling after the LO and RF started. In a single-tone run the
+       bins next to the 100 MHz tone read -55 dBc at ss_cold and -63 dBc
+       at tt at every level, and the model's 20 MHz two-tone put its IM3
+       on exactly those bins (-56.2 dBc at ss_cold, the iip3 row's
+       -1.93 dBm). The memory effect inferred from 10 against 1 MHz spacing
+       rested on the same start and is withdrawn.
+     - high
+     - The drift is the RF gates' bias settling through the gate bias
+       resistors (design notes, section 1.27). Single-tone windows open at
+       60 ns and two-tone windows at 100 ns. Every bench that reads a
+       product from a bin prints the floor of those bins and fails where
+       the floor is less than 10 dB below the product at the row's limit.
+       The model's cubic comes from a settled two-tone at two levels.
+     - lo_ft_floor_dbc, sideband_floor_dbc and im3_floor_dbc in the CI run,
+       the model bench's floor figures, the known-answer tests of
+       tests/test_spectrum.py and tests/test_im3.py, and the records of
+       make im3-corners and make linearity
+   * - R28
+     - The drawn core had one Via2 and one Via3 cut on each 0.6 um Metal3
+       riser, with 2.62 mA (tt) and 3.92 mA (ff_hot) in the load risers
+       against 0.4 mA a cut. A scratch extraction with 9 ohm a cut moved
+       M1's current at tt from 2.62 to 2.25 mA.
+     - high
+     - The core's wiring was redrawn with via arrays and wide lines, and
+       the loads were drawn 8 um wide for their head contacts (design
+       notes, section 1.30).
+     - the current check of layout/check_rules.py in make rules (CI),
+       against the ff_hot table layout/gilbert_core_currents.txt from make
+       currents, with its known-answer tests in tests/test_check_rules.py
+   * - R29
+     - The model's LO leakage was the mismatch-free one (8.9 uV at tt,
+       about -67 dBc) while the worst feedthrough sample was -24.9 dBc, and
+       the model kept it with gm_en at 0.
+     - medium
+     - MODEL_R29_FIX
+     - MODEL_R29_COVER
+   * - R30
+     - The core's own row drove it from ideal current sources into diode
+       replicas, through ideal coupling parts, with a square LO whose
+       fundamental is 2.1 dB above a 0 dBm sine.
+     - medium
+     - benches/core.sp drives the core from the schematics of bias_gen
+       and input_network, with a 0 dBm sine LO through 50 ohm legs and the
+       power detector behind the IF load.
+     - core_conversion_gain in signoff/gilbert_core.toml at every corner
+   * - R31
+     - The worst of 16 feedthrough samples was -24.9 dBc against the
+       -20 dBc limit and the -35 dBc target, and -80 dBc without mismatch.
+     - medium
+     - The IF shunt capacitor went from 0.3 to 1.4 pF, which lowers the LO
+       residue at the IF node (design notes, section 1.29).
+     - lo_feedthrough with 16 samples in the CI run (worst sample
+       FT_WORST dBc)
+
+The same review asked for a current table and a resistance budget per path
+(R36 of the plan's review of section 8). The check of R28 also holds each
+load resistor to its drains within 1 ohm and each transconductor source to
+its coil pin within 0.5 ohm, counted at 9 ohm a cut and from the squares of
+metal.

@@ -51,59 +51,16 @@ array set wide_bus {
     src_n    8.0
 }
 
+set top_cell  gilbert_core
 set out_gds   [lindex $argv end]
 set grid      0.005
-
-proc snap {value} {
-    return [expr {round($value / $::grid) * $::grid}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [snap [expr {min($x1, $x2)}]]
-    set xb [snap [expr {max($x1, $x2)}]]
-    set ya [snap [expr {min($y1, $y2)}]]
-    set yb [snap [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # ----------------------------------------------------------------------------
 # Generated cells and their measured geometry
 # ----------------------------------------------------------------------------
 load gilbert_core
 box 0 0 0 0
-
-# Generate one cell definition and record its bounding box and the
-# positions of the named labels, in the definition's own coordinates.
-proc generate {key device labels args} {
-    load gilbert_core
-    box 0 0 0 0
-    magic::gencell sg13g2::$device gen_$key {*}$args
-    foreach child [cellname list children gilbert_core] {
-        if {![info exists ::seen($child)]} {set def $child}
-    }
-    set ::seen($def) 1
-    select cell gen_$key
-    delete
-    load $def
-    select top cell
-    set bbox [box values]
-    set info [dict create def $def bbox $bbox]
-    foreach name $labels {
-        findlabel $name
-        set b [box values]
-        dict set info $name [list [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}] \
-                                  [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]]
-    }
-    load gilbert_core
-    box 0 0 0 0
-    return $info
-}
 
 proc mos_cell {key finger_w l fingers} {
     set labels [list D0 S1 G B]
@@ -118,26 +75,6 @@ set sw_cell    [mos_cell sw    $sw_finger_w $sw_l $sw_fingers]
 set rl_cell    [generate rl rppd {R1 R2 B} w $rl_w l $rl_l m 1 nx 1 bar 0 guard 1 doports 1]
 set cif_cell   [generate cif cap_cmim {C1} w $cif_w l $cif_l doports 1]
 set cp_cell    [generate cp cap_cmim {C1} w $cp_w l $cp_l doports 1]
-
-proc width  {cell} {set b [dict get $cell bbox]; return [expr {[lindex $b 2] - [lindex $b 0]}]}
-proc height {cell} {set b [dict get $cell bbox]; return [expr {[lindex $b 3] - [lindex $b 1]}]}
-
-# Position of a label of cell placed with its lower left corner at x y
-proc at {cell name x y} {
-    set b [dict get $cell bbox]
-    set p [dict get $cell $name]
-    return [list [expr {$x + [lindex $p 0] - [lindex $b 0]}] \
-                 [expr {$y + [lindex $p 1] - [lindex $b 1]}]]
-}
-
-proc place {cell inst x y} {
-    box 0 0 0 0
-    getcell [dict get $cell def]
-    identify $inst
-    select cell $inst
-    move to [snap $x]um [snap $y]um
-    select clear
-}
 
 # Guard ring inset from the cell edge
 proc ring_inset {cell} {
