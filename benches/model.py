@@ -24,13 +24,44 @@ from spectrum import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 
-PARALLEL     = 3
+PARALLEL     = 2
 AGREEMENT_DB = 0.01
 IF_FLOOR     = 1e-6
 
-LOW, HIGH, CHECK, TWO_TONE = -40, -10, -30, -30
+# Levels in dBm: single tones, the gain check and the fit's two-tone
+LOW, HIGH, CHECK = -40, -10, -30
+TWO_TONE_LEVELS  = (-34, -26)
+LEAKAGE_LEVEL    = -20
 F_NARROW = 5.201e9
 F_WIDE   = 5.220e9
+F_WIDE_IF = F_WIDE - spectrum.F_LO
+
+# Lead-in and window of each transistor run, in ns. The IF amplitude drifts
+# for about 100 ns after the sources start, and the drift lands in the bins
+# next to a tone, so every window that a product is read from starts at
+# 100 ns. Single-tone amplitudes are settled within 0.05 % from 60 ns.
+PRODUCT_LEAD_NS = 100
+PRODUCT_SPAN_NS = 50
+TONE_LEAD_NS    = 60
+TONE_SPAN_NS    = 20
+
+# The specification's IIP3 limit, against which each floor is held
+IIP3_LIMIT_DBM = -3
+
+# A floor 20 dB under a product moves its reading by at most 0.9 dB, so two
+# readings 8 dB apart move the slope by at most 0.23. A reading on its
+# floor rises 1 dB per dB.
+SLOPE_TOLERANCE = 0.3
+
+# IM3 phase within 60 degrees of 0 or 180 degrees
+SIGN_MARGIN_DEG = 30
+
+# Seed of the worst LO feedthrough sample: sample 13 of
+# signoff sim signoff/downmixer.toml feedthrough --corner tt --samples 16
+WORST_FEEDTHROUGH_SEED = 13
+
+MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
+                     "cornerHBT.lib")
 
 MODEL_SOURCES = ["model/model_tb.sv", "model/downmixer_model.sv", "rtl/sequencer.sv"]
 SIMULATORS    = ("icarus", "verilator")
@@ -51,19 +82,50 @@ RECEIVE_VECTORS = ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(xdut.xanalog.r
 # ----------------------------------------------------------------------------
 # Transistor runs
 # ----------------------------------------------------------------------------
-def receive(prf, stop_ns, prf2=-300, frf2=F_WIDE):
+def receive(prf, lead_ns, span_ns, prf2=-300, frf2=F_WIDE):
     return RECEIVE_TEMPLATE, {"PRF": f"{prf:g}", "PRF2": f"{prf2:g}", "FRF2": f"{frf2:.6g}",
-                              "STOP": f"{stop_ns:g}n"}
+                              "START": f"{lead_ns:g}n", "STOP": f"{lead_ns + span_ns:g}n"}
 
 
+def two_tone_run(level):
+    return receive(level, PRODUCT_LEAD_NS, PRODUCT_SPAN_NS, prf2=level)
+
+
+# Longest first, so the pool ends together. leak_worst runs on the
+# mismatch models at the worst feedthrough sample's seed.
 TRANSISTOR_RUNS = {
-    "wide":     receive(TWO_TONE, 70, prf2=TWO_TONE),
-    "low":      receive(LOW, 60),
-    "high":     receive(HIGH, 60),
-    "check":    receive(CHECK, 60),
-    "detector": (DETECTOR_TEMPLATE, {}),
-    "rf_off":   receive(-300, 40),
+    "two_tone_low":  two_tone_run(TWO_TONE_LEVELS[0]),
+    "two_tone_high": two_tone_run(TWO_TONE_LEVELS[1]),
+    "check":         receive(CHECK, PRODUCT_LEAD_NS, PRODUCT_SPAN_NS),
+    "low":           receive(LOW, TONE_LEAD_NS, TONE_SPAN_NS),
+    "high":          receive(HIGH, TONE_LEAD_NS, TONE_SPAN_NS),
+    "rf_off":        receive(-300, TONE_LEAD_NS, TONE_SPAN_NS),
+    "leak_worst":    receive(LEAKAGE_LEVEL, TONE_LEAD_NS, TONE_SPAN_NS),
+    "detector":      (DETECTOR_TEMPLATE, {}),
 }
+MISMATCH_RUNS = ("leak_worst",)
+
+
+def mismatch_header(text, seed):
+    """The corner's header on the kit's mismatch sections, drawing sample seed."""
+    lines, switched = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib":
+            library = os.path.basename(words[1])
+            if library in MISMATCH_SECTIONS:
+                if words[2].lower().endswith(("_mismatch", "_stat")):
+                    raise MeasureError(f"header already draws mismatch: {line.strip()}")
+                line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+                switched.add(library)
+        if words and words[0].lower() == ".option" and re.search(r"\bseed\s*=", line, re.IGNORECASE):
+            line = re.sub(r"\bseed\s*=\s*\S+", f"seed={seed}", line, flags=re.IGNORECASE)
+            switched.add("seed")
+        lines.append(line)
+    missing = [name for name in MISMATCH_SECTIONS + ("seed",) if name not in switched]
+    if missing:
+        raise MeasureError(f"header lacks {', '.join(missing)} for the mismatch run")
+    return "\n".join(lines) + "\n"
 
 
 def fill(template, settings, table):
@@ -116,16 +178,19 @@ def model_command(folder, simulator, parameters, table, stimulus):
 
 def model_stimuli(vdd, lo_amplitude):
     rf = fit.emf(CHECK) / 2
-    tone = fit.emf(TWO_TONE) / 2
     common = {"vdd": f"{vdd:.6g}", "lo_amp": f"{lo_amplitude:.9g}", "lo_freq": f"{spectrum.F_LO:.9g}",
               "start_ns": "20"}
-    return {
+    stimuli = {
         "check":  dict(common, rf_amp=f"{rf:.9g}", rf_freq=f"{spectrum.F_RF:.9g}", stop_ns="60"),
-        "narrow": dict(common, rf_amp=f"{tone:.9g}", rf_freq=f"{spectrum.F_RF:.9g}",
-                       rf2_amp=f"{tone:.9g}", rf2_freq=f"{F_NARROW:.9g}", stop_ns="1020"),
-        "wide":   dict(common, rf_amp=f"{tone:.9g}", rf_freq=f"{spectrum.F_RF:.9g}",
-                       rf2_amp=f"{tone:.9g}", rf2_freq=f"{F_WIDE:.9g}", stop_ns="70"),
+        "floor":  dict(common, rf_amp=f"{rf:.9g}", rf_freq=f"{spectrum.F_RF:.9g}", stop_ns="1020"),
+        "narrow": dict(common, rf_amp=f"{rf:.9g}", rf_freq=f"{spectrum.F_RF:.9g}",
+                       rf2_amp=f"{rf:.9g}", rf2_freq=f"{F_NARROW:.9g}", stop_ns="1020"),
     }
+    for label, level in zip(("low", "high"), TWO_TONE_LEVELS):
+        tone = fit.emf(level) / 2
+        stimuli[f"wide_{label}"] = dict(common, rf_amp=f"{tone:.9g}", rf_freq=f"{spectrum.F_RF:.9g}",
+                                        rf2_amp=f"{tone:.9g}", rf2_freq=f"{F_WIDE:.9g}", stop_ns="70")
+    return stimuli
 
 
 def build_failed(status, log):
@@ -191,13 +256,31 @@ def detector_fit(folder):
     return {"k_det": k_det, "det_offset": offset, "tau_det": tau}, residual, outputs
 
 
+def level_name(level):
+    return f"m{-level:g}" if level < 0 else f"p{level:g}"
+
+
+def two_tone_readings(folder, floor_reference):
+    """IM3, its floor and the products' phases at each level of the settled two-tone."""
+    readings = []
+    for name, level in zip(("two_tone_low", "two_tone_high"), TWO_TONE_LEVELS):
+        table = receive_table(folder, name, [spectrum.F_IF, F_WIDE_IF, F_WIDE_IF - spectrum.F_IF,
+                                             spectrum.F_LO])
+        signal = spectrum.if_signal(table)
+        im3, _ = fit.two_tone(table["time"], signal, spectrum.F_IF, F_WIDE_IF, level)
+        readings.append({"level": level, "im3": im3,
+                         "floor": fit.floor_at(level, floor_reference, CHECK),
+                         "rotations": fit.im3_rotations(table["time"], signal, spectrum.F_IF, F_WIDE_IF)})
+    return readings
+
+
 def transistor_fit(folder, netlist_text, cap_scale=1.0):
-    low = receive_table(folder, "low", [spectrum.F_IF, spectrum.F_RF, spectrum.F_LO])
-    high = receive_table(folder, "high", [spectrum.F_IF, spectrum.F_RF, spectrum.F_LO])
-    check = receive_table(folder, "check", [spectrum.F_IF, spectrum.F_RF, spectrum.F_LO])
+    single = [spectrum.F_IF, spectrum.F_RF, spectrum.F_LO]
+    low = receive_table(folder, "low", single)
+    high = receive_table(folder, "high", single)
+    check = receive_table(folder, "check", single + [F_WIDE_IF - spectrum.F_IF])
     off = receive_table(folder, "rf_off", [spectrum.F_LO])
-    wide = receive_table(folder, "wide", [spectrum.F_IF, F_WIDE - spectrum.F_LO, F_WIDE - spectrum.F_RF,
-                                          spectrum.F_LO])
+    worst = receive_table(folder, "leak_worst", single)
 
     hin = fit.gate_gain(low)
     current = fit.core_current(off)
@@ -211,30 +294,53 @@ def transistor_fit(folder, netlist_text, cap_scale=1.0):
     if min(amplitudes) < IF_FLOOR:
         raise MeasureError(f"IF of {1e6 * min(amplitudes):.3g} uV is no converted tone")
     currents = [fit.if_current(amplitude, r_if, f_if) for amplitude in amplitudes]
-    im3_wide, iip3_wide = fit.two_tone(wide["time"], spectrum.if_signal(wide), spectrum.F_IF,
-                                       F_WIDE - spectrum.F_LO, TWO_TONE)
 
-    # Single-tone compression hardly shows the quad's IM3, and a cubic fitted
-    # to it read 4.1 dB of IIP3 above the transistors at ss_cold. The cubic's
-    # size therefore comes from the shortest two-tone, whose IM3 the
-    # transistors show at or above that of the specification's tones, and
-    # compression gives only its sign.
+    # settled two-tone
+    spacing = F_WIDE_IF - spectrum.F_IF
+    floor_check = fit.floor_dbc(check["time"], spectrum.if_signal(check), spectrum.F_IF,
+                                [spectrum.F_IF - spacing, F_WIDE_IF, F_WIDE_IF + spacing])
+    readings = two_tone_readings(folder, floor_check)
+    for reading in readings:
+        print(f"model: two-tone at {reading['level']:g} dBm, IM3 {reading['im3']:.2f} dBc over a floor of "
+              f"{reading['floor']:.2f} dBc, products at {reading['rotations'][0]:.0f} and "
+              f"{reading['rotations'][1]:.0f} degrees", file=sys.stderr)
+    iip3_fit, slope = fit.settled_iip3([reading["level"] for reading in readings],
+                                       [reading["im3"] for reading in readings],
+                                       [reading["floor"] for reading in readings],
+                                       IIP3_LIMIT_DBM, SLOPE_TOLERANCE)
+    sign = fit.cubic_sign([rotation for reading in readings for rotation in reading["rotations"]],
+                          SIGN_MARGIN_DEG)
     compressive = currents[1] / gates[1] < currents[0] / gates[0]
-    a1, a3 = fit.cubic_from_two_tone(gates[0], currents[0], hin * fit.emf(TWO_TONE) / 2,
-                                     im3_wide, compressive)
+    if compressive != (sign < 0):
+        raise MeasureError(f"the two-tone gives an {'expanding' if sign > 0 else 'compressing'} cubic "
+                           f"while a single tone {'compresses' if compressive else 'expands'}")
+
+    # cubic at the check level
+    im3_check = 2 * (CHECK - iip3_fit)
+    a1, a3 = fit.cubic_from_two_tone(gates[0], currents[0], hin * fit.emf(CHECK) / 2, im3_check,
+                                     compressive)
     a1_compression, a3_compression = fit.polynomial(gates, currents)
-    leak, leak_phase, lo_peak = fit.leakage(off)
+
+    # leakage, mismatch-free and worst sample
+    free, lo_peak = fit.leakage_phasor(off)
+    worst_leak, _ = fit.leakage_phasor(worst)
+    mismatch, mismatch_phase = fit.mismatch_leakage(worst_leak, free)
+    carrier = fit.if_amplitude(worst)
+    if carrier < IF_FLOOR:
+        raise MeasureError("the worst-sample run has no converted tone")
     detector, residual, outputs = detector_fit(folder)
 
     parameters = {"hin": hin, "a1": a1, "a2": 0.0, "a3": a3, "r_if": r_if, "f_if": f_if,
-                  "drop_if": drop, "f_lo": spectrum.F_LO, "leak": leak, "leak_phase": leak_phase,
-                  "lo_peak": lo_peak, "cmp_offset": 0.0, **detector}
+                  "drop_if": drop, "f_lo": spectrum.F_LO, "leak": abs(free),
+                  "leak_phase": math.atan2(free.imag, free.real), "leak_mismatch": mismatch,
+                  "leak_mismatch_phase": mismatch_phase, "lo_peak": lo_peak, "cmp_offset": 0.0,
+                  **detector}
 
     # The cubic that gives the transistors' IM3 at -30 dBm per tone would
     # compress a single tone 10 dB higher by 100 times that IM3 ratio.
-    cubic_share = 100 * 10 ** (im3_wide / 20)
+    cubic_share = 100 * 10 ** (im3_check / 20)
     if cubic_share >= 1:
-        raise MeasureError(f"IM3 of {im3_wide:.1f} dBc at 20 MHz spacing is beyond a cubic")
+        raise MeasureError(f"IM3 of {im3_check:.1f} dBc at {CHECK} dBm per tone is beyond a cubic")
     info = {
         "cg_tran_db": fit.conversion_gain(check),
         "cg_tran_m40_db": fit.conversion_gain(low),
@@ -243,17 +349,31 @@ def transistor_fit(folder, netlist_text, cap_scale=1.0):
         "compression_model_db": 20 * math.log10(
             (1 + 3 / 16 * a3 / a1 * gates[1] ** 2) / (1 + 3 / 16 * a3 / a1 * gates[0] ** 2)),
         "a3_compression_ms_per_v2": 1e3 * a3_compression,
-        "iip3_compression_dbm": TWO_TONE - fit.cubic_im3(a1_compression, a3_compression,
-                                                         hin * fit.emf(TWO_TONE) / 2) / 2,
+        "iip3_compression_dbm": CHECK - fit.cubic_im3(a1_compression, a3_compression,
+                                                      hin * fit.emf(CHECK) / 2) / 2,
         "compression_im3_db": 20 * math.log10(1 - cubic_share),
-        "im3_wide_tran_dbc": im3_wide,
-        "iip3_wide_tran_dbm": iip3_wide,
+        "im3_floor_m30_dbc": floor_check,
+    }
+    for reading in readings:
+        name = level_name(reading["level"])
+        info[f"im3_tran_{name}_dbc"] = reading["im3"]
+        info[f"im3_floor_{name}_dbc"] = reading["floor"]
+        info[f"im3_floor_at_limit_{name}_dbc"] = 2 * (reading["level"] - IIP3_LIMIT_DBM) - 10
+        info[f"iip3_tran_{name}_dbm"] = reading["level"] - reading["im3"] / 2
+        info[f"im3_phase_{name}_lower_deg"] = reading["rotations"][0]
+        info[f"im3_phase_{name}_upper_deg"] = reading["rotations"][1]
+    info.update({
+        "im3_slope": slope,
+        "iip3_wide_tran_dbm": iip3_fit,
+        "leak_free_dbc": spectrum.db(abs(free) / carrier),
+        "leak_worst_dbc": spectrum.db(abs(worst_leak) / carrier),
+        "leak_worst_uv": 1e6 * abs(worst_leak),
         "core_ma": 1e3 * current,
         "rl_ohm": drop / current,
         "c_if_shunt_ff": 1e15 * shunt,
         "det_fit_rms_mv": 1e3 * residual,
         **{f"det_{level}mv_mv": 1e3 * value for level, value in zip((0, 10, 20, 30), outputs)},
-    }
+    })
     return parameters, info
 
 
@@ -265,17 +385,24 @@ def model_figures(folder, simulator):
         table = spectrum.load(os.path.join(folder, f"model_{simulator}_{name}.txt"), ["if_diff"])
         return spectrum.trimmed(table, frequencies)
 
+    narrow_if = F_NARROW - spectrum.F_LO
+    narrow_spacing = narrow_if - spectrum.F_IF
     check = column("check", [spectrum.F_IF, spectrum.F_RF, spectrum.F_LO])
-    narrow = column("narrow", [spectrum.F_IF, F_NARROW - spectrum.F_LO, F_NARROW - spectrum.F_RF])
-    wide = column("wide", [spectrum.F_IF, F_WIDE - spectrum.F_LO, F_WIDE - spectrum.F_RF])
+    floor = column("floor", [spectrum.F_IF, narrow_spacing, spectrum.F_LO])
+    narrow = column("narrow", [spectrum.F_IF, narrow_if, narrow_spacing])
     if_tone = spectrum.tone(check["time"], check["if_diff"], spectrum.F_IF)
-    im3_narrow, iip3_narrow = fit.two_tone(narrow["time"], narrow["if_diff"], spectrum.F_IF,
-                                           F_NARROW - spectrum.F_LO, TWO_TONE)
-    im3_wide, iip3_wide = fit.two_tone(wide["time"], wide["if_diff"], spectrum.F_IF,
-                                       F_WIDE - spectrum.F_LO, TWO_TONE)
-    return {"cg_db": spectrum.db(if_tone / (fit.emf(CHECK) / 2)),
-            "im3_dbc": im3_narrow, "iip3_dbm": iip3_narrow,
-            "im3_wide_dbc": im3_wide, "iip3_wide_dbm": iip3_wide}
+    im3_narrow, iip3_narrow = fit.two_tone(narrow["time"], narrow["if_diff"], spectrum.F_IF, narrow_if,
+                                           CHECK)
+    figures = {"cg_db": spectrum.db(if_tone / (fit.emf(CHECK) / 2)),
+               "im3_dbc": im3_narrow, "iip3_dbm": iip3_narrow,
+               "im3_floor_dbc": fit.floor_dbc(floor["time"], floor["if_diff"], spectrum.F_IF,
+                                              [spectrum.F_IF - narrow_spacing, narrow_if,
+                                               narrow_if + narrow_spacing])}
+    for label, level in zip(("low", "high"), TWO_TONE_LEVELS):
+        wide = column(f"wide_{label}", [spectrum.F_IF, F_WIDE_IF, F_WIDE_IF - spectrum.F_IF])
+        figures[f"im3_wide_{level_name(level)}_dbc"] = fit.two_tone(
+            wide["time"], wide["if_diff"], spectrum.F_IF, F_WIDE_IF, level)[0]
+    return figures
 
 
 def disagreement(results):
@@ -305,10 +432,15 @@ def bench():
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(im3.spiceinit(os.environ.get("PDK_ROOT", "/opt/pdk"), ROOT))
 
+    mismatch = os.path.join(folder, "header_mismatch.spice")
+    with open(mismatch, "w") as handle:
+        handle.write(mismatch_header(open(header).read(), WORST_FEEDTHROUGH_SEED))
+
     # transistor runs, with the model builds behind them
     jobs = []
     for name, (template, settings) in TRANSISTOR_RUNS.items():
-        deck = write_deck(folder, name, template, settings, header, netlist)
+        models = mismatch if name in MISMATCH_RUNS else header
+        deck = write_deck(folder, name, template, settings, models, netlist)
         jobs.append((name, ["ngspice", "-b", deck], ngspice_failed))
     for simulator, command in model_builds(folder).items():
         jobs.append((f"build_{simulator}", command, build_failed))
@@ -344,11 +476,9 @@ def report(parameters, info, results):
         "cg_model_db": results[worst]["cg_db"],
     }
     for simulator, values in results.items():
-        figures[f"cg_{simulator}_db"] = values["cg_db"]
-        figures[f"im3_{simulator}_dbc"] = values["im3_dbc"]
-        figures[f"iip3_{simulator}_dbm"] = values["iip3_dbm"]
-        figures[f"im3_wide_{simulator}_dbc"] = values["im3_wide_dbc"]
-        figures[f"iip3_wide_{simulator}_dbm"] = values["iip3_wide_dbm"]
+        for name, value in values.items():
+            stem, unit = name.rsplit("_", 1)
+            figures[f"{stem}_{simulator}_{unit}"] = value
     figures.update({name: value for name, value in info.items() if name != "cg_tran_db"})
     figures.update({
         "hin": parameters["hin"],
@@ -359,6 +489,8 @@ def report(parameters, info, results):
         "drop_if_mv": 1e3 * parameters["drop_if"],
         "leak_uv": 1e6 * parameters["leak"],
         "leak_phase_deg": math.degrees(parameters["leak_phase"]),
+        "leak_mismatch_uv": 1e6 * parameters["leak_mismatch"],
+        "leak_mismatch_phase_deg": math.degrees(parameters["leak_mismatch_phase"]),
         "lo_peak_mv": 1e3 * parameters["lo_peak"],
         "k_det_per_v": parameters["k_det"],
         "det_offset_mv": 1e3 * parameters["det_offset"],

@@ -44,54 +44,60 @@ module downmixer_model #(
     real f_if;         // IF pole, Hz
     real drop_if;      // vdda minus IF common mode with the bias on, V
     real f_lo;         // LO frequency, Hz
-    real leak;         // LO leakage at the IF, V peak
-    real leak_phase;   // LO leakage phase against the LO input, rad
-    real lo_peak;      // LO input amplitude of the fitting runs, V
-    real k_det;        // detector law, 1/V
-    real det_offset;   // detector output with no IF, V
-    real tau_det;      // detector settling, s
-    real cmp_offset;   // comparator input offset, V
+    real leak;                  // LO leakage at the IF without mismatch, V peak
+    real leak_phase;            // its phase against the LO input, rad
+    real leak_mismatch;         // worst sample's leakage minus leak, V peak
+    real leak_mismatch_phase;   // its phase against the LO input, rad
+    real lo_peak;               // LO input amplitude of the fitting runs, V
+    real k_det;                 // detector law, 1/V
+    real det_offset;            // detector output with no IF, V
+    real tau_det;               // detector settling, s
+    real cmp_offset;            // comparator input offset, V
 
-    localparam int PARAMETERS = 15;
+    localparam int PARAMETERS = 17;
 
     // Icarus mishandles a case statement on strings, so the names are compared
     // one by one.
     function automatic int parameter_index(input string name);
-        if (name == "hin")        return 0;
-        if (name == "a1")         return 1;
-        if (name == "a2")         return 2;
-        if (name == "a3")         return 3;
-        if (name == "r_if")       return 4;
-        if (name == "f_if")       return 5;
-        if (name == "drop_if")    return 6;
-        if (name == "f_lo")       return 7;
-        if (name == "leak")       return 8;
-        if (name == "leak_phase") return 9;
-        if (name == "lo_peak")    return 10;
-        if (name == "k_det")      return 11;
-        if (name == "det_offset") return 12;
-        if (name == "tau_det")    return 13;
-        if (name == "cmp_offset") return 14;
+        if (name == "hin")                  return 0;
+        if (name == "a1")                   return 1;
+        if (name == "a2")                   return 2;
+        if (name == "a3")                   return 3;
+        if (name == "r_if")                 return 4;
+        if (name == "f_if")                 return 5;
+        if (name == "drop_if")              return 6;
+        if (name == "f_lo")                 return 7;
+        if (name == "leak")                 return 8;
+        if (name == "leak_phase")           return 9;
+        if (name == "lo_peak")              return 10;
+        if (name == "k_det")                return 11;
+        if (name == "det_offset")           return 12;
+        if (name == "tau_det")              return 13;
+        if (name == "cmp_offset")           return 14;
+        if (name == "leak_mismatch")        return 15;
+        if (name == "leak_mismatch_phase")  return 16;
         return -1;
     endfunction
 
     task automatic set_parameter(input int index, input real value);
         case (index)
-            0:  hin        = value;
-            1:  a1         = value;
-            2:  a2         = value;
-            3:  a3         = value;
-            4:  r_if       = value;
-            5:  f_if       = value;
-            6:  drop_if    = value;
-            7:  f_lo       = value;
-            8:  leak       = value;
-            9:  leak_phase = value;
-            10: lo_peak    = value;
-            11: k_det      = value;
-            12: det_offset = value;
-            13: tau_det    = value;
-            default: cmp_offset = value;
+            0:       hin                 = value;
+            1:       a1                  = value;
+            2:       a2                  = value;
+            3:       a3                  = value;
+            4:       r_if                = value;
+            5:       f_if                = value;
+            6:       drop_if             = value;
+            7:       f_lo                = value;
+            8:       leak                = value;
+            9:       leak_phase          = value;
+            10:      lo_peak             = value;
+            11:      k_det               = value;
+            12:      det_offset          = value;
+            13:      tau_det             = value;
+            14:      cmp_offset          = value;
+            15:      leak_mismatch       = value;
+            default: leak_mismatch_phase = value;
         endcase
     endtask
 
@@ -170,8 +176,13 @@ module downmixer_model #(
     // taken at the same mid-point, both are scaled by their sampled-sine
     // factors and the phase is advanced by the half step. The leakage is
     // then exact at f_lo.
+    //
+    // L is the worst mismatch sample's leakage. Its mismatch part comes from
+    // the commutated DC imbalance of the input pair and vanishes with the
+    // bias, so only the mismatch-free part stays while gm_en is 0.
     real x, current, commutated, v_if, v_leak, lo_now, lo_before, lo_middle, lo_quadrature;
     real lo_sign, crossing, square, detector, alpha_if, alpha_det, step_s, half_turn;
+    real leak_real, leak_imag;
 
     function automatic real half_current(input real gate);
         return a1 * gate + a2 * gate * gate + a3 * gate * gate * gate;
@@ -207,8 +218,13 @@ module downmixer_model #(
             lo_middle     = 0.5 * (lo_now + lo_before) / $cos(half_turn);
             lo_quadrature = 0.5 * (lo_now - lo_before) / $sin(half_turn);
             lo_before     = lo_now;
-            v_leak        = leak / lo_peak * ($cos(leak_phase + half_turn) * lo_middle
-                          + $sin(leak_phase + half_turn) * lo_quadrature);
+            leak_real     = leak * $cos(leak_phase)
+                          + (gm_en ? leak_mismatch * $cos(leak_mismatch_phase) : 0.0);
+            leak_imag     = leak * $sin(leak_phase)
+                          + (gm_en ? leak_mismatch * $sin(leak_mismatch_phase) : 0.0);
+            v_leak        = (($cos(half_turn) * leak_real - $sin(half_turn) * leak_imag) * lo_middle
+                          + ($cos(half_turn) * leak_imag + $sin(half_turn) * leak_real) * lo_quadrature)
+                          / lo_peak;
 
             if_p = vdda - (gm_en ? drop_if : 0.0) + (v_if + v_leak) / 2.0;
             if_n = vdda - (gm_en ? drop_if : 0.0) - (v_if + v_leak) / 2.0;

@@ -21,6 +21,7 @@ module model_tb;
     real   lo_freq   = 5.1e9;
     real   start_ns  = 20.0;
     real   stop_ns   = 60.0;
+    real   test_ns   = -1.0;
     string out_path;
 
     real  vdda, vddd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, thr_p, thr_n;
@@ -41,6 +42,7 @@ module model_tb;
         void'($value$plusargs("lo_freq=%f", lo_freq));
         void'($value$plusargs("start_ns=%f", start_ns));
         void'($value$plusargs("stop_ns=%f", stop_ns));
+        void'($value$plusargs("test_ns=%f", test_ns));
         if (!$value$plusargs("out=%s", out_path))
             $fatal(1, "model_tb: no +out=FILE");
     end
@@ -49,7 +51,8 @@ module model_tb;
     // Supplies, threshold and sequencer inputs
     // ------------------------------------------------------------------------
     // The clock stays low and test_en never rises, so the sequencer idles
-    // with gm_en at 1 after its reset pulse.
+    // with gm_en at 1 after its reset pulse. With +test_ns the clock runs at
+    // 50 MHz and test_en rises, which starts the self-test.
     initial begin
         vdda    = vdd;
         vddd    = vdd;
@@ -61,6 +64,17 @@ module model_tb;
         rst_n   = 1'b1;
         #0.5 rst_n = 1'b0;
         #1.5 rst_n = 1'b1;
+    end
+
+    // test_en rises on the first falling clock edge from test_ns on. A delay
+    // computed from a plusarg would stop the Verilator build (ZERODLY).
+    initial begin
+        #0.2;
+        if (test_ns >= 0.0)
+            forever begin
+                #10 clk = ~clk;
+                if (!clk && $realtime >= test_ns) test_en = 1'b1;
+            end
     end
 
     // ------------------------------------------------------------------------

@@ -30,6 +30,9 @@ COIL       = 1.96
 LEAK       = 20e-6
 LEAK_PHASE = 0.7
 LO_PHASE   = 0.3
+WORST_LEAK = 3.5e-3 * np.exp(-1.9j)
+FLOOR_DBC  = -100.0
+TONE_PHASES = (0.4, 1.1)
 SHUNT      = 1.5e-15 * 14 * 14 + 0.04e-15 * 56
 K_DET      = 190.0
 DET_OFFSET = 0.8e-3
@@ -41,6 +44,7 @@ STEP = 5e-12
 
 # IM3 of the cubic at -30 dBm per tone, the larger of the two products
 WIDE_IM3 = fit.cubic_im3(A1, A3, HIN * fit.emf(-30) / 2)
+IIP3     = -30 - WIDE_IM3 / 2
 
 
 def cells():
@@ -60,13 +64,14 @@ def if_peak(power_dbm, a1=A1, a3=A3):
     return 2 / math.pi * R_IF / 2 * fit.pole_gain(100e6, F_IF) * current
 
 
-def receive_columns(power_dbm, span=40e-9, tones=None, leak=LEAK):
-    time = 20e-9 + np.arange(int(round(span / STEP)) + 1) * STEP
+def receive_columns(power_dbm, span=20e-9, tones=None, leak=LEAK * np.exp(1j * LEAK_PHASE)):
+    """A receive table; tones are (frequency, peak) or (frequency, peak, phase), leak a phasor."""
+    time = 60e-9 + np.arange(int(round(span / STEP)) + 1) * STEP
     ones = np.ones_like(time)
     emf = fit.emf(power_dbm) if power_dbm > -200 else 1e-15
     tones = tones if tones is not None else [(100e6, if_peak(power_dbm) if power_dbm > -200 else 0.0)]
-    if_diff = sum(sine(time, amplitude, frequency) for frequency, amplitude in tones)
-    if_diff = if_diff + sine(time, leak, 5.1e9, LO_PHASE + LEAK_PHASE)
+    if_diff = sum(sine(time, *tone) for tone in ((item[1], item[0], *item[2:]) for item in tones))
+    if_diff = if_diff + sine(time, abs(leak), 5.1e9, LO_PHASE + np.angle(leak))
     gate = sine(time, HIN * emf / 2, 5.2e9)
     source = CURRENT * COIL + sine(time, 4e-3, 5.2e9, 0.4)
     return {
@@ -103,18 +108,38 @@ def detector_columns(tau=TAU_DET, ripple=2e-3):
             "v(det_p)": 0.96 + output / 2, "v(det_n)": 0.96 - output / 2}
 
 
-def write_runs(folder, skip=()):
-    wide_tones = [(100e6, if_peak(-30)), (120e6, if_peak(-30)),
-                  (80e6, if_peak(-30) * 10 ** ((WIDE_IM3 - 2) / 20)),
-                  (140e6, if_peak(-30) * 10 ** (WIDE_IM3 / 20))]
+def two_tone_tones(power_dbm, a1=A1, a3=A3, product_scale=1.0, rotation=0.0):
+    """IF tones at 100 and 120 MHz and the cubic's products at 80 and 140 MHz."""
+    tone = if_peak(power_dbm, a1, a3)
+    product = product_scale * tone * 10 ** (fit.cubic_im3(a1, a3, HIN * fit.emf(power_dbm) / 2) / 20)
+    sign = 0.0 if a3 > 0 else np.pi
+    first, second = TONE_PHASES
+    return [(100e6, tone, first), (120e6, tone, second),
+            (80e6, product, 2 * first - second + sign + rotation),
+            (140e6, product, 2 * second - first + sign + rotation)]
+
+
+def check_tones(floor_dbc=FLOOR_DBC):
+    tone = if_peak(-30)
+    floor = tone * 10 ** (floor_dbc / 20)
+    return [(100e6, tone), (80e6, floor, 0.3), (120e6, floor / 2, 1.0), (140e6, floor / 3, 2.0)]
+
+
+def write_runs(folder, skip=(), a1=A1, a3=A3, product_scale=1.0, rotation=0.0, floor_dbc=FLOOR_DBC):
+    def single(level):
+        return [(100e6, if_peak(level, a1, a3))]
+
     runs = {
-        "low": receive_columns(-40),
-        "high": receive_columns(-10),
-        "check": receive_columns(-30),
-        "rf_off": receive_columns(-300, span=20e-9),
-        "wide": receive_columns(-30, span=50e-9, tones=wide_tones),
+        "low": receive_columns(-40, tones=single(-40)),
+        "high": receive_columns(-10, tones=single(-10)),
+        "check": receive_columns(-30, span=50e-9, tones=check_tones(floor_dbc)),
+        "rf_off": receive_columns(-300),
+        "leak_worst": receive_columns(-20, tones=single(-20), leak=WORST_LEAK),
         "detector": detector_columns(),
     }
+    for name, level in (("two_tone_low", -34), ("two_tone_high", -26)):
+        runs[name] = receive_columns(level, span=50e-9,
+                                     tones=two_tone_tones(level, a1, a3, product_scale, rotation))
     for name, columns in runs.items():
         if name not in skip:
             write_table(os.path.join(folder, f"{name}.txt"), columns)
@@ -147,10 +172,16 @@ def test_polynomial_recovered(fitted):
 
 
 def test_leakage_recovered(fitted):
-    parameters, _ = fitted
+    parameters, info = fitted
     assert parameters["leak"] == pytest.approx(LEAK, rel=1e-4)
     assert parameters["leak_phase"] == pytest.approx(LEAK_PHASE, abs=1e-4)
     assert parameters["lo_peak"] == pytest.approx(0.447214, rel=1e-5)
+    part = WORST_LEAK - LEAK * np.exp(1j * LEAK_PHASE)
+    assert parameters["leak_mismatch"] == pytest.approx(abs(part), rel=1e-4)
+    assert parameters["leak_mismatch_phase"] == pytest.approx(np.angle(part), abs=1e-4)
+    carrier = if_peak(-20)
+    assert info["leak_worst_dbc"] == pytest.approx(spectrum.db(abs(WORST_LEAK) / carrier), abs=1e-3)
+    assert info["leak_free_dbc"] == pytest.approx(spectrum.db(LEAK / carrier), abs=1e-3)
 
 
 def test_detector_recovered(fitted):
@@ -164,9 +195,8 @@ def test_detector_recovered(fitted):
 def test_transistor_figures(fitted):
     _, info = fitted
     assert info["cg_tran_db"] == pytest.approx(spectrum.db(if_peak(-30) / (fit.emf(-30) / 2)), abs=1e-4)
-    assert info["im3_wide_tran_dbc"] == pytest.approx(WIDE_IM3, abs=0.01)
-    assert info["iip3_wide_tran_dbm"] == pytest.approx(-30 - WIDE_IM3 / 2, abs=0.01)
-    assert info["iip3_compression_dbm"] == pytest.approx(-30 - WIDE_IM3 / 2, abs=0.05)
+    assert info["iip3_wide_tran_dbm"] == pytest.approx(IIP3, abs=0.1)
+    assert info["iip3_compression_dbm"] == pytest.approx(IIP3, abs=0.05)
     assert info["compression_model_db"] == pytest.approx(info["compression_tran_db"], abs=1e-3)
     compression = 20 * math.log10(if_peak(-10) / fit.emf(-10) / (if_peak(-40) / fit.emf(-40)))
     assert info["compression_tran_db"] == pytest.approx(compression, abs=1e-4)
@@ -213,6 +243,132 @@ def test_if_current_inverts_the_model():
     current = 1e-3
     amplitude = 2 / math.pi * R_IF / 2 * fit.pole_gain(100e6, F_IF) * current
     assert fit.if_current(amplitude, R_IF, F_IF) == pytest.approx(current, rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Settled two-tone
+# ----------------------------------------------------------------------------
+def test_two_tone_figures(fitted):
+    _, info = fitted
+    for name, level in (("m34", -34), ("m26", -26)):
+        expected = fit.cubic_im3(A1, A3, HIN * fit.emf(level) / 2)
+        assert info[f"im3_tran_{name}_dbc"] == pytest.approx(expected, abs=0.01)
+        assert info[f"im3_floor_{name}_dbc"] == pytest.approx(FLOOR_DBC + max(0, -30 - level), abs=0.01)
+        assert info[f"im3_floor_at_limit_{name}_dbc"] == 2 * (level + 3) - 10
+        assert abs(info[f"im3_phase_{name}_lower_deg"]) == pytest.approx(180, abs=0.1)
+    assert info["im3_floor_m30_dbc"] == pytest.approx(FLOOR_DBC, abs=0.01)
+    assert info["im3_slope"] == pytest.approx(3, abs=0.01)
+
+
+@pytest.mark.parametrize("a3", [A3, -A3])
+def test_cubic_of_either_sign_recovered(tmp_path, a3):
+    write_runs(str(tmp_path), a3=a3)
+    parameters, info = model.transistor_fit(str(tmp_path), cells())
+    assert parameters["a3"] == pytest.approx(a3, rel=0.02)
+    assert info["iip3_wide_tran_dbm"] == pytest.approx(IIP3, abs=0.1)
+
+
+def test_doubled_products_lower_the_iip3_by_3_db(tmp_path):
+    write_runs(str(tmp_path), product_scale=2.0)
+    _, info = model.transistor_fit(str(tmp_path), cells())
+    assert info["iip3_wide_tran_dbm"] == pytest.approx(IIP3 - 10 * math.log10(2), abs=0.05)
+
+
+def test_swapped_sign_against_compression_fails(tmp_path):
+    write_runs(str(tmp_path), rotation=np.pi)
+    with pytest.raises(MeasureError, match="compress"):
+        model.transistor_fit(str(tmp_path), cells())
+
+
+def test_floor_above_the_product_fails(tmp_path):
+    write_runs(str(tmp_path), floor_dbc=-75)
+    with pytest.raises(MeasureError, match="floor"):
+        model.transistor_fit(str(tmp_path), cells())
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rotations_of_a_memoryless_cubic(sign):
+    time = np.arange(0, 50e-9, 10e-12)
+    signal = 0.01 * np.cos(2 * np.pi * 100e6 * time + 0.4) + 0.01 * np.cos(2 * np.pi * 120e6 * time + 1.1)
+    signal = signal + sign * 50 * signal ** 3
+    rotations = fit.im3_rotations(time, signal, 100e6, 120e6)
+    for rotation in rotations:
+        assert abs(fit.wrapped(math.radians(rotation - (0 if sign > 0 else 180)))) < math.radians(0.1)
+    assert fit.cubic_sign(rotations, 30) == sign
+
+
+@pytest.mark.parametrize("rotations", [[0, 180], [180, 0], [90, 85], [0, 70]])
+def test_unclear_or_split_sign_fails(rotations):
+    with pytest.raises(MeasureError):
+        fit.cubic_sign(rotations, 30)
+
+
+@pytest.mark.parametrize("rotations, sign", [([10, -50, 5], 1), ([170, -130, 180], -1)])
+def test_sign_within_the_margin(rotations, sign):
+    assert fit.cubic_sign(rotations, 30) == sign
+
+
+def test_floor_carried_to_other_levels():
+    assert fit.floor_at(-34, -90, -30) == -86
+    assert fit.floor_at(-26, -90, -30) == -90
+
+
+def test_settled_iip3_known_answer():
+    iip3, slope = fit.settled_iip3([-34, -26], [-80, -64], [-95, -99], -3, 0.3)
+    assert iip3 == pytest.approx(6)
+    assert slope == pytest.approx(3)
+
+
+@pytest.mark.parametrize("levels, im3, floors", [
+    ([-34, -26], [-80, -72], [-95, -99]),      # slope 2
+    ([-34, -26], [-80, -56], [-95, -99]),      # slope 4
+    ([-26, -34], [-72, -80], [-95, -99]),      # slope 2, levels in the other order
+    ([-34, -26], [-80, -64], [-85, -99]),      # 5 dB over its floor
+    ([-34, -26], [-60, -44], [-71, -99]),      # floor within 10 dB of the product at the limit
+    ([-34, -34], [-80, -80], [-95, -99]),      # one level
+    ([-34, -26], [-80, float("nan")], [-95, -99]),
+])
+def test_settled_iip3_refuses(levels, im3, floors):
+    with pytest.raises(MeasureError):
+        fit.settled_iip3(levels, im3, floors, -3, 0.3)
+
+
+def test_mismatch_part_is_the_difference():
+    worst, free = 3e-3 * np.exp(1j * 0.5), 10e-6 * np.exp(-1j * 2.0)
+    size, phase = fit.mismatch_leakage(worst, free)
+    assert size * np.exp(1j * phase) == pytest.approx(worst - free, rel=1e-12)
+    with pytest.raises(MeasureError):
+        fit.mismatch_leakage(free, free)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch header
+# ----------------------------------------------------------------------------
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def corner_header(mos="mos_ss", passive="wcs"):
+    return (f"* run at ss_cold\n.lib {MODELS}/cornerMOSlv.lib {mos}\n.lib {MODELS}/cornerMOShv.lib {mos}\n"
+            f".lib {MODELS}/cornerRES.lib res_{passive}\n.lib {MODELS}/cornerCAP.lib cap_{passive}\n"
+            f".lib {MODELS}/cornerHBT.lib hbt_{passive}\n.lib {MODELS}/cornerDIO.lib dio_ss\n"
+            ".option seed=1 method=gear reltol=1e-4\n.temp -40\n.param vdd=1.08\n")
+
+
+def test_mismatch_header_switches_every_section():
+    text = model.mismatch_header(corner_header(), 13)
+    for section in ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs_mismatch"):
+        assert section in text
+    assert text.count("mos_ss_mismatch") == 2
+    assert "dio_ss\n" in text and "dio_ss_mismatch" not in text
+    assert ".option seed=13 method=gear reltol=1e-4" in text
+    assert ".temp -40" in text
+
+
+@pytest.mark.parametrize("change", [("cornerCAP.lib cap_wcs\n", ""), ("seed=1 ", ""),
+                                    ("mos_ss\n", "mos_ss_mismatch\n")])
+def test_mismatch_header_refuses(change):
+    with pytest.raises(MeasureError):
+        model.mismatch_header(corner_header().replace(*change, 1), 13)
 
 
 # ----------------------------------------------------------------------------
@@ -273,7 +429,8 @@ def test_spice_numbers():
 # ----------------------------------------------------------------------------
 # Missing and garbled runs
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("missing", ["low", "rf_off", "detector", "wide"])
+@pytest.mark.parametrize("missing", ["low", "check", "rf_off", "detector", "two_tone_low", "two_tone_high",
+                                     "leak_worst"])
 def test_missing_run_fails(tmp_path, missing):
     write_runs(str(tmp_path), skip=(missing,))
     with pytest.raises(MeasureError):
@@ -306,10 +463,15 @@ def test_run_without_if_tone_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
+MISMATCH       = 400e-6
+MISMATCH_PHASE = -2.2
+
+
 def chosen_parameters():
     return {"hin": HIN, "a1": A1, "a2": 0.0, "a3": A3, "r_if": R_IF, "f_if": F_IF, "drop_if": DROP,
-            "f_lo": 5.1e9, "leak": LEAK, "leak_phase": LEAK_PHASE, "lo_peak": 0.447214,
-            "k_det": K_DET, "det_offset": DET_OFFSET, "tau_det": TAU_DET, "cmp_offset": 0.0}
+            "f_lo": 5.1e9, "leak": LEAK, "leak_phase": LEAK_PHASE, "leak_mismatch": MISMATCH,
+            "leak_mismatch_phase": MISMATCH_PHASE, "lo_peak": 0.447214, "k_det": K_DET,
+            "det_offset": DET_OFFSET, "tau_det": TAU_DET, "cmp_offset": 0.0}
 
 
 def test_parameter_round_trip(tmp_path):
@@ -354,7 +516,7 @@ def test_writer_refuses_missing_name(tmp_path):
 @pytest.mark.parametrize("worse", ["icarus", "verilator"])
 def test_report_takes_the_worse_simulator(worse):
     better = "verilator" if worse == "icarus" else "icarus"
-    figures = {"im3_dbc": -70.0, "im3_wide_dbc": -70.0, "iip3_wide_dbm": 5.0}
+    figures = {"im3_dbc": -70.0, "im3_floor_dbc": -150.0, "im3_wide_m34_dbc": -70.0}
     results = {worse: dict(figures, cg_db=3.9, iip3_dbm=4.0),
                better: dict(figures, cg_db=3.6, iip3_dbm=5.0)}
     info = {"cg_tran_db": 3.5}
@@ -362,6 +524,8 @@ def test_report_takes_the_worse_simulator(worse):
     assert report["cg_error_db"] == pytest.approx(0.4)
     assert report["cg_model_db"] == pytest.approx(3.9)
     assert report["iip3_dbm"] == pytest.approx(4.0)
+    assert report[f"iip3_{worse}_dbm"] == pytest.approx(4.0)
+    assert report[f"im3_floor_{better}_dbc"] == pytest.approx(-150.0)
 
 
 def test_disagreement_is_the_largest_difference():
@@ -379,10 +543,20 @@ def test_template_without_value_fails():
 
 
 def test_receive_template_filled():
-    template, settings = model.TRANSISTOR_RUNS["wide"]
-    text = model.fill(template, settings, "wide.txt")
-    assert ".param prf2   = -30" in text and ".param frf2   = 5.22e+09" in text
-    assert "tran 5p 70n 20n 5p" in text and "wrdata wide.txt" in text
+    template, settings = model.TRANSISTOR_RUNS["two_tone_high"]
+    text = model.fill(template, settings, "two_tone_high.txt")
+    assert ".param prf2   = -26" in text and ".param frf2   = 5.22e+09" in text
+    assert "tran 5p 150n 100n 5p" in text and "wrdata two_tone_high.txt" in text
+
+
+@pytest.mark.parametrize("name", ["two_tone_low", "two_tone_high", "check"])
+def test_product_windows_start_after_the_drift(name):
+    settings = model.TRANSISTOR_RUNS[name][1]
+    assert fit.spice_number(settings["START"]) >= 100e-9
+
+
+def test_gain_check_level_is_no_fit_level():
+    assert model.CHECK not in model.TWO_TONE_LEVELS + (model.LOW, model.HIGH)
 
 
 def test_bench_without_environment_fails(monkeypatch, capsys):
@@ -450,8 +624,9 @@ def test_model_leakage_exact(icarus):
     time = column["time"]
     leak = fit.phasor(time, column["if_diff"], 5.1e9)
     lo = fit.phasor(time, np.sin(2 * np.pi * 5.1e9 * time), 5.1e9)
-    assert abs(leak) == pytest.approx(LEAK, rel=1e-3)
-    assert fit.wrapped(np.angle(leak) - np.angle(lo)) == pytest.approx(LEAK_PHASE, abs=2e-3)
+    worst = LEAK * np.exp(1j * LEAK_PHASE) + MISMATCH * np.exp(1j * MISMATCH_PHASE)
+    assert abs(leak) == pytest.approx(abs(worst), rel=1e-3)
+    assert fit.wrapped(np.angle(leak) - np.angle(lo)) == pytest.approx(np.angle(worst), abs=2e-3)
 
 
 def test_model_stops_on_missing_parameter(icarus, tmp_path):
@@ -472,3 +647,25 @@ def test_verilator_matches_icarus(icarus, tmp_path):
     first = run_model(str(tmp_path), parameters, "icarus", "agree", -20)
     second = run_model(str(tmp_path), parameters, "verilator", "agree", -20)
     assert np.max(np.abs(first["if_diff"] - second["if_diff"])) < 1e-9
+
+
+def test_model_leakage_follows_the_bias(icarus):
+    """Worst-sample leakage with gm_en at 1, the mismatch-free part alone while the self-test holds it at 0."""
+    folder, parameters = icarus
+    stimulus = {"vdd": "1.2", "lo_amp": "0.447214", "rf_amp": "0", "start_ns": "20", "stop_ns": "260",
+                "test_ns": "100"}
+    table = os.path.join(folder, "icarus_gated.txt")
+    command = model.model_command(folder, "icarus", parameters, table, stimulus)
+    model.run_jobs([("icarus_gated", command, model.model_failed)], folder)
+    column = spectrum.load(table, ["if_diff"])
+    time = column["time"]
+    lo = fit.phasor(time, np.sin(2 * np.pi * 5.1e9 * time), 5.1e9)
+
+    def leakage(start, stop):
+        inside = (time >= start - 1e-15) & (time < stop - 1e-15)
+        return fit.phasor(time[inside], column["if_diff"][inside], 5.1e9) * abs(lo) / lo
+
+    free = LEAK * np.exp(1j * LEAK_PHASE)
+    part = MISMATCH * np.exp(1j * MISMATCH_PHASE)
+    assert leakage(40e-9, 100e-9) == pytest.approx(free + part, rel=2e-3)
+    assert leakage(170e-9, 210e-9) == pytest.approx(free, rel=2e-3)

@@ -23,21 +23,23 @@ CMIM_CORNER = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
 
 # Order and units of the model's parameter file
 PARAMETERS = (
-    ("hin",        "V/V",   "RF source (half EMF) to gate-source, -40 dBm run"),
-    ("a1",         "S",     "linear term of each input device"),
-    ("a2",         "S/V",   "second-order term, not observable"),
-    ("a3",         "S/V^2", "third-order term, size from the 20 MHz two-tone, sign from compression"),
-    ("r_if",       "ohm",   "2 RL in parallel with the IF load"),
-    ("f_if",       "Hz",    "IF pole of r_if and the IF shunt capacitance"),
-    ("drop_if",    "V",     "vdda minus the IF common mode, RF absent"),
-    ("f_lo",       "Hz",    "LO frequency"),
-    ("leak",       "V",     "LO leakage at the IF, V peak, RF absent"),
-    ("leak_phase", "rad",   "LO leakage phase against the LO input"),
-    ("lo_peak",    "V",     "LO input amplitude of the fitting runs"),
-    ("k_det",      "1/V",   "detector output over the mean square of the IF"),
-    ("det_offset", "V",     "detector output with no IF"),
-    ("tau_det",    "s",     "detector 63 % settling"),
-    ("cmp_offset", "V",     "comparator offset, none at a corner"),
+    ("hin",                 "V/V",   "RF source (half EMF) to gate-source, -40 dBm run"),
+    ("a1",                  "S",     "linear term of each input device"),
+    ("a2",                  "S/V",   "second-order term, not observable"),
+    ("a3",                  "S/V^2", "third-order term, from the settled 20 MHz two-tone at two levels"),
+    ("r_if",                "ohm",   "2 RL in parallel with the IF load"),
+    ("f_if",                "Hz",    "IF pole of r_if and the IF shunt capacitance"),
+    ("drop_if",             "V",     "vdda minus the IF common mode, RF absent"),
+    ("f_lo",                "Hz",    "LO frequency"),
+    ("leak",                "V",     "LO leakage at the IF without mismatch, V peak, RF absent"),
+    ("leak_phase",          "rad",   "its phase against the LO input"),
+    ("leak_mismatch",       "V",     "worst sample's leakage minus the mismatch-free one, V peak"),
+    ("leak_mismatch_phase", "rad",   "its phase against the LO input"),
+    ("lo_peak",             "V",     "LO input amplitude of the fitting runs"),
+    ("k_det",               "1/V",   "detector output over the mean square of the IF"),
+    ("det_offset",          "V",     "detector output with no IF"),
+    ("tau_det",             "s",     "detector 63 % settling"),
+    ("cmp_offset",          "V",     "comparator offset, none at a corner"),
 )
 NAMES = [name for name, _, _ in PARAMETERS]
 
@@ -104,6 +106,12 @@ def if_drop(column):
 
 def leakage(column):
     """LO leakage at the IF: peak amplitude, phase against the LO source, LO input peak."""
+    leak, lo_peak = leakage_phasor(column)
+    return abs(leak), math.atan2(leak.imag, leak.real), lo_peak
+
+
+def leakage_phasor(column):
+    """LO leakage at the IF as a phasor against the LO source's phase, and the LO input peak."""
     time = column["time"]
     lo = phasor(time, column["v(lo_src_p)"] - column["v(lo_src_n)"], F_LO)
     leak = phasor(time, spectrum.if_signal(column), F_LO)
@@ -111,7 +119,15 @@ def leakage(column):
         raise MeasureError("LO source has no tone at the LO frequency")
     if abs(leak) <= 0:
         raise MeasureError("IF has no LO leakage to fit")
-    return abs(leak), wrapped(math.atan2(leak.imag, leak.real) - math.atan2(lo.imag, lo.real)), abs(lo) / 2
+    return leak * abs(lo) / lo, abs(lo) / 2
+
+
+def mismatch_leakage(worst, free):
+    """Peak and phase of the worst sample's leakage phasor minus the mismatch-free one."""
+    part = complex(worst) - complex(free)
+    if not all(math.isfinite(value) for value in (part.real, part.imag)) or abs(part) <= 0:
+        raise MeasureError("the worst sample's leakage equals the mismatch-free one")
+    return abs(part), math.atan2(part.imag, part.real)
 
 
 # ----------------------------------------------------------------------------
@@ -275,6 +291,89 @@ def two_tone(time, signal, first, second, power_dbm):
     return im3, power_dbm - im3 / 2
 
 
+def im3_rotations(time, signal, first, second):
+    """Phase of each IM3 product against 2 phi(near tone) - phi(far tone), in degrees.
+
+    A memoryless cubic puts the product exactly at that phase when a3 > 0,
+    and half a turn away when a3 < 0. The commutation by the LO and the IF
+    pole keep the relation within a few degrees.
+    """
+    spacing = second - first
+    tones = [phasor(time, signal, frequency) for frequency in (first, second)]
+    products = [phasor(time, signal, frequency) for frequency in (first - spacing, second + spacing)]
+    if min(abs(value) for value in tones + products) <= 0:
+        raise MeasureError("a tone or an IM3 product is zero")
+    expected = [2 * np.angle(tones[0]) - np.angle(tones[1]), 2 * np.angle(tones[1]) - np.angle(tones[0])]
+    return [math.degrees(wrapped(np.angle(product) - angle)) for product, angle in zip(products, expected)]
+
+
+def cubic_sign(rotations, margin_deg):
+    """+1 for an expanding cubic, -1 for a compressing one, from every product's rotation.
+
+    Each rotation must lie within 90 - margin_deg of 0 (expanding) or of
+    180 degrees (compressing), and all must agree.
+    """
+    if not rotations or not all(math.isfinite(value) for value in rotations):
+        raise MeasureError("no IM3 phase to take the cubic's sign from")
+    signs = set()
+    for rotation in rotations:
+        distance = abs(wrapped(math.radians(rotation)))
+        if distance <= math.radians(90 - margin_deg):
+            signs.add(1)
+        elif distance >= math.radians(90 + margin_deg):
+            signs.add(-1)
+        else:
+            raise MeasureError(f"IM3 product at {rotation:.0f} degrees gives the cubic no clear sign")
+    if len(signs) != 1:
+        raise MeasureError(f"IM3 products disagree on the cubic's sign: {[round(r) for r in rotations]}")
+    return signs.pop()
+
+
+def floor_dbc(time, signal, tone_frequency, bins):
+    """Largest of these bins against the tone, in dBc, from a run without the product."""
+    wanted = spectrum.tone(time, signal, tone_frequency)
+    return spectrum.db(max(spectrum.tone(time, signal, frequency) for frequency in bins) / wanted)
+
+
+def floor_at(level_dbm, floor_reference_dbc, reference_dbm):
+    """A single tone's floor carried to another level.
+
+    Settling drift is a fixed share of the tone, and the simulator's own
+    error a fixed voltage, which rises in dBc as the tone falls. Below the
+    reference level the floor is therefore raised dB for dB, and above it
+    kept.
+    """
+    return floor_reference_dbc + max(0.0, reference_dbm - level_dbm)
+
+
+def settled_iip3(levels_dbm, im3_dbc, floors_dbc, limit_dbm, tolerance, margin_db=10.0):
+    """IIP3 from IM3 at two levels, and the slope of IM3 between them.
+
+    Every floor must lie margin_db under the product that an IIP3 at the
+    limit would give at its level, every product margin_db over its floor,
+    and the slope of IM3 against the input within tolerance of 3. The IIP3
+    is the mean of the two levels' own.
+    """
+    values = list(levels_dbm) + list(im3_dbc) + list(floors_dbc)
+    if len(levels_dbm) != 2 or len(im3_dbc) != 2 or len(floors_dbc) != 2:
+        raise MeasureError("the settled two-tone needs two levels, each with its IM3 and floor")
+    if not all(math.isfinite(value) for value in values) or levels_dbm[0] == levels_dbm[1]:
+        raise MeasureError("the two-tone levels are not two distinct finite readings")
+    for level, im3, floor in zip(levels_dbm, im3_dbc, floors_dbc):
+        at_limit = 2 * (level - limit_dbm)
+        if floor > at_limit - margin_db:
+            raise MeasureError(f"floor of {floor:.1f} dBc at {level:g} dBm is not {margin_db:g} dB under "
+                               f"the {at_limit:.1f} dBc of an IIP3 at {limit_dbm:g} dBm")
+        if im3 < floor + margin_db:
+            raise MeasureError(f"IM3 of {im3:.1f} dBc at {level:g} dBm is not {margin_db:g} dB over "
+                               f"its floor of {floor:.1f} dBc")
+    slope = 1 + (im3_dbc[1] - im3_dbc[0]) / (levels_dbm[1] - levels_dbm[0])
+    if abs(slope - 3) > tolerance:
+        raise MeasureError(f"IM3 rises {slope:.2f} dB per dB of input, not 3 within {tolerance:g}")
+    iip3 = float(np.mean([level - im3 / 2 for level, im3 in zip(levels_dbm, im3_dbc)]))
+    return iip3, slope
+
+
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
@@ -294,7 +393,7 @@ def write_parameters(path, values, header=()):
             # fitting runs observe, so a2 cannot be fitted and is written 0.
             if name == "a2" and value != 0:
                 raise MeasureError("a2 is not observable in the differential IF and must be 0")
-            handle.write(f"{name:<11s} {value:.10g}   # {unit}, {about}\n")
+            handle.write(f"{name:<20s} {value:.10g}   # {unit}, {about}\n")
 
 
 def read_parameters(path):
