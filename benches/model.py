@@ -30,7 +30,7 @@ IF_FLOOR     = 1e-6
 
 # Levels in dBm: single tones, the gain check and the fit's two-tone
 LOW, HIGH, CHECK = -40, -10, -30
-TWO_TONE_LEVELS  = (-34, -26)
+TWO_TONE_LEVELS  = (-32, -24)
 LEAKAGE_LEVEL    = -20
 F_NARROW = 5.201e9
 F_WIDE   = 5.220e9
@@ -268,7 +268,10 @@ def two_tone_readings(folder, floor_reference):
                                              spectrum.F_LO])
         signal = spectrum.if_signal(table)
         im3, _ = fit.two_tone(table["time"], signal, spectrum.F_IF, F_WIDE_IF, level)
-        readings.append({"level": level, "im3": im3,
+        spacing = F_WIDE_IF - spectrum.F_IF
+        side = fit.floor_dbc(table["time"], signal, spectrum.F_IF,
+                             [spectrum.F_IF - 2 * spacing, F_WIDE_IF + 2 * spacing])
+        readings.append({"level": level, "im3": im3, "side": side,
                          "floor": fit.floor_at(level, floor_reference, CHECK),
                          "rotations": fit.im3_rotations(table["time"], signal, spectrum.F_IF, F_WIDE_IF)})
     return readings
@@ -359,6 +362,7 @@ def transistor_fit(folder, netlist_text, cap_scale=1.0):
         info[f"im3_tran_{name}_dbc"] = reading["im3"]
         info[f"im3_floor_{name}_dbc"] = reading["floor"]
         info[f"im3_floor_at_limit_{name}_dbc"] = 2 * (reading["level"] - IIP3_LIMIT_DBM) - 10
+        info[f"im3_side_{name}_dbc"] = reading["side"]
         info[f"iip3_tran_{name}_dbm"] = reading["level"] - reading["im3"] / 2
         info[f"im3_phase_{name}_lower_deg"] = reading["rotations"][0]
         info[f"im3_phase_{name}_upper_deg"] = reading["rotations"][1]
@@ -393,11 +397,14 @@ def model_figures(folder, simulator):
     if_tone = spectrum.tone(check["time"], check["if_diff"], spectrum.F_IF)
     im3_narrow, iip3_narrow = fit.two_tone(narrow["time"], narrow["if_diff"], spectrum.F_IF, narrow_if,
                                            CHECK)
+    floor_dbc = fit.floor_dbc(floor["time"], floor["if_diff"], spectrum.F_IF,
+                              [spectrum.F_IF - narrow_spacing, narrow_if, narrow_if + narrow_spacing])
+    at_limit = 2 * (CHECK - IIP3_LIMIT_DBM)
+    if floor_dbc > at_limit - 10:
+        raise MeasureError(f"{simulator}: model floor of {floor_dbc:.1f} dBc is not 10 dB under the "
+                           f"{at_limit:.1f} dBc of an IIP3 at {IIP3_LIMIT_DBM} dBm")
     figures = {"cg_db": spectrum.db(if_tone / (fit.emf(CHECK) / 2)),
-               "im3_dbc": im3_narrow, "iip3_dbm": iip3_narrow,
-               "im3_floor_dbc": fit.floor_dbc(floor["time"], floor["if_diff"], spectrum.F_IF,
-                                              [spectrum.F_IF - narrow_spacing, narrow_if,
-                                               narrow_if + narrow_spacing])}
+               "im3_dbc": im3_narrow, "iip3_dbm": iip3_narrow, "im3_floor_dbc": floor_dbc}
     for label, level in zip(("low", "high"), TWO_TONE_LEVELS):
         wide = column(f"wide_{label}", [spectrum.F_IF, F_WIDE_IF, F_WIDE_IF - spectrum.F_IF])
         figures[f"im3_wide_{level_name(level)}_dbc"] = fit.two_tone(
@@ -406,8 +413,9 @@ def model_figures(folder, simulator):
 
 
 def disagreement(results):
+    """Largest difference of the two simulators in any figure but the floors, which are rounding."""
     first, second = (results[simulator] for simulator in SIMULATORS)
-    return max(abs(first[name] - second[name]) for name in first)
+    return max(abs(first[name] - second[name]) for name in first if "floor" not in name)
 
 
 # ----------------------------------------------------------------------------

@@ -137,7 +137,7 @@ def write_runs(folder, skip=(), a1=A1, a3=A3, product_scale=1.0, rotation=0.0, f
         "leak_worst": receive_columns(-20, tones=single(-20), leak=WORST_LEAK),
         "detector": detector_columns(),
     }
-    for name, level in (("two_tone_low", -34), ("two_tone_high", -26)):
+    for name, level in (("two_tone_low", -32), ("two_tone_high", -24)):
         runs[name] = receive_columns(level, span=50e-9,
                                      tones=two_tone_tones(level, a1, a3, product_scale, rotation))
     for name, columns in runs.items():
@@ -250,7 +250,7 @@ def test_if_current_inverts_the_model():
 # ----------------------------------------------------------------------------
 def test_two_tone_figures(fitted):
     _, info = fitted
-    for name, level in (("m34", -34), ("m26", -26)):
+    for name, level in (("m32", -32), ("m24", -24)):
         expected = fit.cubic_im3(A1, A3, HIN * fit.emf(level) / 2)
         assert info[f"im3_tran_{name}_dbc"] == pytest.approx(expected, abs=0.01)
         assert info[f"im3_floor_{name}_dbc"] == pytest.approx(FLOOR_DBC + max(0, -30 - level), abs=0.01)
@@ -516,7 +516,7 @@ def test_writer_refuses_missing_name(tmp_path):
 @pytest.mark.parametrize("worse", ["icarus", "verilator"])
 def test_report_takes_the_worse_simulator(worse):
     better = "verilator" if worse == "icarus" else "icarus"
-    figures = {"im3_dbc": -70.0, "im3_floor_dbc": -150.0, "im3_wide_m34_dbc": -70.0}
+    figures = {"im3_dbc": -70.0, "im3_floor_dbc": -150.0, "im3_wide_m32_dbc": -70.0}
     results = {worse: dict(figures, cg_db=3.9, iip3_dbm=4.0),
                better: dict(figures, cg_db=3.6, iip3_dbm=5.0)}
     info = {"cg_tran_db": 3.5}
@@ -529,7 +529,8 @@ def test_report_takes_the_worse_simulator(worse):
 
 
 def test_disagreement_is_the_largest_difference():
-    results = {"icarus": {"cg_db": 3.5, "iip3_dbm": 5.0}, "verilator": {"cg_db": 3.52, "iip3_dbm": 4.9}}
+    results = {"icarus": {"cg_db": 3.5, "iip3_dbm": 5.0, "im3_floor_dbc": -250.0},
+               "verilator": {"cg_db": 3.52, "iip3_dbm": 4.9, "im3_floor_dbc": -261.0}}
     assert model.disagreement(results) == pytest.approx(0.1)
 
 
@@ -545,7 +546,7 @@ def test_template_without_value_fails():
 def test_receive_template_filled():
     template, settings = model.TRANSISTOR_RUNS["two_tone_high"]
     text = model.fill(template, settings, "two_tone_high.txt")
-    assert ".param prf2   = -26" in text and ".param frf2   = 5.22e+09" in text
+    assert ".param prf2   = -24" in text and ".param frf2   = 5.22e+09" in text
     assert "tran 5p 150n 100n 5p" in text and "wrdata two_tone_high.txt" in text
 
 
