@@ -528,6 +528,41 @@ def test_report_takes_the_worse_simulator(worse):
     assert report[f"im3_floor_{better}_dbc"] == pytest.approx(-150.0)
 
 
+def write_model_tables(folder, simulator, iip3_dbm, floor_dbc=-200.0):
+    """Model outputs: a -30 dBm tone, its floor run, and two-tones whose IM3 follows this IIP3."""
+    def table(name, stop_ns, tones):
+        time = 20e-9 + np.arange(int(round((stop_ns - 20) / 5e-3)) + 1) * 5e-12
+        signal = sum(sine(time, amplitude, frequency) for frequency, amplitude in tones)
+        write_table(os.path.join(folder, f"model_{simulator}_{name}.txt"), {"time": time, "if_diff": signal})
+
+    tone = if_peak(-30)
+    table("check", 60, [(100e6, tone)])
+    table("floor", 1020, [(100e6, tone), (99e6, tone * 10 ** (floor_dbc / 20))])
+    for name, level, spacing, stop in (("narrow", -30, 1e6, 1020), ("wide_low", -32, 20e6, 70),
+                                       ("wide_high", -24, 20e6, 70)):
+        peak = if_peak(level)
+        product = peak * 10 ** (2 * (level - iip3_dbm) / 20)
+        table(name, stop, [(100e6, peak), (100e6 + spacing, peak), (100e6 - spacing, product),
+                           (100e6 + 2 * spacing, product / 2)])
+
+
+def test_model_figures_known_answer(tmp_path):
+    write_model_tables(str(tmp_path), "icarus", 4.0)
+    figures = model.model_figures(str(tmp_path), "icarus")
+    assert figures["iip3_dbm"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["im3_dbc"] == pytest.approx(-68.0, abs=1e-3)
+    assert figures["im3_wide_m32_dbc"] == pytest.approx(-72.0, abs=1e-3)
+    assert figures["im3_wide_m24_dbc"] == pytest.approx(-56.0, abs=1e-3)
+    assert figures["cg_db"] == pytest.approx(spectrum.db(if_peak(-30) / (fit.emf(-30) / 2)), abs=1e-4)
+    assert figures["im3_floor_dbc"] == pytest.approx(-200.0, abs=0.01)
+
+
+def test_model_floor_near_the_limit_fails(tmp_path):
+    write_model_tables(str(tmp_path), "icarus", 4.0, floor_dbc=-60.0)
+    with pytest.raises(MeasureError, match="floor"):
+        model.model_figures(str(tmp_path), "icarus")
+
+
 def test_disagreement_is_the_largest_difference():
     results = {"icarus": {"cg_db": 3.5, "iip3_dbm": 5.0, "im3_floor_dbc": -250.0},
                "verilator": {"cg_db": 3.52, "iip3_dbm": 4.9, "im3_floor_dbc": -261.0}}
