@@ -137,7 +137,7 @@ def write_runs(folder, skip=(), a1=A1, a3=A3, product_scale=1.0, rotation=0.0, f
         "leak_worst": receive_columns(-20, tones=single(-20), leak=WORST_LEAK),
         "detector": detector_columns(),
     }
-    for name, level in (("two_tone_low", -32), ("two_tone_high", -24)):
+    for name, level in zip(("two_tone_low", "two_tone_high"), model.TWO_TONE_LEVELS):
         runs[name] = receive_columns(level, span=50e-9,
                                      tones=two_tone_tones(level, a1, a3, product_scale, rotation))
     for name, columns in runs.items():
@@ -250,7 +250,8 @@ def test_if_current_inverts_the_model():
 # ----------------------------------------------------------------------------
 def test_two_tone_figures(fitted):
     _, info = fitted
-    for name, level in (("m32", -32), ("m24", -24)):
+    for level in model.TWO_TONE_LEVELS:
+        name = model.level_name(level)
         expected = fit.cubic_im3(A1, A3, HIN * fit.emf(level) / 2)
         assert info[f"im3_tran_{name}_dbc"] == pytest.approx(expected, abs=0.01)
         assert info[f"im3_floor_{name}_dbc"] == pytest.approx(FLOOR_DBC + max(0, -30 - level), abs=0.01)
@@ -516,7 +517,7 @@ def test_writer_refuses_missing_name(tmp_path):
 @pytest.mark.parametrize("worse", ["icarus", "verilator"])
 def test_report_takes_the_worse_simulator(worse):
     better = "verilator" if worse == "icarus" else "icarus"
-    figures = {"im3_dbc": -70.0, "im3_floor_dbc": -150.0, "im3_wide_m32_dbc": -70.0}
+    figures = {"im3_dbc": -70.0, "im3_floor_dbc": -150.0, "im3_wide_m20_dbc": -70.0}
     results = {worse: dict(figures, cg_db=3.9, iip3_dbm=4.0),
                better: dict(figures, cg_db=3.6, iip3_dbm=5.0)}
     info = {"cg_tran_db": 3.5}
@@ -538,8 +539,9 @@ def write_model_tables(folder, simulator, iip3_dbm, floor_dbc=-200.0):
     tone = if_peak(-30)
     table("check", 60, [(100e6, tone)])
     table("floor", 1020, [(100e6, tone), (99e6, tone * 10 ** (floor_dbc / 20))])
-    for name, level, spacing, stop in (("narrow", -30, 1e6, 1020), ("wide_low", -32, 20e6, 70),
-                                       ("wide_high", -24, 20e6, 70)):
+    low, high = model.TWO_TONE_LEVELS
+    for name, level, spacing, stop in (("narrow", -30, 1e6, 1020), ("wide_low", low, 20e6, 70),
+                                       ("wide_high", high, 20e6, 70)):
         peak = if_peak(level)
         product = peak * 10 ** (2 * (level - iip3_dbm) / 20)
         table(name, stop, [(100e6, peak), (100e6 + spacing, peak), (100e6 - spacing, product),
@@ -551,8 +553,9 @@ def test_model_figures_known_answer(tmp_path):
     figures = model.model_figures(str(tmp_path), "icarus")
     assert figures["iip3_dbm"] == pytest.approx(4.0, abs=1e-3)
     assert figures["im3_dbc"] == pytest.approx(-68.0, abs=1e-3)
-    assert figures["im3_wide_m32_dbc"] == pytest.approx(-72.0, abs=1e-3)
-    assert figures["im3_wide_m24_dbc"] == pytest.approx(-56.0, abs=1e-3)
+    for level in model.TWO_TONE_LEVELS:
+        expected = 2 * (level - 4.0)
+        assert figures[f"im3_wide_{model.level_name(level)}_dbc"] == pytest.approx(expected, abs=1e-3)
     assert figures["cg_db"] == pytest.approx(spectrum.db(if_peak(-30) / (fit.emf(-30) / 2)), abs=1e-4)
     assert figures["im3_floor_dbc"] == pytest.approx(-200.0, abs=0.01)
 
@@ -581,7 +584,7 @@ def test_template_without_value_fails():
 def test_receive_template_filled():
     template, settings = model.TRANSISTOR_RUNS["two_tone_high"]
     text = model.fill(template, settings, "two_tone_high.txt")
-    assert ".param prf2   = -24" in text and ".param frf2   = 5.22e+09" in text
+    assert f".param prf2   = {model.TWO_TONE_LEVELS[1]}" in text and ".param frf2   = 5.22e+09" in text
     assert "tran 5p 150n 100n 5p" in text and "wrdata two_tone_high.txt" in text
 
 
