@@ -48,10 +48,10 @@ TONE_SPAN_NS    = 20
 # The specification's IIP3 limit, against which each floor is held
 IIP3_LIMIT_DBM = -3
 
-# A floor 20 dB under a product moves its reading by at most 0.9 dB, so two
-# readings 8 dB apart move the slope by at most 0.23. A reading on its
-# floor rises 1 dB per dB.
-SLOPE_TOLERANCE = 0.3
+# A floor 16 dB under a product (the least at the three corners) moves its
+# reading by at most 1.5 dB, so two readings 8 dB apart move the slope by at
+# most 0.35. A reading that sits on its floor rises 1 dB per dB.
+SLOPE_TOLERANCE = 0.4
 
 # A memoryless cubic puts IM3 at 0 or 180 degrees. The settled two-tone
 # at ss_cold reads its products 55 degrees from 180 at both levels, so the
