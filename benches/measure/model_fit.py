@@ -104,12 +104,6 @@ def if_drop(column):
     return positive("IF drop", float(np.mean(column["v(vdda)"] - common)))
 
 
-def leakage(column):
-    """LO leakage at the IF: peak amplitude, phase against the LO source, LO input peak."""
-    leak, lo_peak = leakage_phasor(column)
-    return abs(leak), math.atan2(leak.imag, leak.real), lo_peak
-
-
 def leakage_phasor(column):
     """LO leakage at the IF as a phasor against the LO source's phase, and the LO input peak."""
     time = column["time"]
