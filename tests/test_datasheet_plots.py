@@ -47,7 +47,7 @@ def test_spectrum_gives_each_tone_its_peak_amplitude():
 
 
 def test_transistor_iip3_from_the_corner_record():
-    record = open(os.path.join(ROOT, "doc", "records", "im3_corners.txt")).read()
+    record = open(os.path.join(ROOT, "tests", "cases", "im3_corners.log")).read()
     with_cp, without_cp = datasheet_plots.transistor_iip3(record)
-    assert with_cp == [7.2335, 0.54616, 6.6877]
-    assert without_cp == [6.0223, 0.26481, 5.878]
+    assert with_cp == [-2.9, -4.6, -1.8]
+    assert without_cp == [-4.7, -5.9, -4.05]
