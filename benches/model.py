@@ -24,7 +24,7 @@ from spectrum import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 
-PARALLEL     = 2
+PARALLEL     = 3
 AGREEMENT_DB = 0.01
 IF_FLOOR     = 1e-6
 
@@ -59,9 +59,9 @@ SLOPE_TOLERANCE = 0.4
 # within 75 degrees of either.
 SIGN_MARGIN_DEG = 15
 
-# Seed of the worst LO feedthrough sample: sample 13 of
+# Seed of the worst LO feedthrough sample: sample 4 of
 # signoff sim signoff/downmixer.toml feedthrough --corner tt --samples 16
-WORST_FEEDTHROUGH_SEED = 13
+WORST_FEEDTHROUGH_SEED = 4
 
 MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
                      "cornerHBT.lib")
