@@ -58,28 +58,19 @@ flow:
 # ----------------------------------------------------------------------------
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-LAYOUT_PNG := doc/images/gilbert_core_layout.png
+LAYOUTS    := gilbert_core input_network
 
-layout: build/layout/gilbert_core.gds build/layout/input_network.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic leaves EXTBlock off its rppd bodies, so extblock.py adds it.
-build/layout/gilbert_core.gds: layout/gilbert_core.tcl layout/common.tcl layout/extblock.py layout/render.py
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py layout/render.py
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  $(CURDIR)/layout/gilbert_core.tcl $(CURDIR)/$@ >gilbert_core.log 2>&1 \
-	  || { cat gilbert_core.log; exit 1; }
-	@test -s $@ || { cat $(@D)/gilbert_core.log; exit 1; }
+	  $(CURDIR)/layout/$*.tcl $(CURDIR)/$@ >$*.log 2>&1 \
+	  || { cat $*.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
-	klayout -zz -r layout/render.py -rd gds=$@ -rd png=$(LAYOUT_PNG)
-
-build/layout/input_network.gds: layout/input_network.tcl layout/common.tcl layout/extblock.py layout/render.py
-	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  $(CURDIR)/layout/input_network.tcl $(CURDIR)/$@ >input_network.log 2>&1 \
-	  || { cat input_network.log; exit 1; }
-	@test -s $@ || { cat $(@D)/input_network.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
-	klayout -zz -r layout/render.py -rd gds=$@ -rd png=doc/images/input_network_layout.png
+	klayout -zz -r layout/render.py -rd gds=$@ -rd png=doc/images/$*_layout.png
 
 # Magic's extraction, with the parallel fingers merged for simulation
 extracted: build/extracted/gilbert_core_merged.spice

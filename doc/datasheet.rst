@@ -24,9 +24,9 @@ it off, and sets pass only if the first four decide 1 and none of the
 second. A real-number SystemVerilog model of the macro runs in Icarus and
 Verilator for chip-level simulation.
 
-The Gilbert core is drawn in Magic. Every receive figure in this datasheet
-comes from its extracted layout, with the other blocks simulated from their
-schematics, unless the figure says otherwise.
+The Gilbert core and the input network are drawn in Magic. Every receive
+figure in this datasheet comes from their extracted layouts, with the other
+blocks simulated from their schematics, unless the figure says otherwise.
 
 2. Block diagram
 ================
@@ -261,31 +261,52 @@ Gain, transistors, RF -30 dBm (dB)                3.534    2.583    3.824
 Gain error (dB)                      at most 1    0.002    0.010    0.0003
 ===================================  ===========  =======  =======  =======
 
-The cubic is sized by the transistors' IM3 at 20 MHz spacing, the shortest
-two-tone that the bench can afford, because the quad's IM3 hardly shows in
-single-tone compression. The transistors show more IM3 at that spacing
-than at 1 MHz, and the model has no memory of the beat frequency, so at
-the specification's tones the model lies 4.5, 2.5 and 1.6 dB below the
-recorded transistor figures at tt, ss_cold and ff_hot. It compresses a
--10 dBm tone 0.24, 1.16 and 0.05 dB more than the transistors, and must not
-be driven above about -10 dBm.
+The cubic is sized by a settled two-tone at 5.200 and 5.220 GHz, read over
+50 ns from 100 ns at -32 and -24 dBm per tone, where IM3 stands well clear
+of the floor of a single-tone run and rises 3 dB per dB. The LO leakage is
+that of the worst of the 16 feedthrough samples at tt, and its mismatch part
+follows gm_en. The model's IIP3 at the specification's tones is set beside
+the transistors' settled 1 us figure at each corner in section 6. The
+model's limits (memory at the 20 MHz envelope at ss_cold, compression above
+-10 dBm, the detector's straight line) are given in the model chapter
+(Real-number model, section 4).
 
 9. Layout
 =========
 
-The Gilbert core is drawn in Magic from the kit's device generators
-(layout/gilbert_core.tcl). M1 and M2 are interleaved ABBA ABBA with dummy
-fingers, the quad is a one-row common centroid, each Cp sits beside its
-device, and every device has its own guard ring. The core measures
-4660.7 um2. It passes DRC and LVS in its own sign-off configuration, and
-the benches simulate its extraction (capacitance only), with parallel
-fingers merged as copies of one drawn finger.
+The Gilbert core and the input network are drawn in Magic from the kit's
+device generators (layout/gilbert_core.tcl and layout/input_network.tcl,
+with shared procedures in layout/common.tcl). Each passes DRC and LVS in
+its own sign-off configuration, and the benches simulate its extraction
+(capacitance only). The table lists the drawn blocks.
+
+==============  ==========  ======================================================
+Block           Area (um2)  Matching and wiring
+==============  ==========  ======================================================
+gilbert_core    @CORE_AREA@  M1 and M2 interleaved ABBA ABBA with dummy fingers,
+                            the quad a one-row common centroid, Cp beside each
+                            device, via arrays and wide lines sized for the ff_hot
+                            currents (extracted with its parallel fingers merged)
+input_network   @IN_AREA@  RF caps side by side and LO caps side by side, each
+                            with its bottom plate on the pin side, bias resistors
+                            side by side in the same orientation
+==============  ==========  ======================================================
+
+Every wire and via of the core carries its mean ff_hot current within the
+kit's limits (0.4 mA a via, 2 mA/um on Metal2 to Metal5, 1.2 mA/um of rppd
+width), and the path from each load to its drains stays within 1 ohm and
+from each source to its coil pin within 0.5 ohm, counted from the cuts and
+the squares of metal. The project's rule script checks both against a table
+of currents from a driven transient at ff_hot (make currents); the worst
+cut carries 61 % of its limit and the worst line 56 %.
 
 .. image:: images/gilbert_core_layout.png
 
-The degeneration coils, the loads on the IF and the other blocks are not
-drawn. The quad's centroid is one-dimensional and the loads have no dummy
-devices.
+.. image:: images/input_network_layout.png
+
+The degeneration coils, the wires between the blocks and the other blocks
+are not drawn. The quad's centroid is one-dimensional and the loads have no
+dummy devices.
 
 10. Verification summary
 ========================

@@ -800,3 +800,29 @@ substrate stub placed from Magic's bounding box of the rppd cell, which is
 0.28 um larger than its ring, stopped 0.05 um short of the ring (M1.b),
 and one extraction ran for more than 13 CPU minutes on that gap. The stubs
 now take the ring's position from its label.
+
+1.32 Model fit on a settled two-tone
+------------------------------------
+
+The first settled fit read its two-tone at -34 and -26 dBm per tone. At tt
+the -34 dBm reading stood only 14 dB over its floor, its products lay 25 to
+39 degrees off a memoryless cubic, and IM3 rose 2.74 dB per dB. The levels
+moved to -32 and -24 dBm, which lie on either side of the -30 dBm check,
+and the slope then read 2.97 to 3.26 at the three corners (model bench on
+the previous core). The slope is held within 0.4 of 3, the most that a
+floor 16 dB under the product, the least found, can move it over 8 dB.
+
+The cubic's sign was first taken from products within 60 degrees of 0 or
+180 degrees. At ss_cold the settled products lie 122 to 126 degrees from
+the expanding phase at both levels, so that rule failed, and the sign is
+now taken within 75 degrees, with compression having to agree. The
+transistors at ss_cold therefore keep some memory at the 20 MHz envelope.
+Its path was not looked for.
+
+The model's own floors, near -250 dBc, differed by 10.9 dB between Icarus
+and Verilator, which is rounding, and broke the 0.01 dB agreement between
+the simulators. The floors are left out of that check and each is held
+10 dB under the product at the limit. Verilator stopped on a delay taken
+from a plusarg (ZERODLY), so the testbench raises test_en on a falling
+clock edge, and it read a comment that began with its own name as a pragma
+(BADVLTPRAGMA), which was reworded.

@@ -30,7 +30,8 @@ pole:
    i_diff     = i(x/2) - i(-x/2) = a1 x + a3 x^3 / 4
    i_c        = i_diff sgn(lo_p - lo_n)
    v_if       = (r_if / 2) i_c through one pole at f_if
-   v_leak     = leak sin(w_lo t + leak_phase)      for an LO input of lo_peak sin(w_lo t)
+   v_leak     = leak sin(w_lo t + leak_phase)
+              + gm_en leak_mismatch sin(w_lo t + leak_mismatch_phase)     for an LO input of lo_peak sin(w_lo t)
    if_p, if_n = vdda - drop_if +- (v_if + v_leak) / 2
 
 The IF is r_if / 2 times the commutated current, because each load carries
@@ -43,7 +44,9 @@ IF tone of
 
 and two tones of X each give IM3 of ``(3/16) |a3| X^2 / a1`` against either
 tone. The even term cancels in i_diff. With gm_en at 0 the current and
-drop_if are zero, so if_p and if_n sit at vdda with the leakage alone.
+drop_if are zero, so if_p and if_n sit at vdda with the mismatch-free
+leakage alone. The mismatch part of the leakage is the commutated DC
+imbalance of M1 and M2, which vanishes with their bias.
 
 The LO sign is averaged over each step, with the zero crossing placed by
 linear interpolation, and its fundamental is scaled back to that of a
@@ -66,7 +69,7 @@ pole, and the comparator decides on each rising strobe:
 1.3 Parameters
 --------------
 
-The model reads its 15 parameters from the file named by
+The model reads its 17 parameters from the file named by
 ``+model_params=FILE``, one name and value a line, where ``#`` starts a
 comment. It stops on a missing, unknown or repeated name. The table gives
 each parameter, its fit and the run it comes from (section 2.1).
@@ -93,8 +96,8 @@ each parameter, its fit and the run it comes from (section 2.1).
      - none
    * - a3
      - S/V^2
-     - size from the IM3 of the two-tone at 20 MHz spacing, sign from the gain change between -40 and -10 dBm
-     - wide, low, high
+     - size from the settled two-tone at 20 MHz spacing at two levels (section 2.2), sign from the phase of its products, which must agree with the gain change between -40 and -10 dBm
+     - two_tone_low, two_tone_high, low, high
    * - r_if
      - ohm
      - 2 RL in parallel with the 1 kohm IF load, RL = drop_if over one device's current
@@ -113,12 +116,20 @@ each parameter, its fit and the run it comes from (section 2.1).
      - none
    * - leak
      - V
-     - peak of the 5.1 GHz tone in the differential IF
+     - peak of the 5.1 GHz tone in the differential IF without mismatch
      - rf_off
    * - leak_phase
      - rad
      - its phase minus that of the LO source
      - rf_off
+   * - leak_mismatch
+     - V
+     - peak of the worst feedthrough sample's 5.1 GHz phasor minus the mismatch-free one
+     - leak_worst, rf_off
+   * - leak_mismatch_phase
+     - rad
+     - its phase minus that of the LO source
+     - leak_worst, rf_off
    * - lo_peak
      - V
      - half the peak EMF of the LO source
@@ -155,41 +166,51 @@ processes run at a time.
 
 The bench makes the runs below. The LO is 5.1 GHz at 0 dBm in every receive
 run, and each window spans whole periods of every tone that it measures.
+When the sources start, the RF gates' bias settles through the gate bias
+resistors and the IF amplitude with it (design notes, section 1.27), so a
+window from which a product is read opens at 100 ns and a single-tone
+window at 60 ns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 30 30 12 18
+   :widths: 14 28 30 10 18
 
    * - Run
      - Circuit
      - Stimulus
-     - Window
+     - Window (ns)
      - Gives
-   * - low
+   * - two_tone_low, two_tone_high
      - whole macro, sequencer idle
-     - 5.2 GHz at -40 dBm
-     - 20 ns, then 40 ns
-     - hin, a1, sign of a3
-   * - high
-     - whole macro
-     - 5.2 GHz at -10 dBm
-     - 20 ns, then 40 ns
-     - sign of a3, compression
+     - 5.200 and 5.220 GHz at -32 and at -24 dBm per tone
+     - 100 to 150
+     - size and sign of a3
    * - check
      - whole macro
      - 5.2 GHz at -30 dBm
-     - 20 ns, then 40 ns
-     - cg_tran_db, used by no fit
+     - 100 to 150
+     - cg_tran_db, used by no fit, and the floor of the IM3 bins
+   * - low
+     - whole macro
+     - 5.2 GHz at -40 dBm
+     - 60 to 80
+     - hin, a1
+   * - high
+     - whole macro
+     - 5.2 GHz at -10 dBm
+     - 60 to 80
+     - compression, which must agree with the sign of a3
    * - rf_off
      - whole macro
      - no RF
-     - 20 ns, then 20 ns
+     - 60 to 80
      - drop_if, core current, leak, leak_phase, lo_peak
-   * - wide
-     - whole macro
-     - 5.200 and 5.220 GHz at -30 dBm per tone
-     - 20 ns, then 50 ns
-     - size of a3, transistor IM3 at 20 MHz spacing
+   * - leak_worst
+     - whole macro on the kit's mismatch models at the seed of the worst
+       feedthrough sample at tt
+     - 5.2 GHz at -20 dBm
+     - 60 to 80
+     - leak_mismatch, leak_mismatch_phase
    * - detector
      - power_detector with bias_gen, strongarm as its load (clock low)
      - 100 MHz IF through 85 ohm per leg, 0, 10, 20 and 30 mV peak for 200 ns each
@@ -197,9 +218,10 @@ run, and each window spans whole periods of every tone that it measures.
      - k_det, det_offset, tau_det
 
 The two-tone at the specification's tones (5.200 and 5.201 GHz) needs a
-1 us window, about 1030 s of CPU on the extracted core, so the bench does
+1 us window, about 20 CPU minutes on the extracted core, so the bench does
 not run it on transistors. Those figures come from the three-corner
-two-tone record (make im3-corners).
+two-tone record (make im3-corners), and make linearity sets them beside
+the model's.
 
 2.2 Fit
 -------
@@ -208,17 +230,38 @@ The current of one input device is the DC voltage of its coil over the
 coil's resistance, and RL is drop_if over that current. C is read from the
 cap_cmim between if_p and if_n inside gilbert_core in the netlist, at
 1.5 fF/um2 of area and 0.04 fF/um of edge, scaled by 0.9 at cap_bcs and 1.1
-at cap_wcs. The IM3 r (as a ratio) of the wide run at X = hin A for one
-tone fixes ``|a3| / a1 = 16 r / (3 X^2)``, and a3 is negative when the gain at
--10 dBm lies below the gain at -40 dBm. a1 then solves the IF equation of
-section 1.1 at -40 dBm. A converted IF below 1 uV stops the bench.
+at cap_wcs.
 
-The size of a3 comes from a two-tone and not from compression, because the
-quad's IM3 hardly shows in a single tone. A cubic fitted to compression
-read 4.1 dB of IIP3 above the transistors at ss_cold (design notes,
-section 1.22). The bench still prints that fit (a3_compression_ms_per_v2,
-iip3_compression_dbm) and the model's own compression
-(compression_model_db) beside the transistors' (compression_tran_db).
+The cubic comes from the settled two-tone at -32 and -24 dBm per tone,
+which lie on either side of the -30 dBm of the check. The check's run
+gives the floor of the IM3 bins (80 and 140 MHz) with one tone. Settling
+drift is a fixed share of the tone and the simulator's own error a fixed
+voltage, so the floor is carried to a lower level dB for dB and kept at a
+higher one. The bench fails unless, at both levels, the floor lies 10 dB
+under the IM3 that an IIP3 at the -3 dBm limit would give and the IM3 lies
+10 dB over its floor, and unless IM3 rises 3 +- 0.4 dB per dB between
+them. A floor 16 dB under a product, the least found at the corners,
+moves the slope over 8 dB by at most 0.35. The IIP3 is the mean of the two
+levels' own, and a3 is sized for the IM3 of that IIP3 at -30 dBm.
+
+The sign of a3 comes from the phase of the IM3 products against
+2 phi(near tone) - phi(far tone), which a memoryless cubic puts at 0
+degrees when it expands and at 180 degrees when it compresses. Every
+product must lie within 75 degrees of one of them, all must agree, and
+the sign must agree with the single-tone gain change from -40 to -10 dBm.
+a1 then solves the IF equation of section 1.1 at -40 dBm. A converted IF
+below 1 uV stops the bench.
+
+The leakage is two phasors. rf_off gives the mismatch-free one. leak_worst
+runs the macro on the kit's mismatch sections with the seed of the worst
+feedthrough sample at tt (sample 4 of the 16 of the feedthrough row), and
+the difference of the two phasors is the mismatch part. The sample is the
+same die at every corner, because a seed draws the same mismatch.
+
+The compression fit of the previous revision is still printed for
+information (a3_compression_ms_per_v2, iip3_compression_dbm), beside the
+model's own compression (compression_model_db) and the transistors'
+(compression_tran_db).
 
 2.3 Model runs and figures
 --------------------------
@@ -239,35 +282,41 @@ the runs below.
      - 5.2 GHz at -30 dBm
      - 40 ns
      - cg_model_db
+   * - floor
+     - 5.2 GHz at -30 dBm
+     - 1 us
+     - floor of the model's IM3 bins
    * - narrow
      - 5.200 and 5.201 GHz at -30 dBm per tone
      - 1 us, one period of 1 MHz
      - iip3_dbm
-   * - wide
-     - 5.200 and 5.220 GHz at -30 dBm per tone
+   * - wide_low, wide_high
+     - 5.200 and 5.220 GHz at -32 and -24 dBm per tone
      - 50 ns
-     - model IM3 at 20 MHz spacing
+     - model IM3 at the fit's spacing and levels
 
 IM3 is the larger product against the weaker tone by single-bin DFT, and
 IIP3 is Prf - IM3 / 2. iip3_dbm is the lower IIP3 of the two simulators
-and cg_error_db the larger of their ``|cg_model_db - cg_tran_db|``. The bench
-also prints each simulator's figures, the transistor figures and the fitted
-parameters for information. It exits non-zero when a simulation fails,
-when a figure can't be computed, and when Icarus and Verilator differ by
-more than 0.01 dB in any figure.
+and cg_error_db the larger of their ``|cg_model_db - cg_tran_db|``. Each
+simulator's floor must lie 10 dB under the -54 dBc of an IIP3 at the
+limit. The bench also prints each simulator's figures, the transistor
+figures and the fitted parameters for information. It exits non-zero when
+a simulation fails, when a figure can't be computed, and when Icarus and
+Verilator differ by more than 0.01 dB in any figure but the floors, which
+are rounding near -250 dBc.
 
-In the runs of section 3 one corner took 96 to 117 s of wall time and 272
-to 329 s of CPU, Verilator's build included (cpu_s and wall_s).
+One corner takes MODEL_CPU s of CPU with three ngspice at once, Verilator's
+build included (cpu_s in the model record).
 
 3. Figures at the corners
 =========================
 
 The figures below come from the model record (make model), the model bench
 run by signoff sim at tt, ss_cold and ff_hot one after another at commit
-014a760. Every model figure comes from the model fitted at that corner to
-the whole macro on transistors with the extracted core, and the transistor
-figures come from that macro itself. Icarus and Verilator gave the same
-figures to every printed digit.
+@COMMIT@. Every model figure comes from the model fitted at that corner to
+the whole macro on transistors with the extracted core and input network,
+and the transistor figures come from that macro itself. Icarus and
+Verilator gave the same figures to every printed digit.
 
 The table gives the rows of the specification that the bench serves.
 
@@ -281,29 +330,55 @@ The table gives the rows of the specification that the bench serves.
      - ff_hot
    * - iip3_dbm, model, 5.200 and 5.201 GHz (dBm)
      - at least -3, stretch +3 at tt
-     - +2.42
-     - -1.91
-     - +5.05
+     - {tt.iip3_dbm:+.2f}
+     - {ss_cold.iip3_dbm:+.2f}
+     - {ff_hot.iip3_dbm:+.2f}
    * - cg_error_db (dB)
      - at most 1
-     - 0.0010
-     - 0.0092
-     - 0.0003
+     - {tt.cg_error_db:.4f}
+     - {ss_cold.cg_error_db:.4f}
+     - {ff_hot.cg_error_db:.4f}
    * - cg_tran_db, transistors, -30 dBm (dB)
      -
-     - 3.539
-     - 2.591
-     - 3.829
+     - {tt.cg_tran_db:.3f}
+     - {ss_cold.cg_tran_db:.3f}
+     - {ff_hot.cg_tran_db:.3f}
    * - cg_model_db, model, -30 dBm (dB)
      -
-     - 3.538
-     - 2.581
-     - 3.828
+     - {tt.cg_model_db:.3f}
+     - {ss_cold.cg_model_db:.3f}
+     - {ff_hot.cg_model_db:.3f}
 
-The iip3 row is met at every corner, with 1.1 dB to spare at ss_cold. The
-stretch row iip3_typical (+3 dBm at tt) is missed by 0.6 dB on the model,
-while the transistors give +4.9 to +7.2 dBm there at the specification's
-tones (design notes, section 1.23).
+The table below gives the settled two-tone that sizes the cubic, with the
+floor that each reading is held against.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - IM3 at -32 dBm per tone (dBc)
+     - {tt.im3_tran_m32_dbc:.1f}
+     - {ss_cold.im3_tran_m32_dbc:.1f}
+     - {ff_hot.im3_tran_m32_dbc:.1f}
+   * - IM3 at -24 dBm per tone (dBc)
+     - {tt.im3_tran_m24_dbc:.1f}
+     - {ss_cold.im3_tran_m24_dbc:.1f}
+     - {ff_hot.im3_tran_m24_dbc:.1f}
+   * - floor of the IM3 bins, one tone at -30 dBm (dBc)
+     - {tt.im3_floor_m30_dbc:.1f}
+     - {ss_cold.im3_floor_m30_dbc:.1f}
+     - {ff_hot.im3_floor_m30_dbc:.1f}
+   * - slope of IM3 (dB/dB)
+     - {tt.im3_slope:.2f}
+     - {ss_cold.im3_slope:.2f}
+     - {ff_hot.im3_slope:.2f}
+   * - transistor IIP3 at 20 MHz spacing (dBm)
+     - {tt.iip3_wide_tran_dbm:+.2f}
+     - {ss_cold.iip3_wide_tran_dbm:+.2f}
+     - {ff_hot.iip3_wide_tran_dbm:+.2f}
 
 The fitted parameters at each corner are listed below.
 
@@ -315,166 +390,101 @@ The fitted parameters at each corner are listed below.
      - ss_cold
      - ff_hot
    * - hin (V/V)
-     - 1.059
-     - 1.122
-     - 0.987
+     - {tt.hin:.3f}
+     - {ss_cold.hin:.3f}
+     - {ff_hot.hin:.3f}
    * - a1 (mS)
-     - 26.30
-     - 20.80
-     - 31.50
+     - {tt.a1_ms:.2f}
+     - {ss_cold.a1_ms:.2f}
+     - {ff_hot.a1_ms:.2f}
    * - a3 (mS/V^2)
-     - -358.0
-     - -680.7
-     - -269.2
+     - {tt.a3_ms_per_v2:.1f}
+     - {ss_cold.a3_ms_per_v2:.1f}
+     - {ff_hot.a3_ms_per_v2:.1f}
    * - r_if (ohm)
-     - 170.3
-     - 182.2
-     - 157.4
+     - {tt.r_if_ohm:.1f}
+     - {ss_cold.r_if_ohm:.1f}
+     - {ff_hot.r_if_ohm:.1f}
    * - f_if (MHz)
-     - 1174
-     - 1057
-     - 1319
+     - {tt.f_if_mhz:.0f}
+     - {ss_cold.f_if_mhz:.0f}
+     - {ff_hot.f_if_mhz:.0f}
    * - drop_if (mV)
-     - 268.7
-     - 182.3
-     - 366.4
+     - {tt.drop_if_mv:.1f}
+     - {ss_cold.drop_if_mv:.1f}
+     - {ff_hot.drop_if_mv:.1f}
    * - leak (uV)
-     - 9.05
-     - 5.89
-     - 11.57
-   * - leak_phase (degrees)
-     - 114.2
-     - 66.3
-     - 129.0
-   * - lo_peak (mV)
-     - 446.8
-     - 446.9
-     - 446.7
+     - {tt.leak_uv:.2f}
+     - {ss_cold.leak_uv:.2f}
+     - {ff_hot.leak_uv:.2f}
+   * - leak_mismatch (uV)
+     - {tt.leak_mismatch_uv:.0f}
+     - {ss_cold.leak_mismatch_uv:.0f}
+     - {ff_hot.leak_mismatch_uv:.0f}
+   * - worst-sample leakage at RF -20 dBm (dBc)
+     - {tt.leak_worst_dbc:.1f}
+     - {ss_cold.leak_worst_dbc:.1f}
+     - {ff_hot.leak_worst_dbc:.1f}
    * - k_det (1/V)
-     - 190.6
-     - 186.0
-     - 160.3
+     - {tt.k_det_per_v:.1f}
+     - {ss_cold.k_det_per_v:.1f}
+     - {ff_hot.k_det_per_v:.1f}
    * - det_offset (mV)
-     - 0.80
-     - 2.75
-     - 0.08
-   * - tau_det (ns)
-     - 26.8
-     - 31.9
-     - 22.2
+     - {tt.det_offset_mv:.2f}
+     - {ss_cold.det_offset_mv:.2f}
+     - {ff_hot.det_offset_mv:.2f}
    * - one device's current (mA)
-     - 2.62
-     - 1.64
-     - 3.92
+     - {tt.core_ma:.2f}
+     - {ss_cold.core_ma:.2f}
+     - {ff_hot.core_ma:.2f}
 
 4. Limits of the polynomial
 ===========================
 
-4.1 Beat-frequency memory
--------------------------
+4.1 Two-tone spacing
+--------------------
 
 The model has no memory, so its IM3 is the same at 1 MHz and 20 MHz
-spacing within 0.02 dB. The transistors' IM3 depends on the spacing,
-because it comes mostly from the quad, where the split of the RF current at
-the quad's source node follows the switches' conductance (design notes,
-section 1.16). The table compares IIP3 at -30 dBm per tone. The transistor
-figures at 1 MHz come from the three-corner two-tone record (make
-im3-corners, extracted core, with Cp), those at 20 MHz from the wide run of
-the model record.
+spacing. Its cubic is fitted to the transistors' two-tone at 20 MHz
+spacing, read over 50 ns from 100 ns after the sources start. An earlier
+revision read that two-tone from 20 ns, where the settling of the RF gates'
+bias put -55 dBc into the IM3 bins at ss_cold, and it read the difference
+from the 1 MHz figures as a memory of the beat frequency. That reading is
+withdrawn. The settled products at tt and ff_hot lie within 35 degrees of
+the phase of a memoryless compressing cubic. At ss_cold both levels read
+them about 55 degrees from it, so the transistors there keep some memory at
+the 20 MHz envelope, whose path has not been found. make linearity sets the
+model's IIP3 at the specification's tones beside the transistors' settled
+1 us figure at each corner (section 4.2).
 
-.. list-table::
-   :header-rows: 1
+4.2 Model against transistors at the specification's tones
+-----------------------------------------------------------
 
-   * - IIP3 (dBm)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - transistors, 1 MHz spacing
-     - +7.2
-     - +0.5
-     - +6.7
-   * - transistors, 20 MHz spacing
-     - +2.4
-     - -1.9
-     - +5.1
-   * - model, 1 MHz spacing (iip3_dbm)
-     - +2.4
-     - -1.9
-     - +5.0
-   * - model, 20 MHz spacing
-     - +2.4
-     - -1.9
-     - +5.1
+@LINEARITY@
 
-The model's cubic carries the transistors' IM3 at 20 MHz spacing (-64.8,
--56.2 and -70.1 dBc at the three corners, against -64.8, -56.2 and -70.1
-dBc in the model). At the specification's tones it therefore lies 4.8 dB
-below the transistors at tt, 2.4 dB below at ss_cold and 1.7 dB below at
-ff_hot. The model errs low at every corner. At tt part of the gap is the
-transistors' floor-limited reading (design notes, section 1.23).
-
-4.2 Compression beyond the cubic
+4.3 Compression beyond the cubic
 --------------------------------
 
-A memoryless cubic ties IM3 to compression: one with IM3 r (as a ratio) at
--30 dBm per tone compresses a -10 dBm tone by 20 log(1 - 100 r). The
-model's cubic is sized by the transistors' IM3 at 20 MHz spacing, so it
-compresses more than the transistors do. The table compares the two with
-the cubic of the transistors' IM3 at 1 MHz spacing.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Compression at -10 dBm (dB)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - transistors
-     - -0.25
-     - -0.31
-     - -0.23
-   * - model (compression_model_db)
-     - -0.51
-     - -1.46
-     - -0.28
-   * - cubic of the transistors' IM3 at 1 MHz spacing
-     - -0.17
-     - -0.80
-     - -0.19
-
-At -10 dBm the model therefore compresses 0.26, 1.15 and 0.05 dB more than
-the transistors at tt, ss_cold and ff_hot, so it understates a strong
-signal's IF by that much. Its fundamental peaks and turns over at about
--2.4, -6.7 and +0.3 dBm, so the model must not be driven above about
--10 dBm.
-
-4.3 Current loss
-----------------
-
-A scratch copy with MP4 at 15 fingers of 4 um in place of 30, which halves
-the core current, gave a model IIP3 of +9.9 dBm at ss_cold with the cubic
-fitted to compression (model bench, not kept), while its transistors gave
--5.1 dBm at 20 MHz spacing. With the cubic sized by that two-tone, the
-model follows the -5.1 dBm and the iip3 row would fail. That copy was not
-run again after the change of fit.
+A memoryless cubic ties IM3 to compression. At -10 dBm the model compresses
+{tt.compression_model_db:.2f}, {ss_cold.compression_model_db:.2f} and {ff_hot.compression_model_db:.2f} dB against the
+transistors' {tt.compression_tran_db:.2f}, {ss_cold.compression_tran_db:.2f} and {ff_hot.compression_tran_db:.2f} dB at tt, ss_cold and ff_hot,
+so the model must not be driven above about -10 dBm.
 
 4.4 Detector law
 ----------------
 
 The detector's straight line over 0 to 30 mV peak leaves an rms residual
-of 0.93, 2.97 and 0.11 mV at tt, ss_cold and ff_hot. At 20 mV peak, near
-the self-test's IF, the model's detector reads 1.35, 4.65 and 0.03 mV
-below the transistors', and at no IF it reads 0.80, 2.75 and 0.08 mV
-above them.
+of {tt.det_fit_rms_mv:.2f}, {ss_cold.det_fit_rms_mv:.2f} and {ff_hot.det_fit_rms_mv:.2f} mV at tt, ss_cold and ff_hot, which
+is the error of the model's detector near the self-test's IF.
 
 4.5 Planted fault
 -----------------
 
 The fault replica_sized_as_m1 draws MN5, the replica of M1 in bias_gen,
 at M1's own size (192 um in 48 fingers) in place of a sixteenth of it.
-Each input device then runs at about 0.2 mA at ss_cold and 0.31 mA at tt,
-and the gain expands by 1.8 dB from -40 to -10 dBm at tt, so a3 turns
-positive. iip3_dbm falls to -8.1 dBm at ss_cold and -4.0 dBm at tt, both
-below the -3 dBm limit, with the transistors' IM3 at 20 MHz spacing
-carried by the model. These come from the model bench on a patched copy of
-the tree at commit 014a760 (signoff sim at ss_cold and tt).
+Each input device then runs far below its design current in weak
+inversion, the gain expands from -40 to -10 dBm, the products of the
+settled two-tone turn to within 16 degrees of an expanding cubic, and a3
+turns positive. On a patched copy of the previous core the model bench
+gave -8.59 dBm at ss_cold (slope 2.76, floor -79.4 dBc), below the -3 dBm
+limit. The sign-off run reruns the bench under the fault at every corner.
