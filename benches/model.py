@@ -30,7 +30,7 @@ IF_FLOOR     = 1e-6
 
 # Levels in dBm: single tones, the gain check and the fit's two-tone
 LOW, HIGH, CHECK = -40, -10, -30
-TWO_TONE_LEVELS  = (-32, -24)
+TWO_TONE_LEVELS  = (-28, -20)
 LEAKAGE_LEVEL    = -20
 F_NARROW = 5.201e9
 F_WIDE   = 5.220e9
@@ -48,9 +48,10 @@ TONE_SPAN_NS    = 20
 # The specification's IIP3 limit, against which each floor is held
 IIP3_LIMIT_DBM = -3
 
-# A floor 16 dB under a product (the least at the three corners) moves its
-# reading by at most 1.5 dB, so two readings 8 dB apart move the slope by at
-# most 0.35. A reading that sits on its floor rises 1 dB per dB.
+# A floor 18 dB under a product (the least at the three corners, ff_hot at
+# -28 dBm) moves its reading by at most 1.2 dB, so two readings 8 dB apart
+# move the slope by at most 0.3. A reading that sits on its floor rises
+# 1 dB per dB.
 SLOPE_TOLERANCE = 0.4
 
 # A memoryless cubic puts IM3 at 0 or 180 degrees. The settled two-tone

@@ -262,7 +262,7 @@ Gain error (dB)                      at most 1    0.002    0.010    0.0003
 ===================================  ===========  =======  =======  =======
 
 The cubic is sized by a settled two-tone at 5.200 and 5.220 GHz, read over
-50 ns from 100 ns at -32 and -24 dBm per tone, where IM3 stands well clear
+50 ns from 100 ns at -28 and -20 dBm per tone, where IM3 stands well clear
 of the floor of a single-tone run and rises 3 dB per dB. The LO leakage is
 that of the worst of the 16 feedthrough samples at tt, and its mismatch part
 follows gm_en. The model's IIP3 at the specification's tones is set beside

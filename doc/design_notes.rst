@@ -811,6 +811,12 @@ moved to -32 and -24 dBm, which lie on either side of the -30 dBm check,
 and the slope then read 2.97 to 3.26 at the three corners (model bench on
 the previous core). The slope is held within 0.4 of 3, the most that a
 floor 16 dB under the product, the least found, can move it over 8 dB.
+On the core with the lower current the single-tone floor at ff_hot rose
+from -96 to -85.5 dBc, the -32 dBm reading then stood only 10.5 dB above
+it, and the CI run read a slope of 2.57 and stopped the bench at ff_hot.
+The levels moved up to -28 and -20 dBm, where IM3 stands 18 dB or more
+above its floor at every corner and the slope reads 2.98 at ff_hot and at
+ss_cold (signoff sim of the model bench at those corners).
 
 The cubic's sign was first taken from products within 60 degrees of 0 or
 180 degrees. At ss_cold the settled products lie 122 to 126 degrees from

@@ -182,7 +182,7 @@ window at 60 ns.
      - Gives
    * - two_tone_low, two_tone_high
      - whole macro, sequencer idle
-     - 5.200 and 5.220 GHz at -32 and at -24 dBm per tone
+     - 5.200 and 5.220 GHz at -28 and at -20 dBm per tone
      - 100 to 150
      - size and sign of a3
    * - check
@@ -232,16 +232,16 @@ cap_cmim between if_p and if_n inside gilbert_core in the netlist, at
 1.5 fF/um2 of area and 0.04 fF/um of edge, scaled by 0.9 at cap_bcs and 1.1
 at cap_wcs.
 
-The cubic comes from the settled two-tone at -32 and -24 dBm per tone,
-which lie on either side of the -30 dBm of the check. The check's run
+The cubic comes from the settled two-tone at -28 and -20 dBm per tone,
+which lie 2 and 10 dB above the -30 dBm of the check. The check's run
 gives the floor of the IM3 bins (80 and 140 MHz) with one tone. Settling
 drift is a fixed share of the tone and the simulator's own error a fixed
 voltage, so the floor is carried to a lower level dB for dB and kept at a
 higher one. The bench fails unless, at both levels, the floor lies 10 dB
 under the IM3 that an IIP3 at the -3 dBm limit would give and the IM3 lies
 10 dB over its floor, and unless IM3 rises 3 +- 0.4 dB per dB between
-them. A floor 16 dB under a product, the least found at the corners,
-moves the slope over 8 dB by at most 0.35. The IIP3 is the mean of the two
+them. A floor 18 dB under a product, the least found at the corners,
+moves the slope over 8 dB by at most 0.3. The IIP3 is the mean of the two
 levels' own, and a3 is sized for the IM3 of that IIP3 at -30 dBm.
 
 The sign of a3 comes from the phase of the IM3 products against
@@ -291,7 +291,7 @@ the runs below.
      - 1 us, one period of 1 MHz
      - iip3_dbm
    * - wide_low, wide_high
-     - 5.200 and 5.220 GHz at -32 and -24 dBm per tone
+     - 5.200 and 5.220 GHz at -28 and -20 dBm per tone
      - 50 ns
      - model IM3 at the fit's spacing and levels
 
@@ -359,14 +359,14 @@ floor that each reading is held against.
      - tt
      - ss_cold
      - ff_hot
-   * - IM3 at -32 dBm per tone (dBc)
-     - {tt.im3_tran_m32_dbc:.1f}
-     - {ss_cold.im3_tran_m32_dbc:.1f}
-     - {ff_hot.im3_tran_m32_dbc:.1f}
-   * - IM3 at -24 dBm per tone (dBc)
-     - {tt.im3_tran_m24_dbc:.1f}
-     - {ss_cold.im3_tran_m24_dbc:.1f}
-     - {ff_hot.im3_tran_m24_dbc:.1f}
+   * - IM3 at -28 dBm per tone (dBc)
+     - {tt.im3_tran_m28_dbc:.1f}
+     - {ss_cold.im3_tran_m28_dbc:.1f}
+     - {ff_hot.im3_tran_m28_dbc:.1f}
+   * - IM3 at -20 dBm per tone (dBc)
+     - {tt.im3_tran_m20_dbc:.1f}
+     - {ss_cold.im3_tran_m20_dbc:.1f}
+     - {ff_hot.im3_tran_m20_dbc:.1f}
    * - floor of the IM3 bins, one tone at -30 dBm (dBc)
      - {tt.im3_floor_m30_dbc:.1f}
      - {ss_cold.im3_floor_m30_dbc:.1f}
