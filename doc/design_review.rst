@@ -422,8 +422,13 @@ now cover them.
        about -67 dBc) while the worst feedthrough sample was -24.9 dBc, and
        the model kept it with gm_en at 0.
      - medium
-     - MODEL_R29_FIX
-     - MODEL_R29_COVER
+     - The model's leakage is two phasors: the mismatch-free one and the
+       worst feedthrough sample's (sample 4 at tt, rerun at each corner on
+       the kit's mismatch models with its seed) minus it, which the model
+       adds only while gm_en is 1.
+     - leak_worst_dbc and leak_free_dbc of the model bench at every corner
+       in the CI run, and the test of tests/test_model_fit.py that runs the
+       model in Icarus with gm_en at 1 and at 0
    * - R30
      - The core's own row drove it from ideal current sources into diode
        replicas, through ideal coupling parts, with a square LO whose
@@ -440,7 +445,7 @@ now cover them.
      - The IF shunt capacitor went from 0.3 to 1.4 pF, which lowers the LO
        residue at the IF node (design notes, section 1.29).
      - lo_feedthrough with 16 samples in the CI run (worst sample
-       FT_WORST dBc)
+       -30.8 dBc)
 
 The same review asked for a current table and a resistance budget per path
 (R36 of the plan's review of section 8). The check of R28 also holds each
