@@ -266,3 +266,12 @@ def test_corner_without_floor_fails():
     record, whole = sweeps.record("corners", text, "im3_corners.txt")
     assert not whole
     assert "ff_hot: no value of im3_floor_dbc" in record
+
+
+def test_source_names_every_extracted_cell():
+    text = case("im3_corners.log").replace(
+        "Schematic of bias_gen, input_network, gilbert_core, power_detector, strongarm and 2 more",
+        "Schematic of bias_gen, power_detector, strongarm")
+    record, _ = sweeps.record("corners", text, "im3_corners.txt")
+    assert ("Source: ngspice on transistors, schematic of bias_gen, power_detector, strongarm, "
+            "and gilbert_core and input_network from their extracted layouts.") in record

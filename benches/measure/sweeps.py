@@ -13,6 +13,7 @@ import sys
 BENCH = "im3"
 TARGETS = {"levels": "im3-levels", "cp": "cp-sweep", "corners": "im3-corners"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+DRAWN = ("gilbert_core", "input_network")
 
 
 class SweepError(Exception):
@@ -282,7 +283,8 @@ def record(kind, log_text, name, expected=None):
         check_expected(kind, expected, corners, values)
         source = netlists(log["printout"])
         table, _ = TABLES[kind](parse(log["printout"]), corners, swept, values)
-        drawn = "" if "gilbert_core" in source else ", and gilbert_core from its extracted layout"
+        extracted = [cell for cell in DRAWN if cell not in source]
+        drawn = f", and {' and '.join(extracted)} from their extracted layouts" if extracted else ""
         lines += table + ["", f"Source: ngspice on transistors, {source[0].lower()}{source[1:]}{drawn}."]
         whole = log["status"] == 0
     except SweepError as error:
