@@ -107,37 +107,36 @@ source EMF, so it includes the input match.
 The table below gives the main figures at each corner. Unless a row says
 otherwise, each comes from the whole-macro sign-off run of continuous
 integration at the revision named in section 10, on transistors, with the
-Gilbert core from its extracted layout and the other blocks from their
-schematics.
+Gilbert core and the input network from their extracted layouts and the
+other blocks from their schematics.
 
 ========================================  ===========  =======  =======  =======  ==================
 Figure                                    Limit        tt       ss_cold  ff_hot   Source
 ========================================  ===========  =======  =======  =======  ==================
-Conversion gain, RF -30 dBm (dB)          at least 0   3.53     2.58     3.82     conversion bench
-IIP3, tones 5.200 and 5.201 GHz (dBm)     at least -3  +2.67    -1.93    +5.07    model, fitted at
+Conversion gain, RF -30 dBm (dB)          at least 0   3.05     2.02     3.57     conversion bench
+IIP3, tones 5.200 and 5.201 GHz (dBm)     at least -3  +5.56    -0.47    +5.82    model, fitted at
                                                                                   each corner
-IIP3, same tones, transistors (dBm)       none         +7.2     +0.5     +6.7     make im3-corners
-Model gain minus transistor gain (dB)     at most 1    0.002    0.010    0.0003   model bench
-Supply power (mW)                         10 at tt     6.86     3.84     11.27    conversion bench
-LO feedthrough at the IF (dBc)            at most -20  -24.9    n/a      n/a      feedthrough bench,
+IIP3, same tones, transistors (dBm)       none         +5.96    -0.32    +6.69    make im3-corners
+Model gain minus transistor gain (dB)     at most 1    0.0004   0.0006   0.0039   model bench
+Supply power (mW)                         10 at tt     5.84     3.26     9.64     conversion bench
+LO feedthrough at the IF (dBc)            at most -20  -30.8    n/a      n/a      feedthrough bench,
                                                                                   worst of 16 samples
-20 MHz supply ripple sideband (dBc)       at most -30  -50.1    -46.5    -50.9    ripple bench
-Bias settling after the supply ramp (us)  at most 2    0.14     0.24     0.06     startup bench
+20 MHz supply ripple sideband (dBc)       at most -30  -51.0    -48.9    -50.9    ripple bench
+Bias settling after the supply ramp (us)  at most 2    0.02     0.22     0.05     startup bench
 Self-test pass, RF -30 dBm                1            1        1        1        selftest bench
 Self-test pass, no RF                     0            0        0        0        selftest bench
 ========================================  ===========  =======  =======  =======  ==================
 
 Supply power is limited at tt only. The LO feedthrough is judged on 16
-mismatch samples at tt, whose values lie between -52.1 and -24.9 dBc. The
-transistor IIP3 row comes from the recorded two-tone run at the three
-corners (make im3-corners, at commit 2b93056, the same extracted core,
-before the detector's gain stage was raised),
-because a 1 us two-tone takes about 17 minutes on the extracted core and
-runs in CI at tt only. At tt its IM3 lies only 2 dB above the neighbouring
-bins of the spectrum, and runs with a largest step of 2.5 to 20 ps gave
-+4.9 to +7.2 dBm (the im3 bench of the CI run, with the raised detector,
-gave +8.3 dBm), so the tt figure is a floor-limited reading. At ss_cold
-the same change of step moved it by 0.3 dB (design notes, section 1.23).
+mismatch samples at tt, whose values lie between -52.2 and -30.8 dBc. Each
+window opens after the RF gates' bias has settled, 60 ns after the sources
+start for one tone and 100 ns for two, and every product read from a bin
+lies well above the floor of the same bins in a run without it: -98.4 dBc
+for IM3 at tt, -71.3 to -86.0 dBc for the ripple sidebands and -106 dBc or
+lower beside the LO. The transistor IIP3 row comes from the recorded
+two-tone run at the three corners (make im3-corners, at commit 012503f,
+the design of this revision), because a 1 us two-tone takes about 14 CPU
+minutes on the extracted blocks and runs in CI at tt only.
 
 6. Linearity and Cp
 ===================
@@ -145,30 +144,33 @@ the same change of step moved it by 0.3 dB (design notes, section 1.23).
 Cp (0.15 pF per side, a 10 um square cap_cmim) is placed across gate and
 source of each transconductor device. The table below sets the two-tone
 figures with Cp beside those of the same netlist with Cp taken out, at
--30 dBm per tone (im3 bench, extracted core, make im3-corners).
+-30 dBm per tone (im3 bench, extracted core and input network, make
+im3-corners), with the model's IIP3 from the model bench of the CI run
+(make linearity sets the two side by side).
 
-=========  ================  ===============  ===================
-Corner     IIP3 with Cp      IIP3 without Cp  Gain with / without
-=========  ================  ===============  ===================
-tt         +7.2 dBm          +6.0 dBm         3.52 / 4.09 dB
-ss_cold    +0.5 dBm          +0.3 dBm         2.55 / 3.16 dB
-ff_hot     +6.7 dBm          +5.9 dBm         3.82 / 4.33 dB
-=========  ================  ===============  ===================
+=========  ================  ===============  ===================  ==========
+Corner     IIP3 with Cp      IIP3 without Cp  Gain with / without  Model IIP3
+=========  ================  ===============  ===================  ==========
+tt         +5.96 dBm         +5.54 dBm        3.04 / 3.59 dB       +5.56 dBm
+ss_cold    -0.32 dBm         -0.85 dBm        2.00 / 2.56 dB       -0.47 dBm
+ff_hot     +6.69 dBm         +7.18 dBm        3.56 / 4.06 dB       +5.82 dBm
+=========  ================  ===============  ===================  ==========
 
-On the drawn core, Cp buys 0.3 to 1.2 dB of IIP3 for 0.5 to 0.6 dB of
-gain, so the output intercept moves by less than 0.7 dB. Single-block runs
-place most of the IM3 in the switching quad rather than in the degenerated
-pair (transconductor alone -76.1 dBc, quad with linear currents -61.1 dBc
-at tt, make im3-blocks), which is where Cp cannot act. The Cp sweep below
-was run on the schematic before the core was drawn (make cp-sweep, tt): the
-output intercept rises by 1.6 dB at 0.5 pF, but the gain then falls below
-the 2 dB design target at ss_cold.
+On the drawn core, Cp buys 0.4 and 0.5 dB of IIP3 at tt and ss_cold for
+0.5 to 0.6 dB of gain and costs 0.5 dB at ff_hot. Single-block runs place
+most of the IM3 in the switching quad rather than in the degenerated pair
+(make im3-blocks, previous core), which is where Cp cannot act. The Cp
+sweep below was run on the schematic before the core was drawn (make
+cp-sweep, tt): the output intercept rises by 1.6 dB at 0.5 pF, but the
+gain then falls below the 2 dB design target at ss_cold. The model lies
+0.15 to 0.87 dB below the transistors at the specification's tones.
 
 .. image:: images/im3_cp.png
 
-The two-tone spectrum at tt (im3 bench of the CI run, extracted core,
+The two-tone spectrum at tt (im3 bench of the CI run, extracted blocks,
 -30 dBm per tone) is shown below. The IM3 products at 99 and 102 MHz lie
-76.7 dB below the wanted tones, close to the neighbouring bins.
+71.9 dB below the wanted tones, and the same bins read -98.4 dBc in the
+run with one tone.
 
 .. image:: images/two_tone.png
 
@@ -239,15 +241,16 @@ is scaled to the gates (hin), passed through a cubic for each input device
 (a1, a3), commutated by the sign of the LO, and filtered by one pole
 (r_if, f_if). LO leakage is added at the IF, and the detector follows the
 mean square of the IF through one pole before the comparator decides
-against the threshold. Its 15 parameters come from a file that the model
+against the threshold. Its 17 parameters come from a file that the model
 bench writes at each corner, so the model holds no fitted number. Its
 equations, parameter table and limits are given in the model chapter
 (Real-number model, sections 1 and 4).
 
 At each corner the model bench simulates the whole macro on transistors
-(RF at -40, -30 and -10 dBm, RF absent, and a two-tone at 5.200 and
-5.220 GHz) and the detector alone, fits the parameters, and runs the model
-in both simulators. The table below gives its figures, which come from the
+(RF at -40, -30 and -10 dBm, RF absent, a settled two-tone at 5.200 and
+5.220 GHz at two levels, and the worst feedthrough sample) and the
+detector alone, fits the parameters, and runs the model in both
+simulators. The table below gives its figures, which come from the
 model fitted at that corner to the macro with the extracted core. Icarus
 and Verilator agree to every printed digit, and the bench fails if they
 differ by more than 0.01 dB.
@@ -255,10 +258,10 @@ differ by more than 0.01 dB.
 ===================================  ===========  =======  =======  =======
 Figure                               Limit        tt       ss_cold  ff_hot
 ===================================  ===========  =======  =======  =======
-IIP3, 5.200 and 5.201 GHz (dBm)      at least -3  +2.67    -1.93    +5.07
-Gain, model, RF -30 dBm (dB)                      3.533    2.573    3.825
-Gain, transistors, RF -30 dBm (dB)                3.534    2.583    3.824
-Gain error (dB)                      at most 1    0.002    0.010    0.0003
+IIP3, 5.200 and 5.201 GHz (dBm)      at least -3  +5.56    -0.47    +5.82
+Gain, model, RF -30 dBm (dB)                      3.047    2.015    3.568
+Gain, transistors, RF -30 dBm (dB)                3.047    2.014    3.572
+Gain error (dB)                      at most 1    0.0004   0.0006   0.0039
 ===================================  ===========  =======  =======  =======
 
 The cubic is sized by a settled two-tone at 5.200 and 5.220 GHz, read over

@@ -450,10 +450,11 @@ spacing, read over 50 ns from 100 ns after the sources start. An earlier
 revision read that two-tone from 20 ns, where the settling of the RF gates'
 bias put -55 dBc into the IM3 bins at ss_cold, and it read the difference
 from the 1 MHz figures as a memory of the beat frequency. That reading is
-withdrawn. The settled products at tt and ff_hot lie within 35 degrees of
-the phase of a memoryless compressing cubic. At ss_cold both levels read
-them about 55 degrees from it, so the transistors there keep some memory at
-the 20 MHz envelope, whose path has not been found. make linearity sets the
+withdrawn. In the model bench of the CI run the settled products at tt and
+ff_hot lie within 18 degrees of the phase of a memoryless compressing
+cubic. At ss_cold both levels read them 66 to 70 degrees from it, so the
+transistors there keep some memory at the 20 MHz envelope, whose path has
+not been found. make linearity sets the
 model's IIP3 at the specification's tones beside the transistors' settled
 1 us figure at each corner (section 4.2).
 

@@ -51,7 +51,27 @@ those bins in a run without it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-⟨MAIN⟩
+| Conversion gain, cg_db (dB) | at least 0 | 3.05 | 2.02 | 3.57 | conversion |
+| Gain from the RF pins, cg_pin_db (dB) | information | 0.93 | 0.21 | 1.20 | conversion |
+| IF amplitude at RF -30 dBm (mV peak) | | 20.1 | 17.8 | 21.3 | conversion |
+| M1 drain current in the transient (mA) | | 2.21 | 1.38 | 3.32 | conversion |
+| IF common mode (V) | | 0.944 | 0.907 | 0.971 | conversion |
+| Supply power (mW) | at most 10 at tt | 5.84 | 3.26 | 9.64 | conversion |
+| IIP3, model, 5.200 and 5.201 GHz (dBm) | at least -3 | +5.56 | -0.47 | +5.82 | model |
+| Model gain minus transistor gain (dB) | at most 1 | 0.0004 | 0.0006 | 0.0039 | model |
+| IM3 at -30 dBm per tone, with Cp (dBc) | printed | -71.9 | | | im3 |
+| IM3 at -30 dBm per tone, without Cp (dBc) | printed | -71.1 | | | im3 |
+| IM3 bins with one tone, the floor (dBc) | at most -64 | -98.4 | | | im3 |
+| LO feedthrough, worst of 16 samples (dBc) | at most -20 | -30.8 | | | feedthrough |
+| Bins beside 5.1 GHz, the floor, worst sample (dBc) | at most -30 | -106.2 | | | feedthrough |
+| Ripple sideband (dBc) | at most -30 | -51.0 | -48.9 | -50.9 | ripple |
+| Sideband bins without ripple, the floor (dBc) | at most -40 | -86.0 | -71.3 | -84.2 | ripple |
+| Ripple sideband, worst of 16 samples (dBc) | at most -30 | -50.6 | | | ripple |
+| Bias settling, later of a 50 ns and a 1 ms ramp (us) | at most 2 | 0.02 | 0.22 | 0.05 | startup |
+| Reference current (uA) | within 20 % of design | 22.6 | 14.0 | 33.7 | startup |
+| Transconductor gates off, gm_off_ns (ns) | | 28.2 | 35.1 | 23.9 | startup |
+| Transconductor gates on, gm_on_ns (ns) | | 55.2 | 92.8 | 36.1 | startup |
+⟨SELFTEST⟩
 
 The logic of the same run is given below.
 
@@ -66,7 +86,7 @@ from the previous revision (2.62 to 2.21 mA a device at tt), so that the
 macro draws at most 6.0 mW at tt and leaves room for the on-chip LO balun of
 the next revision, and the loads grew by 13 % to hold the gain (design
 notes, section 1.29). The IF shunt capacitor grew from 0.3 to 1.4 pF, which
-took the worst LO feedthrough sample from -24.9 to ⟨FT⟩ dBc.
+took the worst LO feedthrough sample from -24.9 to -30.8 dBc.
 
 The table below gives the linearity at the specification's tones (5.200 and
 5.201 GHz, -30 dBm per tone, 1 us window from 100 ns) on the extracted core
@@ -77,14 +97,24 @@ the IM3 bins of a run with one tone.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-⟨IM3TABLE⟩
+| IM3 with Cp (dBc) | -71.9 | -59.4 | -73.4 |
+| IIP3 with Cp (dBm) | +5.96 | -0.32 | +6.69 |
+| OIP3 with Cp (dBm) | -1.0 | -8.3 | +0.3 |
+| Conversion gain in the two-tone, with Cp (dB) | 3.04 | 2.00 | 3.56 |
+| IM3 without Cp (dBc) | -71.1 | -58.3 | -74.4 |
+| IIP3 without Cp (dBm) | +5.54 | -0.85 | +7.18 |
+| OIP3 without Cp (dBm) | -0.9 | -8.3 | +1.2 |
+| Conversion gain in the two-tone, without Cp (dB) | 3.59 | 2.56 | 4.06 |
+| IM3 bins with one tone, the floor (dBc) | -98.4 | -90.8 | -94.2 |
 
 The dominant IM3 comes from the quad, not from the transconductor, and it
 falls with the ratio of the RF current to the quad's DC current (design
 notes, section 1.16). Lowering the current therefore cost about 1.4 dB of
 IIP3 at ss_cold, below the plan's 0 dBm target for the worst corner, which
 stands in the open items (section 6), while the specification's limit of
--3 dBm is met. Cp of 0.15 pF buys ⟨CPGAIN⟩ of IIP3 on the drawn core. At
+-3 dBm is met. On the drawn core Cp of 0.15 pF buys 0.4 and 0.5 dB of IIP3 at tt and
+ss_cold for 0.5 to 0.6 dB of gain, and costs 0.5 dB of IIP3 at ff_hot, so
+at this sizing the technique buys little, because the quad sets the IM3. At
 0.22 pF it bought 0.3 dB more at ss_cold for 0.4 dB less gain, so it stays
 at 0.15 pF.
 
@@ -100,9 +130,15 @@ IIP3 beside the transistors' at the specification's tones:
 
 | Corner | Transistors (dBm) | Model (dBm) | Model minus transistors (dB) |
 |---|---|---|---|
-⟨LINTABLE⟩
+| tt | +5.96 | +5.56 | -0.40 |
+| ss_cold | -0.32 | -0.47 | -0.15 |
+| ff_hot | +6.69 | +5.82 | -0.87 |
 
-⟨LINTEXT⟩
+The model lies within 1 dB of the transistors at every corner and errs
+low at each. At ss_cold the settled products lie 66 to 70 degrees from the
+phase of a memoryless cubic, so the transistors keep some memory at the
+20 MHz envelope there (model chapter, section 4.1). The stretch row of
++3 dBm at tt is met on the model (+5.56 dBm).
 
 ⟨CROSSINGS⟩
 
