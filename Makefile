@@ -121,8 +121,8 @@ CROSSING_RECORD  := doc/records/crossings.txt
 # The hot low-supply crossings also run the detector chain with their own IF
 # amplitude (conversion if_mv at that crossing, rounded down), for the
 # self-test margin there.
-IF_FF_HOT_LOW := 0.0204
-IF_SS_HOT_LOW := 0.0205
+IF_FF_HOT_LOW := 0.0198
+IF_SS_HOT_LOW := 0.0196
 
 crossings: build
 	benches/record.sh crossings $(CROSSING_RECORD) $(CROSSINGS) \
