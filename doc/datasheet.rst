@@ -212,17 +212,19 @@ most -15 mV with it off.
 =========  =============  ==============
 Corner     Bias on (mV)   Bias off (mV)
 =========  =============  ==============
-tt         +53.1          -17.9
-ss_cold    +36.6          -17.8
-ff_hot     +45.3          -18.0
+tt         +46.2          -17.9
+ss_cold    +31.8          -17.8
+ff_hot     +41.6          -18.0
 =========  =============  ==============
 
-The threshold (thr_p - thr_n) is 18 mV at a common mode of 0.8 vdda, half
-the weakest detector output for the weakest IF. Under mismatch the detector
-chain bench decides right in all 16 samples at tt, and at both ends of the
-threshold's common-mode window at every corner. At the hot low-supply
-crossings the margins are +23.6 and +24.5 mV with the bias on and -18.0 mV
-with it off (crossings record, make crossings).
+The threshold (thr_p - thr_n) is 18 mV at a common mode of 0.8 vdda, set
+as half the weakest detector output for a 19 mV IF. Under mismatch the
+detector chain bench decides right in all 16 samples at tt, and at both
+ends of the threshold's common-mode window at every corner. With the lower
+core current of this revision the IF at RF -30 dBm is 17.8 mV at ss_cold,
+below the 19 mV of the detector chain bench, so the margin at the hot
+low-supply crossings is shown again only by the crossings record of
+section 10 and stands among the open items of the README.
 
 The waveform below shows one self-test with RF at -30 dBm at tt.
 

@@ -71,13 +71,21 @@ those bins in a run without it.
 | Reference current (uA) | within 20 % of design | 22.6 | 14.0 | 33.7 | startup |
 | Transconductor gates off, gm_off_ns (ns) | | 28.2 | 35.1 | 23.9 | startup |
 | Transconductor gates on, gm_on_ns (ns) | | 55.2 | 92.8 | 36.1 | startup |
-⟨SELFTEST⟩
+| Self-test pass bit, RF -30 dBm | 1 | 1 | 1 | 1 | selftest |
+| Self-test pass bit, no RF | 0 | 0 | 0 | 0 | selftest |
+| Detector minus threshold, RF on (mV) | at least +15 | +46.2 | +31.8 | +41.6 | selftest |
+| Detector minus threshold, bias off (mV) | at most -15 | -17.9 | -17.8 | -18.0 | selftest |
+| Comparator decisions, 16 samples and both threshold levels | all right | all right | all right | all right | detector_chain |
 
 The logic of the same run is given below.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
-⟨LOGIC⟩
+| Failed checks of the self-checking bench around the model | 0 | 0 | sequencer |
+| Unknown outputs after reset (Icarus from unknown registers, Verilator from zero) | 0 | 0 | sequencer |
+| Setup slack at the slow and fast corners, 5 % derate, 50 MHz (ns) | at least 0 | +4.17 | flow |
+| Hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | +0.10 | flow |
+| Router violations | 0 | 0 | flow |
 
 ⟨FAULTS⟩
 
@@ -200,11 +208,28 @@ The table gives the CPU seconds of one ngspice run at tt, sampled every
 20 s while the runs of the CI run of section 2 were going (so within 20 s),
 and the plan's cap, reset from these runs where the window grew.
 
-| Bench | Deck or script | Runs in CI | CPU s per ngspice run | Cap (s) |
-|---|---|---|---|---|
-⟨BENCHTABLE⟩
+| Bench | Deck or script | Runs in CI | CPU s per ngspice run | Plan's cap (s) | Cap reset (s) |
+|---|---|---|---|---|---|
+| conversion | benches/conversion.sp | 3 | 103 | 120 | 120 |
+| feedthrough | benches/feedthrough.sp | 16 samples | 81 to 88 | 90 | 120 |
+| ripple | benches/ripple.py (the deck with ripple and a copy without, side by side) | 3 + 16 samples | 110 and 113 | 120 | 150 a deck |
+| startup | benches/startup.sp | 3, and 3 under the planted fault | under 5 | 30 | 30 |
+| selftest | benches/selftest.sp | 6 | 565 | 300 | 700 |
+| detector_chain | benches/detector_chain.sp | 16 samples and 6 | 15 to 24 | 30 | 30 |
+| im3 | benches/im3.py (three decks side by side) | 1 | 861 a deck | 360 | 1000 a deck |
+| model | benches/model.py (eight decks, three at a time, and the model) | 3, and 3 under the planted fault | 903 in all (cpu_s) | 360 | 1100 in all |
+| sequencer | benches/sequencer.py (Icarus and Verilator) | 1, and 1 under the planted fault | 48 | 60 | 60 |
+| flow | flow/run.sh (OpenROAD on two threads, then OpenSTA) | 1 | 64 (wall, alone, previous revision) | 300 | 300 |
 
-⟨BENCHTEXT⟩
+The windows of this revision open after the RF gates' bias has settled, so
+the receive decks run longer than the plan's windows, and the im3 and model
+benches now run a floor deck, a second level and the worst feedthrough
+sample. The caps were reset from these runs, about 20 % above the figure
+at tt, as plan section 8.1 asks. The self-test, im3 and model benches had
+exceeded the plan's caps since they were built (design notes, sections
+1.24 and 1.26), and they meet the reset caps. The sequencer figure is the
+user time of one `signoff sim` of its bench on this revision, and the flow
+figure comes from the previous revision, whose logic is the same.
 
 ## 5. Documents
 
