@@ -222,9 +222,10 @@ as half the weakest detector output for a 19 mV IF. Under mismatch the
 detector chain bench decides right in all 16 samples at tt, and at both
 ends of the threshold's common-mode window at every corner. With the lower
 core current of this revision the IF at RF -30 dBm is 17.8 mV at ss_cold,
-below the 19 mV of the detector chain bench, so the margin at the hot
-low-supply crossings is shown again only by the crossings record of
-section 10 and stands among the open items of the README.
+below the 19 mV of the detector chain bench, which stands among the open
+items of the README. At the hot low-supply crossings, with their own IF of
+19.8 and 19.6 mV, the detector lies 22.1 and 20.1 mV above the threshold
+and 18.0 mV below it without IF (crossings record, make crossings).
 
 The waveform below shows one self-test with RF at -30 dBm at tt.
 
@@ -288,11 +289,11 @@ its own sign-off configuration, and the benches simulate its extraction
 ==============  ==========  ======================================================
 Block           Area (um2)  Matching and wiring
 ==============  ==========  ======================================================
-gilbert_core    @CORE_AREA@  M1 and M2 interleaved ABBA ABBA with dummy fingers,
+gilbert_core    9451        M1 and M2 interleaved ABBA ABBA with dummy fingers,
                             the quad a one-row common centroid, Cp beside each
                             device, via arrays and wide lines sized for the ff_hot
                             currents (extracted with its parallel fingers merged)
-input_network   @IN_AREA@  RF caps side by side and LO caps side by side, each
+input_network   12442       RF caps side by side and LO caps side by side, each
                             with its bottom plate on the pin side, bias resistors
                             side by side in the same orientation
 ==============  ==========  ======================================================
@@ -317,10 +318,10 @@ dummy devices.
 ========================
 
 Continuous integration builds everything from source on a clean clone
-(netlists, sequencer, layout, extraction), runs the project's tests and its
-own rule check, and then runs signoff on both configurations. The table
-below gives what the CI run of revision 3f3df15 checked and what it found.
-Only a last line of SIGNOFF PASS is a sign-off.
+(netlists, sequencer, layouts, extraction), runs the project's tests and
+its own rule check, and then runs signoff on the three configurations. The
+table below gives what the clean-clone run of revision @REV@ checked and
+what it found. Only a last line of SIGNOFF PASS is a sign-off.
 
 ==============================  ============================================  ================
 Check                           Content                                       Result
@@ -329,19 +330,28 @@ downmixer, rows                 every row of the specification at tt,         20
                                 ss_cold and ff_hot, 16 mismatch samples at
                                 tt, whole macro on transistors, model,
                                 sequencer bench, reset test and flow
-downmixer, planted faults       startup_cut (start-up drain on nbias),        3 of 3 caught
-                                replica_sized_as_m1 (model IIP3),
-                                off_strobe_bias_on (sequencer)
-downmixer, verdict                                                            SIGNOFF PASS
+downmixer, planted faults       startup_cut (start-up drain on nbias),        2 of 3 caught
+                                off_strobe_bias_on (sequencer) caught;
+                                replica_sized_as_m1 (model IIP3) not caught,
+                                an open item
+downmixer, verdict                                                            SIGNOFF OPEN
 gilbert_core                    DRC, LVS, extraction, the core's own row,     6 of 6 passed
                                 layout fault quad_drain_swapped
 gilbert_core, verdict                                                         SIGNOFF PASS
-Project tests                   measurement, fit, flow, layout-rule and       300 passed
+input_network                   DRC, LVS, extraction, the block's own row     5 of 5 passed
+input_network, verdict                                                        SIGNOFF PASS
+Project tests                   measurement, fit, flow, layout-rule and       411 passed
                                 sequencer-log tests (pytest)
-Own rule check                  LU.b and wide-metal spacing on the core       no violation
+Own rule check                  LU.b and wide-metal spacing on both drawn     no violation
+                                blocks, path currents and resistance on the
+                                core
 ==============================  ============================================  ================
 
-The logic figures of that run are listed below.
+The core's own row gives 3.40, 2.37 and 3.92 dB at tt, ss_cold and ff_hot,
+driven from the schematics of bias_gen, input_network and power_detector
+with a 0 dBm sine LO. The input network's row gives an RF transfer of 1.75,
+1.43 and 1.96 dB (at least 1.1 dB). The logic figures of the run are listed
+below.
 
 ========================================  ==========  ========
 Figure                                    Limit       Result
@@ -355,21 +365,17 @@ Router violations                         0           0
 
 The runs below are too long for CI and are recorded with their command and
 commit: the crossings of supply and temperature (make crossings), the
-two-tone at three corners, at five levels and over Cp (make im3-corners,
-im3-levels, cp-sweep), the single-block two-tones (make im3-blocks) and the
-model at three corners (make model). The whole self-test with 16 mismatch
-samples (make selftest-mismatch) has a target but no finished record: the
-14 samples with RF that were run all passed, two of them with the bias-off
-margin at -13.1 and -13.3 mV, inside the plan's 15 mV.
+two-tone at three corners (make im3-corners), the model at three corners
+(make model) and the two set side by side (make linearity), and the whole
+self-test with 16 mismatch samples (make selftest-mismatch). The level and
+Cp sweeps and the single-block two-tones (make im3-levels, cp-sweep,
+im3-blocks) are records of earlier revisions of the core and were not run
+again.
 
-Three items of the plan stay open and are printed by CI from the pending
-list: that record, and two run-time caps. One self-test run takes 570 to
-850 CPU seconds and one im3 run 700 to 1030, against the plan's caps of 300
-and 360 s, because the 5 GHz signals hold the time step near 2.5 ps. The
-caps are shown out of reach by three
-recorded attempts (design notes, sections 1.24 and 1.26). The noise figure
-was not simulated, because ngspice has no periodic noise analysis, and the
-bias network was not run alone at the beat frequency.
+The open items that CI prints from the pending list are given in the
+README. The noise figure was not simulated, because ngspice has no
+periodic noise analysis, and the bias network was not run alone at the
+beat frequency.
 
 11. Comparison with the published design
 ========================================
@@ -389,11 +395,11 @@ IF                      100 MHz (input)             100 MHz (output)
 LO                      5.1 GHz, -5 dBm             5.1 GHz, 0 dBm
 RF                      5.2 GHz (output)            5.2 GHz (input)
 Signal power            IF -30 dBm                  RF -30 dBm
-Conversion gain         6 dB                        3.54 dB
-IIP3                    8 dBm                       +7.2 dBm (transistors)
-OIP3                    10 dBm                      +0.8 dBm (into 1 kohm)
+Conversion gain         6 dB                        3.05 dB
+IIP3                    8 dBm                       +5.96 dBm (transistors)
+OIP3                    10 dBm                      -1.0 dBm (into 1 kohm)
 Noise figure            26 dB                       not simulated
-Core power              2.48 mW                     6.80 mW (whole macro)
+Core power              2.48 mW                     5.84 mW (whole macro)
 ======================  ==========================  ===========================
 
 The two designs differ in ways that the table does not show. The paper's

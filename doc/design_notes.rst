@@ -832,3 +832,23 @@ the simulators. The floors are left out of that check and each is held
 from a plusarg (ZERODLY), so the testbench raises test_en on a falling
 clock edge, and it read a comment that began with its own name as a pragma
 (BADVLTPRAGMA), which was reworded.
+
+1.33 Planted model fault after the refit
+----------------------------------------
+
+The fault replica_sized_as_m1 (MN5 at M1's own size, so each input device
+runs in weak inversion) took the model's IIP3 to -8.6 dBm at ss_cold with
+the fit at -32 and -24 dBm on the previous core. With the fit at -28 and
+-20 dBm (section 1.32) the clean-clone CI run read IM3 under this fault
+rising 2.57 dB per dB at ss_cold, outside the bench's 3 +- 0.4, so the
+bench stopped without a figure and signoff could not count the row as
+moved from pass to fail. Two other slips were run on scratch copies with
+the model bench at the three corners. MN5 drawn at an eighth of M1 in
+place of a sixteenth halves the core current, and the products of its
+settled two-tone lie 91 to 103 degrees from the phase of either sign at tt
+and ss_cold, so the bench stops on the sign. RLO, the resistor under the
+vb_lo replica, drawn 19 um long in place of 69 um lowers vb_lo, and
+through the replica stack of vb_gm the core current rises (2.03 mA at
+ss_cold), so IIP3 improves to +0.82 dBm. The fault therefore stands open
+in the pending list. The bench's slope and sign checks were not loosened
+to let a fault through.

@@ -323,7 +323,8 @@ the cases found, each with the run that showed it.
        spacing and compression gives only its sign, so the model errs low
        at every corner (design notes, section 1.22).
      - model bench at every corner (iip3 row, and the compression fit
-       printed beside it); fault replica_sized_as_m1
+       printed beside it); fault replica_sized_as_m1, caught until the
+       refit of section 6 and open since (design notes, section 1.33)
    * - R22
      - The model's LO sign, sampled every 5 ps, aliased an LO harmonic onto
        5.3 GHz at -58 dBc, which put -56 dBc of IM3 into the model even

@@ -305,7 +305,7 @@ a simulation fails, when a figure can't be computed, and when Icarus and
 Verilator differ by more than 0.01 dB in any figure but the floors, which
 are rounding near -250 dBc.
 
-One corner takes MODEL_CPU s of CPU with three ngspice at once, Verilator's
+One corner took 628 to 750 s of CPU with three ngspice at once, Verilator's
 build included (cpu_s in the model record).
 
 3. Figures at the corners
@@ -313,7 +313,7 @@ build included (cpu_s in the model record).
 
 The figures below come from the model record (make model), the model bench
 run by signoff sim at tt, ss_cold and ff_hot one after another at commit
-@COMMIT@. Every model figure comes from the model fitted at that corner to
+e4ac9dd. Every model figure comes from the model fitted at that corner to
 the whole macro on transistors with the extracted core and input network,
 and the transistor figures come from that macro itself. Icarus and
 Verilator gave the same figures to every printed digit.
@@ -330,24 +330,24 @@ The table gives the rows of the specification that the bench serves.
      - ff_hot
    * - iip3_dbm, model, 5.200 and 5.201 GHz (dBm)
      - at least -3, stretch +3 at tt
-     - {tt.iip3_dbm:+.2f}
-     - {ss_cold.iip3_dbm:+.2f}
-     - {ff_hot.iip3_dbm:+.2f}
+     - +5.56
+     - -0.47
+     - +5.82
    * - cg_error_db (dB)
      - at most 1
-     - {tt.cg_error_db:.4f}
-     - {ss_cold.cg_error_db:.4f}
-     - {ff_hot.cg_error_db:.4f}
+     - 0.0004
+     - 0.0006
+     - 0.0039
    * - cg_tran_db, transistors, -30 dBm (dB)
      -
-     - {tt.cg_tran_db:.3f}
-     - {ss_cold.cg_tran_db:.3f}
-     - {ff_hot.cg_tran_db:.3f}
+     - 3.047
+     - 2.014
+     - 3.572
    * - cg_model_db, model, -30 dBm (dB)
      -
-     - {tt.cg_model_db:.3f}
-     - {ss_cold.cg_model_db:.3f}
-     - {ff_hot.cg_model_db:.3f}
+     - 3.047
+     - 2.015
+     - 3.568
 
 The table below gives the settled two-tone that sizes the cubic, with the
 floor that each reading is held against.
@@ -360,25 +360,25 @@ floor that each reading is held against.
      - ss_cold
      - ff_hot
    * - IM3 at -28 dBm per tone (dBc)
-     - {tt.im3_tran_m28_dbc:.1f}
-     - {ss_cold.im3_tran_m28_dbc:.1f}
-     - {ff_hot.im3_tran_m28_dbc:.1f}
+     - -67.3
+     - -55.0
+     - -67.6
    * - IM3 at -20 dBm per tone (dBc)
-     - {tt.im3_tran_m20_dbc:.1f}
-     - {ss_cold.im3_tran_m20_dbc:.1f}
-     - {ff_hot.im3_tran_m20_dbc:.1f}
+     - -50.9
+     - -39.2
+     - -51.7
    * - floor of the IM3 bins, one tone at -30 dBm (dBc)
-     - {tt.im3_floor_m30_dbc:.1f}
-     - {ss_cold.im3_floor_m30_dbc:.1f}
-     - {ff_hot.im3_floor_m30_dbc:.1f}
+     - -97.1
+     - -92.3
+     - -85.6
    * - slope of IM3 (dB/dB)
-     - {tt.im3_slope:.2f}
-     - {ss_cold.im3_slope:.2f}
-     - {ff_hot.im3_slope:.2f}
+     - 3.05
+     - 2.98
+     - 2.98
    * - transistor IIP3 at 20 MHz spacing (dBm)
-     - {tt.iip3_wide_tran_dbm:+.2f}
-     - {ss_cold.iip3_wide_tran_dbm:+.2f}
-     - {ff_hot.iip3_wide_tran_dbm:+.2f}
+     - +5.57
+     - -0.46
+     - +5.82
 
 The fitted parameters at each corner are listed below.
 
@@ -390,53 +390,53 @@ The fitted parameters at each corner are listed below.
      - ss_cold
      - ff_hot
    * - hin (V/V)
-     - {tt.hin:.3f}
-     - {ss_cold.hin:.3f}
-     - {ff_hot.hin:.3f}
+     - 1.062
+     - 1.123
+     - 0.992
    * - a1 (mS)
-     - {tt.a1_ms:.2f}
-     - {ss_cold.a1_ms:.2f}
-     - {ff_hot.a1_ms:.2f}
+     - 22.85
+     - 18.07
+     - 27.96
    * - a3 (mS/V^2)
-     - {tt.a3_ms_per_v2:.1f}
-     - {ss_cold.a3_ms_per_v2:.1f}
-     - {ff_hot.a3_ms_per_v2:.1f}
+     - -149.9
+     - -424.5
+     - -198.2
    * - r_if (ohm)
-     - {tt.r_if_ohm:.1f}
-     - {ss_cold.r_if_ohm:.1f}
-     - {ff_hot.r_if_ohm:.1f}
+     - 188.3
+     - 201.5
+     - 173.8
    * - f_if (MHz)
-     - {tt.f_if_mhz:.0f}
-     - {ss_cold.f_if_mhz:.0f}
-     - {ff_hot.f_if_mhz:.0f}
+     - 456
+     - 397
+     - 533
    * - drop_if (mV)
-     - {tt.drop_if_mv:.1f}
-     - {ss_cold.drop_if_mv:.1f}
-     - {ff_hot.drop_if_mv:.1f}
+     - 255.4
+     - 173.0
+     - 349.1
    * - leak (uV)
-     - {tt.leak_uv:.2f}
-     - {ss_cold.leak_uv:.2f}
-     - {ff_hot.leak_uv:.2f}
+     - 14.97
+     - 10.37
+     - 17.35
    * - leak_mismatch (uV)
-     - {tt.leak_mismatch_uv:.0f}
-     - {ss_cold.leak_mismatch_uv:.0f}
-     - {ff_hot.leak_mismatch_uv:.0f}
+     - 1714
+     - 1309
+     - 2069
    * - worst-sample leakage at RF -20 dBm (dBc)
-     - {tt.leak_worst_dbc:.1f}
-     - {ss_cold.leak_worst_dbc:.1f}
-     - {ff_hot.leak_worst_dbc:.1f}
+     - -30.8
+     - -31.9
+     - -30.0
    * - k_det (1/V)
-     - {tt.k_det_per_v:.1f}
-     - {ss_cold.k_det_per_v:.1f}
-     - {ff_hot.k_det_per_v:.1f}
+     - 283.2
+     - 245.7
+     - 249.4
    * - det_offset (mV)
-     - {tt.det_offset_mv:.2f}
-     - {ss_cold.det_offset_mv:.2f}
-     - {ff_hot.det_offset_mv:.2f}
+     - 2.78
+     - 6.66
+     - 0.57
    * - one device's current (mA)
-     - {tt.core_ma:.2f}
-     - {ss_cold.core_ma:.2f}
-     - {ff_hot.core_ma:.2f}
+     - 2.20
+     - 1.37
+     - 3.32
 
 4. Limits of the polynomial
 ===========================
@@ -461,21 +461,54 @@ model's IIP3 at the specification's tones beside the transistors' settled
 4.2 Model against transistors at the specification's tones
 -----------------------------------------------------------
 
-@LINEARITY@
+make linearity sets the model's IIP3 beside the transistors' settled figure
+at the specification's tones (im3 bench with Cp, 1 us window from 100 ns,
+make im3-corners at commit 012503f, which has the same circuit). The table
+gives the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (dBm)
+     - IM3 floor, one tone (dBc)
+     - Model (dBm)
+     - Model minus transistors (dB)
+   * - tt
+     - +5.96
+     - -98.4
+     - +5.56
+     - -0.39
+   * - ss_cold
+     - -0.32
+     - -90.8
+     - -0.47
+     - -0.15
+   * - ff_hot
+     - +6.69
+     - -94.2
+     - +5.82
+     - -0.87
+
+The model lies within 1 dB of the transistors at every corner and below
+them at each. It is fitted at 20 MHz spacing and at -28 and -20 dBm per
+tone, while the transistors are read at 1 MHz spacing and -30 dBm, so the
+difference holds the transistors' departure from a memoryless cubic over
+that range, largest at ff_hot.
 
 4.3 Compression beyond the cubic
 --------------------------------
 
 A memoryless cubic ties IM3 to compression. At -10 dBm the model compresses
-{tt.compression_model_db:.2f}, {ss_cold.compression_model_db:.2f} and {ff_hot.compression_model_db:.2f} dB against the
-transistors' {tt.compression_tran_db:.2f}, {ss_cold.compression_tran_db:.2f} and {ff_hot.compression_tran_db:.2f} dB at tt, ss_cold and ff_hot,
+-0.24, -1.02 and -0.23 dB against the
+transistors' -0.21, -0.25 and -0.22 dB at tt, ss_cold and ff_hot,
 so the model must not be driven above about -10 dBm.
 
 4.4 Detector law
 ----------------
 
 The detector's straight line over 0 to 30 mV peak leaves an rms residual
-of {tt.det_fit_rms_mv:.2f}, {ss_cold.det_fit_rms_mv:.2f} and {ff_hot.det_fit_rms_mv:.2f} mV at tt, ss_cold and ff_hot, which
+of 3.18, 6.92 and 0.71 mV at tt, ss_cold and ff_hot, which
 is the error of the model's detector near the self-test's IF.
 
 4.5 Planted fault
@@ -484,8 +517,10 @@ is the error of the model's detector near the self-test's IF.
 The fault replica_sized_as_m1 draws MN5, the replica of M1 in bias_gen,
 at M1's own size (192 um in 48 fingers) in place of a sixteenth of it.
 Each input device then runs far below its design current in weak
-inversion, the gain expands from -40 to -10 dBm, the products of the
-settled two-tone turn to within 16 degrees of an expanding cubic, and a3
-turns positive. On a patched copy of the previous core the model bench
-gave -8.59 dBm at ss_cold (slope 2.76, floor -79.4 dBc), below the -3 dBm
-limit. The sign-off run reruns the bench under the fault at every corner.
+inversion, and the gain expands with level. With the fit at -32 and
+-24 dBm on the previous core the model bench gave -8.59 dBm at ss_cold, below
+the -3 dBm limit. With the fit at -28 and -20 dBm the CI run read IM3 under
+the fault rising 2.57 dB per dB at ss_cold, outside the bench's 3 +- 0.4,
+so the bench stops without a figure and the row is not moved from pass to
+fail. The fault stands open in the pending list with the two other slips
+that were tried (design notes, section 1.33).

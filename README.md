@@ -87,7 +87,12 @@ The logic of the same run is given below.
 | Hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | +0.10 | flow |
 | Router violations | 0 | 0 | flow |
 
-⟨FAULTS⟩
+Three of the four planted faults were caught: startup_cut (bias_startup),
+off_strobe_bias_on (sequencer_bench) and, in the drawn core's
+configuration, quad_drain_swapped (LVS). The model fault
+replica_sized_as_m1 was not: under it the settled fit stops on its slope
+check, so the iip3 row gets no figure instead of a failing one, and the
+fault stands in the open items (design notes, section 1.33).
 
 Supply power is limited at tt only. The core current was lowered by 16 %
 from the previous revision (2.62 to 2.21 mA a device at tt), so that the
@@ -138,7 +143,7 @@ IIP3 beside the transistors' at the specification's tones:
 
 | Corner | Transistors (dBm) | Model (dBm) | Model minus transistors (dB) |
 |---|---|---|---|
-| tt | +5.96 | +5.56 | -0.40 |
+| tt | +5.96 | +5.56 | -0.39 |
 | ss_cold | -0.32 | -0.47 | -0.15 |
 | ff_hot | +6.69 | +5.82 | -0.87 |
 
@@ -148,7 +153,24 @@ phase of a memoryless cubic, so the transistors keep some memory at the
 20 MHz envelope there (model chapter, section 4.1). The stretch row of
 +3 dBm at tt is met on the model (+5.56 dBm).
 
-⟨CROSSINGS⟩
+The crossings of the specification's ranges were run once with each block's
+shortest bench (`make crossings`, doc/records/crossings.txt), on the
+extracted blocks of this revision. Every row was met at each of them.
+
+| Crossing | cg_db (dB) | IF common mode (V) | M1 current (mA) | Supply (mW) | Detector, IF 19 mV (mV) | Decisions | Start-up settling (us) |
+|---|---|---|---|---|---|---|---|
+| ss_cold (ss, -40 C, 1.08 V, wcs) | 2.02 | 0.907 | 1.38 | 3.26 | 61.5 | 4 of 4 with IF, 0 without | 0.222 |
+| ff_hot_low (ff, 85 C, 1.08 V, bcs) | 2.92 | 0.769 | 2.95 | 7.02 | 37.0 | 4 of 4 with IF, 0 without | 0.068 |
+| ss_hot_low (ss, 85 C, 1.08 V, wcs) | 2.85 | 0.808 | 2.13 | 5.08 | 35.9 | 4 of 4 with IF, 0 without | 0.106 |
+| ff_cold_wcs (ff, -40 C, 1.32 V, wcs) | 2.92 | 1.102 | 1.73 | 5.03 | 99.6 | 4 of 4 with IF, 0 without | 0.012 |
+
+The IF common mode at ff_hot_low is 0.769 V, the lowest of all runs, above
+the 0.75 V that the headroom budget asks for at 1.08 V. The self-test bench
+was not run at the crossings, because it is not the shortest bench of any
+block, so the self-test margin there comes from the detector chain. With
+the IF of the two hot crossings (19.8 mV at ff_hot_low and 19.6 mV at
+ss_hot_low) the detector lies 22.1 and 20.1 mV above the 18 mV threshold,
+and 18.0 mV below it without IF.
 
 ## 3. Use
 
@@ -250,4 +272,21 @@ layout` and the Cp sweep plot from `make cp-sweep`.
 
 ## 6. Open items
 
-CI prints signoff/pending before it runs. ⟨OPEN⟩
+CI prints signoff/pending before it runs. It holds the items below, none
+of them a row of the specification.
+
+- The plan's target of at least 0 dBm of IIP3 at the worst corner on
+  transistors is missed by 0.3 dB (-0.32 dBm at ss_cold), after four
+  recorded attempts at the core current, load, Cp and IF shunt cap. The
+  specification's limit of -3 dBm is met on the transistors and on the
+  model.
+- The detector chain rows still run at a 19 mV IF, while the weakest
+  corner's IF is now 17.8 mV at ss_cold, where the detector's gain is
+  highest. The hot low-supply crossings keep at least 20 mV of margin at
+  their own IF.
+- CI aims at 30 minutes on 8 cores. Both clean-clone runs of this revision
+  shared the machine with the recorded runs, so the time of a run alone
+  was not measured.
+
+The noise figure was not simulated, because ngspice has no periodic noise
+analysis.
