@@ -320,8 +320,12 @@ dummy devices.
 Continuous integration builds everything from source on a clean clone
 (netlists, sequencer, layouts, extraction), runs the project's tests and
 its own rule check, and then runs signoff on the three configurations. The
-table below gives what the clean-clone run of revision @REV@ checked and
-what it found. Only a last line of SIGNOFF PASS is a sign-off.
+table below gives what the clean-clone run of revision d0809b7 checked and
+what it found, with the model fault listed as an open item as it is in
+this revision. Its input_network run stopped on files left in its folder
+by an earlier run that had been stopped by hand, and gave SIGNOFF PASS when
+run again alone in the same clone. Only a last line of SIGNOFF PASS is a
+sign-off.
 
 ==============================  ============================================  ================
 Check                           Content                                       Result

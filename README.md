@@ -43,8 +43,14 @@ figures say so. The datasheet (doc/datasheet.rst) gives the same figures
 with their sources.
 
 The table gives the main figures of the whole macro at each corner. They
-come from the `signoff run` of the clean-clone CI run of revision ⟨REV⟩
-(section 4 gives the run's time). Every window that a figure is read from
+come from the `signoff run` of a clean-clone CI run of revision d0809b7,
+whose circuits, benches and model are those of this revision: every row of
+the specification was met (20 of 20), gilbert_core gave SIGNOFF PASS, and
+the model fault was not caught (below). Its input_network run stopped on
+files left in its folder by an earlier run that had been stopped by hand,
+and gave SIGNOFF PASS when run again alone in the same clone. Later
+revisions changed the open items, the model fault's description, the
+records and the documents. Every window that a figure is read from
 opens after the RF gates' bias has settled (60 ns for one tone, 100 ns for
 two), and every product read from a bin is printed beside the floor of
 those bins in a run without it.
