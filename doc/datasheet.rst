@@ -321,8 +321,9 @@ Continuous integration builds everything from source on a clean clone
 (netlists, sequencer, layouts, extraction), runs the project's tests and
 its own rule check, and then runs signoff on the three configurations. The
 table below gives what the clean-clone run of revision d0809b7 checked and
-what it found, with the model fault listed as an open item as it is in
-this revision. Its input_network run stopped on files left in its folder
+what it found. Its verdict for the macro was SIGNOFF FAIL, because the
+model fault was neither caught nor yet in the pending list, which this
+revision adds it to. Its input_network run stopped on files left in its folder
 by an earlier run that had been stopped by hand, and gave SIGNOFF PASS when
 run again alone in the same clone. Only a last line of SIGNOFF PASS is a
 sign-off.
@@ -338,7 +339,7 @@ downmixer, planted faults       startup_cut (start-up drain on nbias),        2 
                                 off_strobe_bias_on (sequencer) caught;
                                 replica_sized_as_m1 (model IIP3) not caught,
                                 an open item
-downmixer, verdict                                                            SIGNOFF OPEN
+downmixer, verdict                                                            SIGNOFF FAIL
 gilbert_core                    DRC, LVS, extraction, the core's own row,     6 of 6 passed
                                 layout fault quad_drain_swapped
 gilbert_core, verdict                                                         SIGNOFF PASS
