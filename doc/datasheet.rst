@@ -220,7 +220,11 @@ ff_hot     +41.6          -18.0
 The threshold (thr_p - thr_n) is 18 mV at a common mode of 0.8 vdda, set
 as half the weakest detector output for a 19 mV IF. Under mismatch the
 detector chain bench decides right in all 16 samples at tt, and at both
-ends of the threshold's common-mode window at every corner. With the lower
+ends of the threshold's common-mode window at every corner. The whole
+self-test with 16 mismatch samples at tt (make selftest-mismatch, with four
+samples run again from their run folders after a time-out) decides right
+in all 32 runs, with bias-on margins of +35.2 to +54.4 mV and bias-off
+margins of -13.2 to -23.1 mV with RF. With the lower
 core current of this revision the IF at RF -30 dBm is 17.8 mV at ss_cold,
 below the 19 mV of the detector chain bench, which stands among the open
 items of the README. At the hot low-supply crossings, with their own IF of

@@ -83,6 +83,17 @@ those bins in a run without it.
 | Detector minus threshold, bias off (mV) | at most -15 | -17.9 | -17.8 | -18.0 | selftest |
 | Comparator decisions, 16 samples and both threshold levels | all right | all right | all right | all right | detector_chain |
 
+The whole self-test under mismatch (`make selftest-mismatch`, 16 samples at
+tt with RF and 16 without, doc/records/selftest_mismatch.txt) decides right
+in every sample. With RF every sample passes, with the detector 35.2 to
+54.4 mV above the threshold in the bias-on strobes and 13.2 to 23.1 mV
+below it with the bias off; three samples lie inside the plan's 15 mV
+there (-13.2, -13.3 and -14.8 mV). Without RF no sample passes (margins
+-13.2 to -23.8 mV). Samples 3 to 6 with RF stopped at the 60-minute run
+limit while the machine was overloaded by the other records, and were run
+again with ngspice from their own run folders
+(doc/records/selftest_mismatch_rerun.txt).
+
 The logic of the same run is given below.
 
 | Figure | Limit | Result | Bench |
