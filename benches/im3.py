@@ -186,10 +186,14 @@ def start(folder, name, header, cells, receive, prf, prf2):
     return subprocess.Popen(["ngspice", "-b", deck, "-o", log], cwd=folder), log
 
 
-def finish(folder, name, process, log, prf, reading):
-    status = process.wait()
+def ngspice_failed(status, log):
+    """An ngspice run failed: a non-zero status, an empty log or an error line."""
     text = open(log, errors="replace").read() if os.path.isfile(log) else ""
-    if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+    return status != 0 or not text or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE)
+
+
+def finish(folder, name, process, log, prf, reading):
+    if ngspice_failed(process.wait(), log):
         raise MeasureError(f"{name}: ngspice failed, see {log}")
     return reading(os.path.join(folder, f"{name}.txt"), prf)
 

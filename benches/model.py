@@ -153,11 +153,6 @@ def write_deck(folder, name, template, settings, header, netlist):
     return deck
 
 
-def ngspice_failed(status, log):
-    text = open(log, errors="replace").read() if os.path.isfile(log) else ""
-    return status != 0 or not text or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE)
-
-
 # ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
@@ -453,7 +448,7 @@ def bench():
     for name, (template, settings) in TRANSISTOR_RUNS.items():
         models = mismatch if name in MISMATCH_RUNS else header
         deck = write_deck(folder, name, template, settings, models, netlist)
-        jobs.append((name, ["ngspice", "-b", deck], ngspice_failed))
+        jobs.append((name, ["ngspice", "-b", deck], im3.ngspice_failed))
     for simulator, command in model_builds(folder).items():
         jobs.append((f"build_{simulator}", command, build_failed))
     run_jobs(jobs, folder)

@@ -47,9 +47,7 @@ def start(folder, name, header, netlist, body, ripple):
 
 
 def finish(name, process, log):
-    status = process.wait()
-    text = open(log, errors="replace").read() if os.path.isfile(log) else ""
-    if status != 0 or not text or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+    if im3.ngspice_failed(process.wait(), log):
         raise MeasureError(f"{name}: ngspice failed, see {log}")
 
 
