@@ -323,10 +323,8 @@ def cubic_sign(rotations, margin_deg):
     return signs.pop()
 
 
-def floor_dbc(time, signal, tone_frequency, bins):
-    """Largest of these bins against the tone, in dBc, from a run without the product."""
-    wanted = spectrum.tone(time, signal, tone_frequency)
-    return spectrum.db(max(spectrum.tone(time, signal, frequency) for frequency in bins) / wanted)
+# Largest of these bins against the tone, in dBc, from a run without the product
+floor_dbc = spectrum.floor_dbc
 
 
 def floor_at(level_dbm, floor_reference_dbc, reference_dbm):
