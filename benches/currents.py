@@ -21,7 +21,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "measure"))
 import spectrum  # noqa: E402
 from core_netlist import CORE  # noqa: E402
-from im3 import expand, spiceinit  # noqa: E402
+from decks import expand, ngspice_failed, spiceinit  # noqa: E402
 from spectrum import MeasureError  # noqa: E402
 
 ROOT     = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -149,12 +149,11 @@ def run(folder, header, cells):
     with open(deck, "w") as handle:
         handle.write("currents: mean currents of the core's paths, RF -30 dBm, LO 0 dBm\n")
         handle.write(f".include {header}\n.include {path}\n")
-        handle.write(BODY.format(receive=expand("benches/receive.spice", ROOT), vectors=" ".join(names),
-                                 start=START, stop=STOP))
+        handle.write(BODY.format(receive=expand("benches/receive.spice", ROOT, folder),
+                                 vectors=" ".join(names), start=START, stop=STOP))
     log = os.path.join(folder, "currents.log")
     status = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=folder).returncode
-    text = open(log, errors="replace").read() if os.path.isfile(log) else ""
-    if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+    if ngspice_failed(status, log):
         raise MeasureError(f"ngspice failed, see {log}")
 
     return window_means(os.path.join(folder, "currents.txt"), sources)

@@ -17,9 +17,9 @@ atest_en [test_en_in] [test_en_d] seq_adc
 acmp_out [cmp_out_in] [cmp_out_d] seq_adc
 
 * Sequencer in Icarus
-* The absolute path is needed because every run has its own folder. The
-* sign-off tool puts the project root in place of $ROOT, also in an included
-* file, and links the file into the run folder.
+* Every run has its own folder, so the path starts at $ROOT. ngspice
+* lowercases it, so the sign-off tool and benches/measure/decks.py link the
+* file into the run folder under a lowercase name and give ngspice that name.
 asequencer [clk_d rst_n_d test_en_d cmp_out_d] [gm_off_d cmp_clk_d pass_d done_d] seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10p
 
