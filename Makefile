@@ -150,7 +150,8 @@ im3-blocks: build
 # Each sweep keeps its printout in build/records, so its record can be written
 # again from that log without running the sweep a second time. The corners
 # run on the drawn core; the level and Cp sweeps were recorded on the
-# schematic, before the core was drawn.
+# schematic, before the core was drawn. The sweeps run the specification's
+# tones (5.200 and 5.201 GHz, 1 us window), where CI runs tones 20 MHz apart.
 IM3_LEVELS  := -35,-30,-25,-20,-15
 IM3_CP_PF   := 0,0.15,0.5,1.0,1.5
 IM3_CORNERS := tt,ss_cold,ff_hot
@@ -158,7 +159,7 @@ SWEEPS      := python3 benches/measure/sweeps.py
 
 define sweep
 	@mkdir -p doc/images
-	benches/record.sh $(1) build/records/$(2).log $(CONFIG) "im3 $(3) -j 2"
+	benches/record.sh $(1) build/records/$(2).log $(CONFIG) "im3 $(3) --at tones=spec -j 2"
 	$(SWEEPS) $(4) build/records/$(2).log doc/records/$(2).txt --expect=$(5)
 endef
 
@@ -215,7 +216,9 @@ selftest-mismatch: build
 # Datasheet plots, outside CI
 # ----------------------------------------------------------------------------
 # Read from the last whole sign-off run (make test) and the committed
-# records. They need matplotlib, cairosvg and Pillow.
+# records. The two-tone spectrum comes from the run folders of make
+# im3-corners, because CI runs its two-tone at other tones. They need
+# matplotlib, cairosvg and Pillow.
 PLOT_RUN ?= build/signoff/downmixer
 
 plots:

@@ -8,11 +8,12 @@ the IM3 bins from a single-tone run.
 
 SIGNOFF_PRF sets the power per tone (dBm, default -30). SIGNOFF_CP_PF, when
 set, resizes both Cp capacitors to that value in pF (0 removes them) and
-runs that netlist alone, for the Cp sweep.
+runs that netlist alone, for the Cp sweep. SIGNOFF_TONES=spec runs the
+specification's tones, 5.200 and 5.201 GHz over 1 us, in place of the
+settled tones at 5.200 and 5.220 GHz over 50 ns.
 """
 
 import argparse
-import glob
 import math
 import os
 import re
@@ -21,6 +22,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "measure"))
 import core_netlist  # noqa: E402
+import decks  # noqa: E402
 import spectrum  # noqa: E402
 from core_netlist import CMIM_AREA, CMIM_EDGE, CORE  # noqa: E402
 from spectrum import MeasureError  # noqa: E402
@@ -29,16 +31,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 PRF     = -30
 F_TONE1 = 5.200e9
-F_TONE2 = 5.201e9
-F_IF1   = F_TONE1 - spectrum.F_LO
-F_IF2   = F_TONE2 - spectrum.F_LO
 R_LOAD  = 1e3
 CP_NETS = ({"rf_gp", "src_p"}, {"rf_gn", "src_n"})
 NO_TONE = -300
 
+# Second tone, lead-in and window in seconds. Both open at 100 ns, past the
+# IF drift after the sources start, and each window is one period of its
+# tone spacing.
+TONES = {
+    "settled": (5.220e9, 100e-9, 50e-9),
+    "spec":    (5.201e9, 100e-9, 1000e-9),
+}
 
-# 100 ns lead-in, past the RF gates' bias settling, then 1 us, one period of
-# the 1 MHz spacing
 BODY = """
 .param prf    = {prf}
 .param prf2   = {prf2}
@@ -49,7 +53,8 @@ BODY = """
 {receive}
 .control
 save v(if_p) v(if_n)
-tran 5p 1100n 100n 5p
+tran 5p {stop:.6g} {lead:.6g} 5p
+rusage time
 linearize
 set wr_vecnames
 set wr_singlescale
@@ -102,34 +107,6 @@ def resized_cp(netlist, picofarads):
     return "\n".join(lines) + "\n"
 
 
-def expand(path, root, depth=0):
-    """A project SPICE file with its project includes inlined and $ROOT set."""
-    if depth > 8:
-        raise MeasureError(f"{path}: includes nest too deep")
-    full = os.path.join(root, path)
-    if not os.path.isfile(full):
-        raise MeasureError(f"{path}: no such file")
-    lines = []
-    for line in open(full):
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and not os.path.isabs(match.group(1)):
-            lines.append(expand(match.group(1), root, depth + 1))
-        else:
-            lines.append(line.replace("$ROOT", root))
-    return "".join(lines)
-
-
-def spiceinit(pdk_root, root):
-    folder = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    models = sorted(glob.glob(os.path.join(folder, "*.osdi")))
-    if not models:
-        raise MeasureError(f"{folder}: no compiled device models")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {model}" for model in models]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
-    return "\n".join(lines) + "\n"
-
-
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -138,10 +115,16 @@ def emf(prf):
     return math.sqrt(8 * 100 * 1e-3 * 10 ** (prf / 10))
 
 
-def figures(time, signal, prf):
+def intermediate(tone2):
+    """The two IF tones of this second RF tone."""
+    return F_TONE1 - spectrum.F_LO, tone2 - spectrum.F_LO
+
+
+def figures(time, signal, prf, tone2):
     """IM3 against the weaker tone, IIP3 and OIP3 by the 3:1 rule, and gain."""
-    im3 = spectrum.intermodulation(time, signal, F_IF1, F_IF2)
-    wanted = spectrum.weaker_tone(time, signal, F_IF1, F_IF2)
+    first, second = intermediate(tone2)
+    im3 = spectrum.intermodulation(time, signal, first, second)
+    wanted = spectrum.weaker_tone(time, signal, first, second)
     tone_dbm = 10 * math.log10(wanted ** 2 / (2 * R_LOAD) / 1e-3)
     return {
         "im3_dbc": im3,
@@ -152,50 +135,52 @@ def figures(time, signal, prf):
     }
 
 
-def window(path):
+def window(path, tone2):
+    first, second = intermediate(tone2)
     table = spectrum.load(path, ["v(if_p)", "v(if_n)"])
-    column = spectrum.trimmed(table, [F_IF1, F_IF2, F_IF2 - F_IF1, spectrum.F_LO])
+    column = spectrum.trimmed(table, [first, second, second - first, spectrum.F_LO])
     return column["time"], spectrum.if_signal(column)
 
 
-def measure(path, prf):
-    return figures(*window(path), prf)
+def measure(path, prf, tone2):
+    return figures(*window(path, tone2), prf, tone2)
 
 
-def floor(path, prf):
+def floor(path, prf, tone2):
     """The IM3 bins of a single-tone run, against its tone, held under the limit."""
-    time, signal = window(path)
-    spacing = F_IF2 - F_IF1
-    level = spectrum.floor_dbc(time, signal, F_IF1, [F_IF1 - spacing, F_IF2 + spacing])
+    time, signal = window(path, tone2)
+    first, second = intermediate(tone2)
+    spacing = second - first
+    level = spectrum.floor_dbc(time, signal, first, [first - spacing, second + spacing])
     return {"im3_dbc": spectrum.held_floor("im3", level, spectrum.im3_at_limit(prf))}
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def start(folder, name, header, cells, receive, prf, prf2):
+def deck_text(name, header, netlist, receive, prf, prf2, tones):
+    tone2, lead, span = tones
+    text = f"im3 {name}: tones at {prf:g} and {prf2:g} dBm, {F_TONE1 / 1e9:.3f} and {tone2 / 1e9:.3f} GHz\n"
+    text += f".include {header}\n.include {netlist}\n"
+    return text + BODY.format(prf=prf, prf2=prf2, frf2=tone2, stop=lead + span, lead=lead,
+                              receive=receive, table=f"{name}.txt")
+
+
+def start(folder, name, header, cells, receive, prf, prf2, tones):
     netlist = os.path.join(folder, f"{name}_cells.spice")
     with open(netlist, "w") as handle:
         handle.write(cells)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(f"im3 {name}: tones at {prf:g} and {prf2:g} dBm\n")
-        handle.write(f".include {header}\n.include {netlist}\n")
-        handle.write(BODY.format(prf=prf, prf2=prf2, frf2=F_TONE2, receive=receive, table=f"{name}.txt"))
+        handle.write(deck_text(name, header, netlist, receive, prf, prf2, tones))
     log = os.path.join(folder, f"{name}.log")
     return subprocess.Popen(["ngspice", "-b", deck, "-o", log], cwd=folder), log
 
 
-def ngspice_failed(status, log):
-    """An ngspice run failed: a non-zero status, an empty log or an error line."""
-    text = open(log, errors="replace").read() if os.path.isfile(log) else ""
-    return status != 0 or not text or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE)
-
-
-def finish(folder, name, process, log, prf, reading):
-    if ngspice_failed(process.wait(), log):
+def finish(folder, name, process, log, prf, tone2, reading):
+    if decks.ngspice_failed(process.wait(), log):
         raise MeasureError(f"{name}: ngspice failed, see {log}")
-    return reading(os.path.join(folder, f"{name}.txt"), prf)
+    return reading(os.path.join(folder, f"{name}.txt"), prf, tone2)
 
 
 def setting(name, default):
@@ -208,6 +193,13 @@ def setting(name, default):
         raise MeasureError(f"{name} is not a number: {text}")
 
 
+def tone_setting():
+    name = os.environ.get("SIGNOFF_TONES") or "settled"
+    if name not in TONES:
+        raise MeasureError(f"SIGNOFF_TONES is {name}, not one of {', '.join(TONES)}")
+    return TONES[name]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.parse_args(argv)
@@ -218,12 +210,13 @@ def main(argv=None):
             raise MeasureError(f"environment lacks {', '.join(missing)}")
         prf = setting("SIGNOFF_PRF", PRF)
         sweep = setting("SIGNOFF_CP_PF", None)
+        tones = tone_setting()
         folder = os.environ["SIGNOFF_DIR"]
         header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
         cells = open(os.environ["SIGNOFF_NETLIST"]).read()
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(spiceinit(os.environ.get("PDK_ROOT", "/opt/pdk"), ROOT))
-        receive = expand("benches/receive.spice", ROOT)
+            handle.write(decks.spiceinit(os.environ.get("PDK_ROOT", "/opt/pdk"), ROOT))
+        receive = decks.expand("benches/receive.spice", ROOT, folder)
 
         if sweep is None:
             netlists = {"cp": cells, "nocp": without_cp(cells)}
@@ -231,9 +224,9 @@ def main(argv=None):
             netlists = {"cp": resized_cp(cells, sweep)}
         netlists["floor"] = netlists["cp"]
         runs = {label: start(folder, f"im3_{label}", header, text, receive, prf,
-                             NO_TONE if label == "floor" else prf)
+                             NO_TONE if label == "floor" else prf, tones)
                 for label, text in netlists.items()}
-        results = {label: finish(folder, f"im3_{label}", process, log, prf,
+        results = {label: finish(folder, f"im3_{label}", process, log, prf, tones[0],
                                  floor if label == "floor" else measure)
                    for label, (process, log) in runs.items()}
     except (MeasureError, OSError) as error:

@@ -12,15 +12,14 @@ ripple: supply ripple sidebands of the IF tone, 20 mV peak at 20 MHz
 
 * The RF gates' bias steps when the LO and RF start and settles through the
 * gate bias resistors, within 0.1 % by 60 ns, where the window opens.
-* 50 ns (one ripple period) for the DFT. benches/ripple.py runs this deck
-* again without ripple for the floor of the sideband bins.
+* 100 ns for the DFT, so that the bins at 70, 90, 110 and 130 MHz, which no
+* product reaches, give the floor beside the sidebands.
 .control
 save v(if_p) v(if_n)
-tran 5p 110n 60n 5p
+tran 5p 160n 60n 5p
 linearize
 set wr_vecnames
 set wr_singlescale
 wrdata ripple.txt v(if_p) v(if_n)
-
 .endc
 .end

@@ -82,22 +82,35 @@ def test_netlist_without_core_fails():
 
 
 # ----------------------------------------------------------------------------
-# Include expansion
+# Tones and deck
 # ----------------------------------------------------------------------------
-def test_includes_inlined_and_root_set(tmp_path):
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "inner.spice").write_text('a [x] [y] m\n.model m d_cosim sim_args=["$ROOT/b.vvp"]\n')
-    (tmp_path / "top.spice").write_text("* top\n.include spice/inner.spice\nR1 a b 1k\n")
-    text = im3.expand("top.spice", str(tmp_path))
-    assert ".include" not in text
-    assert f'"{tmp_path}/b.vvp"' in text
-    assert text.index("d_cosim") < text.index("R1 a b")
+def test_settled_tones_by_default(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TONES", raising=False)
+    assert im3.tone_setting() == (5.220e9, 100e-9, 50e-9)
+    monkeypatch.setenv("SIGNOFF_TONES", "")
+    assert im3.tone_setting() == (5.220e9, 100e-9, 50e-9)
 
 
-def test_missing_include_fails(tmp_path):
-    (tmp_path / "top.spice").write_text(".include spice/absent.spice\n")
+def test_specification_tones_on_request(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TONES", "spec")
+    assert im3.tone_setting() == (5.201e9, 100e-9, 1000e-9)
+
+
+def test_unknown_tones_fail(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TONES", "Spec")
     with pytest.raises(MeasureError):
-        im3.expand("top.spice", str(tmp_path))
+        im3.tone_setting()
+
+
+@pytest.mark.parametrize("tones, tran, frf2", [("settled", "tran 5p 1.5e-07 1e-07 5p", "5.22e+09"),
+                                               ("spec", "tran 5p 1.1e-06 1e-07 5p", "5.201e+09")])
+def test_deck_runs_its_tones(tones, tran, frf2):
+    text = im3.deck_text("im3_cp", "/run/header.spice", "/run/im3_cp_cells.spice", "* receive\n",
+                         -30, -30, im3.TONES[tones])
+    assert text.splitlines()[0].startswith("im3 im3_cp: tones at -30 and -30 dBm")
+    assert f"\n{tran}\n" in text
+    assert f".param frf2   = {frf2}\n" in text
+    assert "wrdata im3_cp.txt v(if_p) v(if_n)" in text
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
@@ -110,6 +123,39 @@ def test_missing_environment_fails(monkeypatch, capsys):
 # ----------------------------------------------------------------------------
 # Two-tone figure
 # ----------------------------------------------------------------------------
+SETTLED = im3.TONES["settled"][0]
+SPEC = im3.TONES["spec"][0]
+
+
+def two_tone(path, span, spacing, first, second, low, high):
+    time = np.arange(0, span + 2.5e-12, 50e-12) + 100e-9
+    signal = (first * np.sin(2 * np.pi * 100e6 * time) + second * np.sin(2 * np.pi * (100e6 + spacing) * time)
+              + low * np.sin(2 * np.pi * (100e6 - spacing) * time)
+              + high * np.sin(2 * np.pi * (100e6 + 2 * spacing) * time))
+    write_table(path, {"time": time, "v(if_p)": signal / 2, "v(if_n)": -signal / 2})
+
+
+@pytest.mark.parametrize("low, high", [(30e-6, 3e-6), (3e-6, 30e-6)])
+@pytest.mark.parametrize("first, second", [(0.03, 0.02), (0.02, 0.03)])
+def test_settled_measure_known_answer(tmp_path, low, high, first, second):
+    path = tmp_path / "im3.txt"
+    two_tone(path, 50e-9, 20e6, first, second, low, high)
+    values = im3.measure(str(path), -30, SETTLED)
+    im3_dbc = 20 * np.log10(30e-6 / 0.02)
+    assert values["im3_dbc"] == pytest.approx(im3_dbc, abs=0.05)
+    assert values["if_mv"] == pytest.approx(20, rel=1e-3)
+    assert values["iip3_dbm"] == pytest.approx(-30 - im3_dbc / 2, abs=0.05)
+    assert values["oip3_dbm"] == pytest.approx(-37 - im3_dbc / 2, abs=0.05)
+    assert values["cg_db"] == pytest.approx(3.01, abs=0.02)
+
+
+def test_settled_window_read_for_spec_tones_fails(tmp_path):
+    path = tmp_path / "im3.txt"
+    two_tone(path, 50e-9, 20e6, 0.03, 0.02, 30e-6, 3e-6)
+    with pytest.raises(MeasureError):
+        im3.measure(str(path), -30, SPEC)
+
+
 @pytest.mark.parametrize("low, high", [(30e-6, 3e-6), (3e-6, 30e-6)])
 def test_measure_known_answer(tmp_path, low, high):
     time = np.arange(0, 1000e-9 + 2.5e-12, 50e-12) + 20e-9
@@ -117,7 +163,7 @@ def test_measure_known_answer(tmp_path, low, high):
               + low * np.sin(2 * np.pi * 99e6 * time) + high * np.sin(2 * np.pi * 102e6 * time))
     path = tmp_path / "im3.txt"
     write_table(path, {"time": time, "v(if_p)": signal / 2, "v(if_n)": -signal / 2})
-    values = im3.measure(str(path), -30)
+    values = im3.measure(str(path), -30, SPEC)
     im3_dbc = 20 * np.log10(30e-6 / 0.02)
     assert values["im3_dbc"] == pytest.approx(im3_dbc, abs=0.05)
     assert values["if_mv"] == pytest.approx(20, rel=1e-3)
@@ -140,7 +186,18 @@ def single_tone(path, low, high):
 def test_floor_known_answer(tmp_path, low, high):
     path = tmp_path / "floor.txt"
     single_tone(path, low, high)
-    assert im3.floor(str(path), -30)["im3_dbc"] == pytest.approx(20 * np.log10(4e-6 / 0.02), abs=0.05)
+    assert im3.floor(str(path), -30, SPEC)["im3_dbc"] == pytest.approx(20 * np.log10(4e-6 / 0.02), abs=0.05)
+
+
+@pytest.mark.parametrize("low, high", [(4e-6, 1e-6), (1e-6, 4e-6)])
+def test_settled_floor_known_answer(tmp_path, low, high):
+    # one tone at 100 MHz, content in the IM3 bins at 80 and 140 MHz
+    path = tmp_path / "floor.txt"
+    time = np.arange(0, 50e-9 + 2.5e-12, 50e-12) + 100e-9
+    signal = (0.02 * np.sin(2 * np.pi * 100e6 * time)
+              + low * np.sin(2 * np.pi * 80e6 * time) + high * np.sin(2 * np.pi * 140e6 * time))
+    write_table(path, {"time": time, "v(if_p)": signal / 2, "v(if_n)": -signal / 2})
+    assert im3.floor(str(path), -30, SETTLED)["im3_dbc"] == pytest.approx(20 * np.log10(4e-6 / 0.02), abs=0.05)
 
 
 def test_floor_above_limit_fails(tmp_path):
@@ -148,16 +205,16 @@ def test_floor_above_limit_fails(tmp_path):
     path = tmp_path / "floor.txt"
     single_tone(path, 0.02 * 10 ** (-63 / 20), 1e-6)
     with pytest.raises(MeasureError):
-        im3.floor(str(path), -30)
+        im3.floor(str(path), -30, SPEC)
 
 
 def test_floor_limit_follows_level(tmp_path):
     # At -20 dBm per tone the product at the limit is -34 dBc, so -50 dBc passes.
     path = tmp_path / "floor.txt"
     single_tone(path, 0.02 * 10 ** (-50 / 20), 1e-6)
-    assert im3.floor(str(path), -20)["im3_dbc"] == pytest.approx(-50, abs=0.05)
+    assert im3.floor(str(path), -20, SPEC)["im3_dbc"] == pytest.approx(-50, abs=0.05)
     with pytest.raises(MeasureError):
-        im3.floor(str(path), -30)
+        im3.floor(str(path), -30, SPEC)
 
 
 def test_measure_ten_megahertz_spacing_fails(tmp_path):
@@ -166,7 +223,7 @@ def test_measure_ten_megahertz_spacing_fails(tmp_path):
     path = tmp_path / "im3.txt"
     write_table(path, {"time": time, "v(if_p)": signal / 2, "v(if_n)": -signal / 2})
     with pytest.raises(MeasureError):
-        im3.measure(str(path), -30)
+        im3.measure(str(path), -30, SPEC)
 
 
 def test_bad_level_setting_fails(monkeypatch, tmp_path, capsys):

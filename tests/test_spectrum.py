@@ -22,10 +22,8 @@ def sine(time, amplitude, frequency, phase=0.0):
     return amplitude * np.sin(2 * np.pi * frequency * time + phase)
 
 
-def run(tmp_path, bench, columns, capsys, floor_columns=None):
+def run(tmp_path, bench, columns, capsys):
     write_table(tmp_path / f"{bench}.txt", columns)
-    if floor_columns is not None:
-        write_table(tmp_path / f"{bench}_floor.txt", floor_columns)
     status = spectrum.main([bench, "--dir", str(tmp_path)])
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines())
@@ -127,55 +125,67 @@ def test_feedthrough_high_floor_fails(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 # Ripple and its floor
 # ----------------------------------------------------------------------------
-def ripple_columns(time, wanted, lower, upper):
-    return {"time": time,
-            "v(if_p)": 0.9 + sine(time, wanted, 100e6) + sine(time, lower, 80e6)
-            + sine(time, upper, 120e6),
-            "v(if_n)": 0.9 + 0 * time}
+def ripple_columns(time, wanted, lower, upper, floor=None):
+    """IF tone at 100 MHz, sidebands at 80 and 120 MHz, and content in floor bins (MHz: volts)."""
+    signal = sine(time, wanted, 100e6) + sine(time, lower, 80e6, 0.3) + sine(time, upper, 120e6, -1.1)
+    for megahertz, amplitude in (floor or {}).items():
+        signal = signal + sine(time, amplitude, megahertz * 1e6, 0.7)
+    return {"time": time, "v(if_p)": 0.9 + signal / 2, "v(if_n)": 0.9 - signal / 2}
 
 
-@pytest.mark.parametrize("lower, upper", [(1e-3, 0.25e-3), (0.25e-3, 1e-3)])
-def test_ripple_takes_larger_sideband(tmp_path, capsys, lower, upper):
-    time = grid(50e-9)
-    status, figures = run(tmp_path, "ripple", ripple_columns(time, 20e-3, lower, upper), capsys,
-                          ripple_columns(time, 20e-3, 2e-6, 1e-6))
+@pytest.mark.parametrize("lower, upper", [(1e-3, 0.5e-3), (0.5e-3, 1e-3)])
+def test_ripple_known_answer_in_both_orders(tmp_path, capsys, lower, upper):
+    status, figures = run(tmp_path, "ripple", ripple_columns(grid(100e-9), 20e-3, lower, upper), capsys)
     assert status == 0
     assert figures["sideband_dbc"] == pytest.approx(20 * math.log10(1 / 20), abs=0.01)
     assert figures["sideband_low_dbc"] == pytest.approx(20 * math.log10(lower / 20e-3), abs=0.01)
-    assert figures["sideband_floor_dbc"] == pytest.approx(20 * math.log10(2e-6 / 20e-3), abs=0.05)
+    assert figures["sideband_high_dbc"] == pytest.approx(20 * math.log10(upper / 20e-3), abs=0.01)
+    assert figures["sideband_floor_dbc"] < -150
 
 
-@pytest.mark.parametrize("lower, upper", [(30e-6, 5e-6), (5e-6, 30e-6)])
-def test_ripple_floor_from_quiet_run(tmp_path, capsys, lower, upper):
-    # The floor is read against the quiet run's own tone, here 10 mV.
-    time = grid(50e-9)
-    status, figures = run(tmp_path, "ripple", ripple_columns(time, 20e-3, 1e-3, 1e-3), capsys,
-                          ripple_columns(time, 10e-3, lower, upper))
+@pytest.mark.parametrize("megahertz", [70, 90, 110, 130])
+def test_ripple_floor_bin_reported(tmp_path, capsys, megahertz):
+    floor = {70: 2e-6, 90: 2e-6, 110: 2e-6, 130: 2e-6}
+    floor[megahertz] = 40e-6
+    status, figures = run(tmp_path, "ripple",
+                          ripple_columns(grid(100e-9), 20e-3, 1e-3, 1e-3, floor), capsys)
     assert status == 0
-    assert figures["sideband_floor_dbc"] == pytest.approx(20 * math.log10(30e-6 / 10e-3), abs=0.05)
+    assert figures["sideband_floor_dbc"] == pytest.approx(20 * math.log10(40e-6 / 20e-3), abs=0.01)
+    assert figures["sideband_dbc"] == pytest.approx(20 * math.log10(1 / 20), abs=0.01)
 
 
 def test_ripple_high_floor_fails(tmp_path, capsys):
-    # -39 dBc in the quiet run, 1 dB short of 10 dB under the -30 dBc limit
-    time = grid(50e-9)
-    level = 20e-3 * 10 ** (-39 / 20)
-    status, figures = run(tmp_path, "ripple", ripple_columns(time, 20e-3, 1e-3, 1e-3), capsys,
-                          ripple_columns(time, 20e-3, level, 0))
+    # -39 dBc at 110 MHz, 1 dB short of 10 dB under the -30 dBc limit
+    floor = {110: 20e-3 * 10 ** (-39 / 20)}
+    status, figures = run(tmp_path, "ripple",
+                          ripple_columns(grid(100e-9), 20e-3, 1e-3, 1e-3, floor), capsys)
     assert status == 1
     assert not figures
 
 
-def test_ripple_without_quiet_run_fails(tmp_path, capsys):
-    time = grid(50e-9)
-    status, _ = run(tmp_path, "ripple", ripple_columns(time, 20e-3, 1e-3, 1e-3), capsys)
-    assert status == 1
+def test_ripple_floor_just_held_passes(tmp_path, capsys):
+    floor = {90: 20e-3 * 10 ** (-41 / 20)}
+    status, figures = run(tmp_path, "ripple",
+                          ripple_columns(grid(100e-9), 20e-3, 1e-3, 1e-3, floor), capsys)
+    assert status == 0
+    assert figures["sideband_floor_dbc"] == pytest.approx(-41, abs=0.01)
 
 
-def test_ripple_short_window_fails(tmp_path, capsys):
-    time = grid(40e-9)
-    columns = {"time": time, "v(if_p)": sine(time, 1e-3, 100e6), "v(if_n)": 0 * time}
-    status, _ = run(tmp_path, "ripple", columns, capsys, columns)
+def test_ripple_fifty_nanosecond_window_fails(tmp_path, capsys):
+    status, figures = run(tmp_path, "ripple", ripple_columns(grid(50e-9), 20e-3, 1e-3, 1e-3), capsys)
     assert status == 1
+    assert not figures
+
+
+def test_ripple_missing_table_fails(tmp_path, capsys):
+    assert spectrum.main(["ripple", "--dir", str(tmp_path)]) == 1
+    assert "sideband_dbc" not in capsys.readouterr().out
+
+
+def test_ripple_garbled_table_fails(tmp_path, capsys):
+    (tmp_path / "ripple.txt").write_text(open(os.path.join(CASES, "spectrum_garbled.txt")).read())
+    assert spectrum.main(["ripple", "--dir", str(tmp_path)]) == 1
+    assert "sideband_dbc" not in capsys.readouterr().out
 
 
 # ----------------------------------------------------------------------------

@@ -275,3 +275,43 @@ def test_source_names_every_extracted_cell():
     record, _ = sweeps.record("corners", text, "im3_corners.txt")
     assert ("Source: ngspice on transistors, schematic of bias_gen, power_detector, strongarm, "
             "and gilbert_core and input_network from their extracted layouts.") in record
+
+
+# ----------------------------------------------------------------------------
+# Tones held at the specification's
+# ----------------------------------------------------------------------------
+def with_spec_tones(text):
+    """The log as signoff prints it when the command adds --at tones=spec."""
+    text = re.sub(r"(\$ signoff sim \S+ im3 --corner \S+)", r"\1 --at tones=spec", text)
+    return re.sub(r"^(im3 \S+(?: \w+=\S+?)?):", r"\1 tones=spec:", text, flags=re.MULTILINE)
+
+
+def test_levels_with_spec_tones_match_without():
+    text = with_spec_tones(level_log())
+    assert "--at tones=spec --at prf=" in text and "im3 tt prf=-30.0 tones=spec: " in text
+    assert fits_of(text)[1] == fits_of(level_log())[1]
+
+
+def test_corners_with_spec_tones():
+    text = with_spec_tones(case("im3_corners.log"))
+    assert "im3 ss_cold tones=spec: " in text
+    record, whole = sweeps.record("corners", text, "im3_corners.txt", "tt,ss_cold,ff_hot")
+    assert whole
+    assert "The lowest IIP3 with Cp is -4.60 dBm, at ss_cold." in record
+
+
+def test_cp_sweep_with_spec_tones():
+    record, whole = sweeps.record("cp", with_spec_tones(case("cp_sweep.log")), "cp_sweep.txt",
+                                  "0,0.15,0.5,1.0,1.5")
+    assert whole
+    assert "| 1     |  -57.60 |    -1.20 |    -8.90 |  1.60 |      12.10 |" in record
+
+
+def test_two_swept_parameters_fail():
+    with pytest.raises(SweepError):
+        sweeps.requested("signoff sim c.toml im3 --corner tt --at prf=-30,-20 --at cp_pf=0,1")
+
+
+def test_tones_swept_fails():
+    with pytest.raises(SweepError):
+        sweeps.requested("signoff sim c.toml im3 --corner tt --at tones=spec,settled")

@@ -203,6 +203,9 @@ def main(argv=None):
                         help="folder of a whole sign-off run of the macro")
     parser.add_argument("--selftest", default=None,
                         help="run folder of the self-test bench with RF on (default: in --run)")
+    parser.add_argument("--two-tone", default=os.path.join(ROOT, "build", "signoff", "records", "im3_corners",
+                                                           "im3", "spec", "im3", "tt", "im3_cp.txt"),
+                        help="two-tone table at the specification's tones (default: from make im3-corners)")
     parser.add_argument("--images", default=os.path.join(ROOT, "doc", "images"))
     args = parser.parse_args(argv)
     spec = os.path.join(args.run, "spec")
@@ -213,7 +216,7 @@ def main(argv=None):
         model_iip3 = by_corner(values, "iip3")
         record = open(os.path.join(ROOT, "doc", "records", "im3_corners.txt")).read()
         iip3_cp, iip3_nocp = transistor_iip3(record)
-        two_tone = spectrum.load(os.path.join(spec, "im3", "tt", "im3_cp.txt"), ["v(if_p)", "v(if_n)"])
+        two_tone = spectrum.load(args.two_tone, ["v(if_p)", "v(if_n)"])
         frequency, amplitude = if_spectrum(two_tone)
         waveform = spectrum.load(os.path.join(selftest, "selftest.txt"),
                                  ["v(xdut.gm_en)", "v(xdut.cmp_clk)", "v(pass)", "v(done)",

@@ -7,9 +7,9 @@
 The bench writes tables with a header (wr_vecnames, wr_singlescale) on a
 uniform time grid (linearize). Every tone is taken by a single-bin DFT over
 the whole table, which must span whole periods of every tone it asks for.
-A product read from a bin is printed with the floor of the same bins, and
-the measurement fails where that floor is not well below the product at the
-row's limit.
+A product read from a bin is printed with a floor, from the same bins of a
+run without the product or from empty bins beside it, and the measurement
+fails where that floor is not well below the product at the row's limit.
 """
 
 import argparse
@@ -167,17 +167,18 @@ def feedthrough(table):
 
 F_RIPPLE = 20e6
 
+# Every product of the LO, RF and ripple falls on a multiple of 20 MHz, so
+# the 10 MHz bins between them carry only the floor.
+RIPPLE_FLOOR_BINS = (70e6, 90e6, 110e6, 130e6)
 
-def ripple(table, quiet):
-    column = trimmed(table, [F_IF, F_RIPPLE])
+
+def ripple(table):
+    column = trimmed(table, [F_IF, F_RIPPLE, F_LO, F_RIPPLE / 2])
     time, signal = column["time"], if_signal(column)
     wanted = tone(time, signal, F_IF)
     lower = tone(time, signal, F_IF - F_RIPPLE)
     upper = tone(time, signal, F_IF + F_RIPPLE)
-
-    # floor: the same bins in the run without ripple
-    column = trimmed(quiet, [F_IF, F_RIPPLE])
-    floor = floor_dbc(column["time"], if_signal(column), F_IF, [F_IF - F_RIPPLE, F_IF + F_RIPPLE])
+    floor = floor_dbc(time, signal, F_IF, RIPPLE_FLOOR_BINS)
     return {"sideband_dbc": db(max(lower, upper) / wanted),
             "sideband_low_dbc": db(lower / wanted),
             "sideband_high_dbc": db(upper / wanted),
@@ -214,7 +215,7 @@ BENCHES = {
                     "v(vdda)", "v(vddd)", "i(vdda)", "i(vddd)",
                     "v(xdut.xanalog.src_p)", "v(xdut.xanalog.src_n)"]),
     "feedthrough": (["feedthrough.txt"], feedthrough, ["v(if_p)", "v(if_n)"]),
-    "ripple": (["ripple.txt", "ripple_floor.txt"], ripple, ["v(if_p)", "v(if_n)"]),
+    "ripple": (["ripple.txt"], ripple, ["v(if_p)", "v(if_n)"]),
     "gm_stage": (["gm_stage.txt"], two_tone(F_RF, F_TONE2), ["v(if_p)", "v(if_n)"]),
     "quad": (["quad.txt"], two_tone(F_RF - F_LO, F_TONE2 - F_LO), ["v(if_p)", "v(if_n)"]),
 }

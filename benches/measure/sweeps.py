@@ -12,6 +12,8 @@ import sys
 
 BENCH = "im3"
 TARGETS = {"levels": "im3-levels", "cp": "cp-sweep", "corners": "im3-corners"}
+# Settings that a sweep holds at one word, such as the tones of the two-tone
+HELD = ("tones",)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DRAWN = ("gilbert_core", "input_network")
 
@@ -56,6 +58,10 @@ def requested(command):
             corners = words[index + 1].split(",")
         elif word == "--at":
             name, _, text = words[index + 1].partition("=")
+            if name in HELD and re.fullmatch(r"\w+", text):
+                continue
+            if swept is not None:
+                raise SweepError(f"command sweeps both {swept} and {name}")
             try:
                 swept, values = name, [float(value) for value in text.split(",")]
             except ValueError:
@@ -68,12 +74,17 @@ def requested(command):
 def parse(printout):
     """Runs of the bench by corner and swept value: figures, or the reason for none."""
     runs = {}
-    pattern = re.compile(rf"{BENCH} (\S+?)(?: (\w+)=({NUMBER}))?: (.*)")
+    pattern = re.compile(rf"{BENCH} (\S+?)((?: \w+=[^\s:,]+)*): (.*)")
     for line in printout:
         match = pattern.fullmatch(line)
         if not match:
             continue
-        corner, name, value, payload = match.groups()
+        corner, settings, payload = match.groups()
+        swept = [setting.split("=") for setting in settings.split()
+                 if setting.split("=")[0] not in HELD]
+        if len(swept) > 1 or any(not re.fullmatch(NUMBER, value) for _, value in swept):
+            continue
+        name, value = swept[0] if swept else (None, None)
         key = (corner, name, None if value is None else float(value))
         if key in runs:
             raise SweepError(f"{corner} {name}={value} is printed twice")
