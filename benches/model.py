@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ============================================================================
-# model.py   model fit at one corner, and model against transistors
+# model.py   model fit from block runs at one corner, and model against macro
 # ============================================================================
-"""Fits the real-number model to transistor runs at one corner, runs it in
-Icarus and Verilator, and prints its IIP3 and its gain error."""
+"""Fits the real-number model to block runs at one corner, runs it in Icarus
+and Verilator, and prints its IIP3, its gain beside the macro's and the
+checks of its fit."""
 
 import argparse
 import math
@@ -14,51 +15,44 @@ import subprocess
 import sys
 import time as clock
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "measure"))
-sys.path.insert(0, HERE)
-import im3  # noqa: E402
+import core_netlist  # noqa: E402
+import decks  # noqa: E402
 import model_fit as fit  # noqa: E402
 import spectrum  # noqa: E402
 from spectrum import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 
-PARALLEL     = 3
+PARALLEL     = 4
 AGREEMENT_DB = 0.01
-IF_FLOOR     = 1e-6
 
-# Levels in dBm: single tones, the gain check and the fit's two-tone
-LOW, HIGH, CHECK = -40, -10, -30
-TWO_TONE_LEVELS  = (-28, -20)
-LEAKAGE_LEVEL    = -20
-F_NARROW = 5.201e9
+# Levels in dBm per tone: the small-signal runs, the model's gain check,
+# the macro's compression point and the block two-tones
+SMALL, CHECK, HIGH = -40, -30, -10
+TWO_TONE_LEVELS    = (-28, -20)
+LO_DBM             = 0
+
+F_LO     = spectrum.F_LO
+F_RF     = spectrum.F_RF
+F_IF     = spectrum.F_IF
 F_WIDE   = 5.220e9
-F_WIDE_IF = F_WIDE - spectrum.F_LO
+F_NARROW = 5.201e9
+# The quad's third tone lands at 440 MHz, near the IF pole, on no product
+F_POLE   = 5.540e9
 
-# Lead-in and window of each transistor run, in ns. The IF amplitude drifts
-# for about 100 ns after the sources start, and the drift lands in the bins
-# next to a tone, so every window that a product is read from starts at
-# 100 ns. Single-tone amplitudes are settled within 0.05 % from 60 ns.
-PRODUCT_LEAD_NS = 100
-PRODUCT_SPAN_NS = 50
-TONE_LEAD_NS    = 60
-TONE_SPAN_NS    = 20
+# Block windows in ns. The IF drifts for about 100 ns after the sources
+# start and the drift lands in the bins beside a tone, so a window that a
+# product is read from starts at 100 ns. Single tones are settled at 60 ns.
+# 50 ns puts every tone, product and floor bin on the 20 MHz grid.
+PRODUCT_WINDOW = (100, 150)
+TONE_WINDOW    = (60, 110)
 
-# The specification's IIP3 limit, against which each floor is held
+# The specification's IIP3 limit, where the model's floor is held
 IIP3_LIMIT_DBM = -3
-
-# A floor 18 dB under a product (the least at the three corners, ff_hot at
-# -28 dBm) moves its reading by at most 1.2 dB, so two readings 8 dB apart
-# move the slope by at most 0.3. A reading that sits on its floor rises
-# 1 dB per dB.
-SLOPE_TOLERANCE = 0.4
-
-# A memoryless cubic puts IM3 at 0 or 180 degrees. The settled two-tone
-# at ss_cold reads its products 55 degrees from 180 at both levels, so the
-# transistors have memory at the 20 MHz envelope, and a sign is taken
-# within 75 degrees of either.
-SIGN_MARGIN_DEG = 15
 
 # Seed of the worst LO feedthrough sample: sample 4 of
 # signoff sim signoff/downmixer.toml feedthrough --corner tt --samples 16
@@ -70,46 +64,55 @@ MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cor
 MODEL_SOURCES = ["model/model_tb.sv", "model/downmixer_model.sv", "rtl/sequencer.sv"]
 SIMULATORS    = ("icarus", "verilator")
 
-RECEIVE_TEMPLATE  = "benches/model_receive.sp"
+BLOCK_TEMPLATE    = "benches/model_core.sp"
 DETECTOR_TEMPLATE = "benches/model_detector.sp"
+CONVERSION_DECK   = "benches/conversion.sp"
+FEEDTHROUGH_DECK  = "benches/feedthrough.sp"
+
+BLOCK_VECTORS = ["v(if_p)", "v(if_n)", "v(rf_gp)", "v(rf_gn)", "i(vid_p)", "i(vid_n)", "v(vdda)"]
+CONVERSION_VECTORS = ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(emf_ref)", "v(coil_ohm)",
+                      "v(vdda)", "v(vddd)", "i(vdda)", "i(vddd)",
+                      "v(xdut.xanalog.src_p)", "v(xdut.xanalog.src_n)"]
 
 # Detector envelope steps, from model_detector.sp
 DETECTOR_STEP  = 200e-9
 DETECTOR_LEVEL = 50e-9
 DETECTOR_ENDS  = (200e-9, 400e-9, 600e-9, 800e-9)
 
-RECEIVE_VECTORS = ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(xdut.xanalog.rf_gp)",
-                   "v(xdut.xanalog.rf_gn)", "v(xdut.xanalog.src_p)", "v(xdut.xanalog.src_n)",
-                   "v(coil_ohm)", "v(emf_ref)", "v(lo_src_p)", "v(lo_src_n)", "v(vdda)", "v(vddd)"]
+
+# ----------------------------------------------------------------------------
+# Run settings
+# ----------------------------------------------------------------------------
+def block(prf=-300, prf2=-300, injected=(0.0, 0.0, 0.0), window=TONE_WINDOW):
+    """Settings of one run of the core on its neighbouring leaves."""
+    first, second, third = injected
+    return {"PRF": f"{prf:g}", "PRF2": f"{prf2:g}", "FRF2": f"{F_WIDE:.6g}",
+            "IINJ": f"{first:.6g}", "FINJ": f"{F_RF:.6g}",
+            "IINJ2": f"{second:.6g}", "FINJ2": f"{F_WIDE:.6g}",
+            "IINJ3": f"{third:.6g}", "FINJ3": f"{F_POLE:.6g}",
+            "START": f"{window[0]:g}n", "STOP": f"{window[1]:g}n"}
+
+
+def transconductor_runs():
+    """Transconductor runs: RF from the source, the quad switching, nothing injected."""
+    low, high = TWO_TONE_LEVELS
+    return {"gm_small": block(SMALL),
+            "gm_low":   block(low, low, window=PRODUCT_WINDOW),
+            "gm_high":  block(high, high, window=PRODUCT_WINDOW)}
+
+
+def quad_runs(currents):
+    """Quad runs: RF off, the transconductor's own tone currents injected at
+    its drains. The small run adds an equal tone at F_POLE for the IF pole."""
+    small, low, high = (currents[name] for name in ("gm_small", "gm_low", "gm_high"))
+    return {"quad_small": block(injected=(small, 0.0, small)),
+            "quad_low":   block(injected=(low, low, 0.0), window=PRODUCT_WINDOW),
+            "quad_high":  block(injected=(high, high, 0.0), window=PRODUCT_WINDOW)}
 
 
 # ----------------------------------------------------------------------------
-# Transistor runs
+# Decks
 # ----------------------------------------------------------------------------
-def receive(prf, lead_ns, span_ns, prf2=-300, frf2=F_WIDE):
-    return RECEIVE_TEMPLATE, {"PRF": f"{prf:g}", "PRF2": f"{prf2:g}", "FRF2": f"{frf2:.6g}",
-                              "START": f"{lead_ns:g}n", "STOP": f"{lead_ns + span_ns:g}n"}
-
-
-def two_tone_run(level):
-    return receive(level, PRODUCT_LEAD_NS, PRODUCT_SPAN_NS, prf2=level)
-
-
-# Longest first, so the pool ends together. leak_worst runs on the
-# mismatch models at the worst feedthrough sample's seed.
-TRANSISTOR_RUNS = {
-    "two_tone_low":  two_tone_run(TWO_TONE_LEVELS[0]),
-    "two_tone_high": two_tone_run(TWO_TONE_LEVELS[1]),
-    "check":         receive(CHECK, PRODUCT_LEAD_NS, PRODUCT_SPAN_NS),
-    "low":           receive(LOW, TONE_LEAD_NS, TONE_SPAN_NS),
-    "high":          receive(HIGH, TONE_LEAD_NS, TONE_SPAN_NS),
-    "rf_off":        receive(-300, TONE_LEAD_NS, TONE_SPAN_NS),
-    "leak_worst":    receive(LEAKAGE_LEVEL, TONE_LEAD_NS, TONE_SPAN_NS),
-    "detector":      (DETECTOR_TEMPLATE, {}),
-}
-MISMATCH_RUNS = ("leak_worst",)
-
-
 def mismatch_header(text, seed):
     """The corner's header on the kit's mismatch sections, drawing sample seed."""
     lines, switched = [], set()
@@ -132,24 +135,47 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
-def fill(template, settings, table):
-    text = open(os.path.join(ROOT, template)).read()
-    for key, value in dict(settings, TABLE=table).items():
+def fill(text, settings, source):
+    for key, value in settings.items():
         text = text.replace(f"@{key}@", value)
     left = re.findall(r"@[A-Z0-9_]+@", text)
     if left:
-        raise MeasureError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+        raise MeasureError(f"{source}: no value for {', '.join(sorted(set(left)))}")
     return text
 
 
-def write_deck(folder, name, template, settings, header, netlist):
-    """The filled template with the corner's header and cells after its title."""
+WRDATA = re.compile(r"^(\s*wrdata\s+)(\S+)", re.IGNORECASE | re.MULTILINE)
+PRF    = re.compile(r"^(\s*\.param\s+prf\s*=\s*)(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def retabled(text, table, source):
+    """The deck with its one wrdata writing to table."""
+    text, count = WRDATA.subn(lambda match: match.group(1) + table, text)
+    if count != 1:
+        raise MeasureError(f"{source}: {count} wrdata lines, not one")
+    return text
+
+
+def releveled(text, level, source):
+    """The deck with its RF power per tone set to level."""
+    text, count = PRF.subn(lambda match: match.group(1) + f"{level:g}", text)
+    if count != 1:
+        raise MeasureError(f"{source}: {count} lines set prf, not one")
+    return text
+
+
+def write_deck(folder, name, source, header, includes, settings=None, level=None):
+    """A project deck, expanded, retabled and filled, with the corner's
+    header and the cells after its title."""
+    text = decks.expand(source, ROOT, folder)
+    text = retabled(fill(text, dict(settings or {}, TABLE=f"{name}.txt"), source), f"{name}.txt", source)
+    if level is not None:
+        text = releveled(text, level, source)
+    title, body = text.split("\n", 1)
+    lines = [title, f".include {header}"] + [f".include {path}" for path in includes]
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(fill(template, settings, f"{name}.txt"))
-    title, body = im3.expand(deck, ROOT).split("\n", 1)
-    with open(deck, "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+        handle.write("\n".join(lines) + "\n" + body)
     return deck
 
 
@@ -176,20 +202,20 @@ def model_command(folder, simulator, parameters, table, stimulus):
 
 
 def model_stimuli(vdd, lo_amplitude):
-    rf = fit.emf(CHECK) / 2
-    common = {"vdd": f"{vdd:.6g}", "lo_amp": f"{lo_amplitude:.9g}", "lo_freq": f"{spectrum.F_LO:.9g}",
+    common = {"vdd": f"{vdd:.6g}", "lo_amp": f"{lo_amplitude:.9g}", "lo_freq": f"{F_LO:.9g}",
               "start_ns": "20"}
-    stimuli = {
-        "check":  dict(common, rf_amp=f"{rf:.9g}", rf_freq=f"{spectrum.F_RF:.9g}", stop_ns="60"),
-        "floor":  dict(common, rf_amp=f"{rf:.9g}", rf_freq=f"{spectrum.F_RF:.9g}", stop_ns="1020"),
-        "narrow": dict(common, rf_amp=f"{rf:.9g}", rf_freq=f"{spectrum.F_RF:.9g}",
-                       rf2_amp=f"{rf:.9g}", rf2_freq=f"{F_NARROW:.9g}", stop_ns="1020"),
+
+    def single(level, stop_ns):
+        return dict(common, rf_amp=f"{fit.emf(level) / 2:.9g}", rf_freq=f"{F_RF:.9g}",
+                    stop_ns=f"{stop_ns}")
+
+    rf = fit.emf(CHECK) / 2
+    return {
+        "check":  single(CHECK, 60),
+        "high":   single(HIGH, 60),
+        "floor":  single(CHECK, 1020),
+        "narrow": dict(single(CHECK, 1020), rf2_amp=f"{rf:.9g}", rf2_freq=f"{F_NARROW:.9g}"),
     }
-    for label, level in zip(("low", "high"), TWO_TONE_LEVELS):
-        tone = fit.emf(level) / 2
-        stimuli[f"wide_{label}"] = dict(common, rf_amp=f"{tone:.9g}", rf_freq=f"{spectrum.F_RF:.9g}",
-                                        rf2_amp=f"{tone:.9g}", rf2_freq=f"{F_WIDE:.9g}", stop_ns="70")
-    return stimuli
 
 
 def build_failed(status, log):
@@ -198,7 +224,7 @@ def build_failed(status, log):
 
 def model_failed(status, log):
     text = open(log, errors="replace").read() if os.path.isfile(log) else ""
-    return status != 0 or re.search(r"fatal|error", text, re.IGNORECASE)
+    return status != 0 or bool(re.search(r"fatal|error", text, re.IGNORECASE))
 
 
 # ----------------------------------------------------------------------------
@@ -235,11 +261,92 @@ def run_jobs(jobs, folder, parallel=PARALLEL):
 
 
 # ----------------------------------------------------------------------------
-# Transistor figures and fit
+# Block readings
 # ----------------------------------------------------------------------------
-def receive_table(folder, name, frequencies):
-    table = spectrum.load(os.path.join(folder, f"{name}.txt"), RECEIVE_VECTORS)
-    return spectrum.trimmed(table, frequencies)
+def block_table(folder, name, frequencies):
+    return spectrum.trimmed(spectrum.load(os.path.join(folder, f"{name}.txt"), BLOCK_VECTORS),
+                            frequencies)
+
+
+def gate(column):
+    return column["v(rf_gp)"] - column["v(rf_gn)"]
+
+
+def drain(column):
+    return column["i(vid_p)"] - column["i(vid_n)"]
+
+
+TWO_TONE_GRID = [F_IF, F_WIDE - F_LO, F_WIDE - F_RF, F_LO]
+
+
+def tone_currents(folder):
+    """Differential drain current per tone of each transconductor run."""
+    small = block_table(folder, "gm_small", [F_RF, F_LO])
+    currents = {"gm_small": spectrum.tone(small["time"], drain(small), F_RF)}
+    for name in ("gm_low", "gm_high"):
+        column = block_table(folder, name, TWO_TONE_GRID)
+        currents[name] = float(sum(spectrum.tone(column["time"], drain(column), frequency)
+                                   for frequency in (F_RF, F_WIDE)) / 2)
+    return currents
+
+
+def transconductor_fit(folder):
+    """hin and a1 from the small run, a3 and the checks from the two-tones."""
+    small = block_table(folder, "gm_small", [F_RF, F_LO])
+    gate_small = spectrum.tone(small["time"], gate(small), F_RF)
+    hin = gate_small / (fit.emf(SMALL) / 2)
+    a1 = fit.positive("a1", spectrum.tone(small["time"], drain(small), F_RF) / gate_small)
+    readings = []
+    for name in ("gm_low", "gm_high"):
+        column = block_table(folder, name, TWO_TONE_GRID)
+        readings.append(fit.block_reading(column["time"], gate(column), drain(column),
+                                          (F_RF, F_WIDE), (F_RF, F_WIDE)))
+    cubic = fit.block_cubic(*readings)
+    return {"hin": fit.positive("hin", hin), "a1": a1, "a3": cubic["ratio"] * a1}, cubic, readings
+
+
+def quad_fit(folder):
+    """eta, r_if, f_if and drop from the small run, b3 and the checks from the two-tones."""
+    small = block_table(folder, "quad_small", [F_IF, F_POLE - F_LO, F_LO])
+    time, current, output = small["time"], drain(small), spectrum.if_signal(small)
+    gains = [spectrum.tone(time, output, rf - F_LO) / spectrum.tone(time, current, rf)
+             for rf in (F_RF, F_POLE)]
+    f_if = fit.if_pole(F_IF, F_POLE - F_LO, gains[1] / gains[0])
+    drop = float(np.mean(small["v(vdda)"] - (small["v(if_p)"] + small["v(if_n)"]) / 2))
+    per_side = float(np.mean(small["i(vid_p)"] + small["i(vid_n)"]) / 2)
+    r_if = fit.if_resistance(drop, per_side)
+    # v_if = (eta r_if / 2) (2 / pi) i at the IF, through the pole
+    eta = gains[0] / fit.pole_gain(F_IF, f_if) * math.pi / r_if
+
+    readings = []
+    for name in ("quad_low", "quad_high"):
+        column = block_table(folder, name, TWO_TONE_GRID)
+        readings.append(fit.block_reading(column["time"], drain(column), spectrum.if_signal(column),
+                                          (F_RF, F_WIDE), (F_IF, F_WIDE - F_LO),
+                                          weight=lambda frequency: fit.pole_gain(frequency, f_if)))
+    cubic = fit.block_cubic(*readings)
+    parameters = {"eta": fit.positive("eta", eta), "b3": cubic["ratio"], "r_if": r_if, "f_if": f_if,
+                  "drop_if": fit.positive("IF drop", drop)}
+    return parameters, cubic, readings, per_side
+
+
+def leakage_fit(folder):
+    """The mismatch-free leakage and the worst sample's part beside it."""
+    columns = {}
+    for name in ("leak_free", "leak_worst"):
+        table = spectrum.load(os.path.join(folder, f"{name}.txt"), ["v(if_p)", "v(if_n)"])
+        columns[name] = spectrum.trimmed(table, [F_IF, F_LO])
+    free = fit.leakage_phasor(columns["leak_free"])
+    worst = fit.leakage_phasor(columns["leak_worst"])
+    mismatch, mismatch_phase = fit.mismatch_leakage(worst, free)
+    carriers = {name: spectrum.tone(column["time"], spectrum.if_signal(column), F_IF)
+                for name, column in columns.items()}
+    parameters = {"leak": abs(free), "leak_phase": math.atan2(free.imag, free.real),
+                  "leak_mismatch": mismatch, "leak_mismatch_phase": mismatch_phase,
+                  "lo_peak": fit.emf(LO_DBM) / 2}
+    info = {"leak_free_dbc": spectrum.db(abs(free) / carriers["leak_free"]),
+            "leak_worst_dbc": spectrum.db(abs(worst) / carriers["leak_worst"])}
+    return parameters, info
 
 
 def detector_fit(folder):
@@ -252,132 +359,50 @@ def detector_fit(folder):
     outputs = [fit.window_mean(time, output, end - DETECTOR_LEVEL, end) for end in DETECTOR_ENDS]
     k_det, offset, residual = fit.detector_law(squares, outputs)
     tau = fit.settling(time, output, DETECTOR_STEP, outputs[0], outputs[1])
-    return {"k_det": k_det, "det_offset": offset, "tau_det": tau}, residual, outputs
+    return {"k_det": k_det, "det_offset": offset, "tau_det": tau}, residual
 
 
+def macro_gain(folder, name):
+    """Whole-macro conversion gain from a conversion deck's table."""
+    table = spectrum.load(os.path.join(folder, f"{name}.txt"), [name.lower() for name in CONVERSION_VECTORS])
+    return spectrum.conversion(table)["cg_db"]
+
+
+# ----------------------------------------------------------------------------
+# Checks of the fit
+# ----------------------------------------------------------------------------
 def level_name(level):
     return f"m{-level:g}" if level < 0 else f"p{level:g}"
 
 
-def two_tone_readings(folder, floor_reference):
-    """IM3, its floor and the products' phases at each level of the settled two-tone."""
-    readings = []
-    for name, level in zip(("two_tone_low", "two_tone_high"), TWO_TONE_LEVELS):
-        table = receive_table(folder, name, [spectrum.F_IF, F_WIDE_IF, F_WIDE_IF - spectrum.F_IF,
-                                             spectrum.F_LO])
-        signal = spectrum.if_signal(table)
-        im3, _ = fit.two_tone(table["time"], signal, spectrum.F_IF, F_WIDE_IF, level)
-        spacing = F_WIDE_IF - spectrum.F_IF
-        side = fit.floor_dbc(table["time"], signal, spectrum.F_IF,
-                             [spectrum.F_IF - 2 * spacing, F_WIDE_IF + 2 * spacing])
-        readings.append({"level": level, "im3": im3, "side": side,
-                         "floor": fit.floor_at(level, floor_reference, CHECK),
-                         "rotations": fit.im3_rotations(table["time"], signal, spectrum.F_IF, F_WIDE_IF)})
-    return readings
+def fit_checks(blocks):
+    """The figures that show a block outside the fit's assumptions.
 
-
-def transistor_fit(folder, netlist_text, cap_scale=1.0):
-    single = [spectrum.F_IF, spectrum.F_RF, spectrum.F_LO]
-    low = receive_table(folder, "low", single)
-    high = receive_table(folder, "high", single)
-    check = receive_table(folder, "check", single + [F_WIDE_IF - spectrum.F_IF])
-    off = receive_table(folder, "rf_off", [spectrum.F_LO])
-    worst = receive_table(folder, "leak_worst", single)
-
-    hin = fit.gate_gain(low)
-    current = fit.core_current(off)
-    drop = fit.if_drop(off)
-    r_if = fit.if_resistance(drop, current)
-    shunt = cap_scale * fit.if_shunt_capacitance(netlist_text)
-    f_if = fit.if_pole(r_if, shunt)
-
-    gates = [hin * fit.source_amplitude(table) for table in (low, high)]
-    amplitudes = [fit.if_amplitude(table) for table in (low, high)]
-    if min(amplitudes) < IF_FLOOR:
-        raise MeasureError(f"IF of {1e6 * min(amplitudes):.3g} uV is no converted tone")
-    currents = [fit.if_current(amplitude, r_if, f_if) for amplitude in amplitudes]
-
-    # settled two-tone
-    spacing = F_WIDE_IF - spectrum.F_IF
-    floor_check = fit.floor_dbc(check["time"], spectrum.if_signal(check), spectrum.F_IF,
-                                [spectrum.F_IF - spacing, F_WIDE_IF, F_WIDE_IF + spacing])
-    readings = two_tone_readings(folder, floor_check)
-    for reading in readings:
-        print(f"model: two-tone at {reading['level']:g} dBm, IM3 {reading['im3']:.2f} dBc over a floor of "
-              f"{reading['floor']:.2f} dBc, products at {reading['rotations'][0]:.0f} and "
-              f"{reading['rotations'][1]:.0f} degrees", file=sys.stderr)
-    iip3_fit, slope = fit.settled_iip3([reading["level"] for reading in readings],
-                                       [reading["im3"] for reading in readings],
-                                       [reading["floor"] for reading in readings],
-                                       IIP3_LIMIT_DBM, SLOPE_TOLERANCE)
-    sign = fit.cubic_sign([rotation for reading in readings for rotation in reading["rotations"]],
-                          SIGN_MARGIN_DEG)
-    compressive = currents[1] / gates[1] < currents[0] / gates[0]
-    if compressive != (sign < 0):
-        raise MeasureError(f"the two-tone gives an {'expanding' if sign > 0 else 'compressing'} cubic "
-                           f"while a single tone {'compresses' if compressive else 'expands'}")
-
-    # cubic at the check level
-    im3_check = 2 * (CHECK - iip3_fit)
-    a1, a3 = fit.cubic_from_two_tone(gates[0], currents[0], hin * fit.emf(CHECK) / 2, im3_check,
-                                     compressive)
-    a1_compression, a3_compression = fit.polynomial(gates, currents)
-
-    # leakage, mismatch-free and worst sample
-    free, lo_peak = fit.leakage_phasor(off)
-    worst_leak, _ = fit.leakage_phasor(worst)
-    mismatch, mismatch_phase = fit.mismatch_leakage(worst_leak, free)
-    carrier = fit.if_amplitude(worst)
-    if carrier < IF_FLOOR:
-        raise MeasureError("the worst-sample run has no converted tone")
-    detector, residual, outputs = detector_fit(folder)
-
-    parameters = {"hin": hin, "a1": a1, "a2": 0.0, "a3": a3, "r_if": r_if, "f_if": f_if,
-                  "drop_if": drop, "f_lo": spectrum.F_LO, "leak": abs(free),
-                  "leak_phase": math.atan2(free.imag, free.real), "leak_mismatch": mismatch,
-                  "leak_mismatch_phase": mismatch_phase, "lo_peak": lo_peak, "cmp_offset": 0.0,
-                  **detector}
-
-    # The cubic that gives the transistors' IM3 at -30 dBm per tone would
-    # compress a single tone 10 dB higher by 100 times that IM3 ratio.
-    cubic_share = 100 * 10 ** (im3_check / 20)
-    if cubic_share >= 1:
-        raise MeasureError(f"IM3 of {im3_check:.1f} dBc at {CHECK} dBm per tone is beyond a cubic")
-    info = {
-        "cg_tran_db": fit.conversion_gain(check),
-        "cg_tran_m40_db": fit.conversion_gain(low),
-        "cg_tran_m10_db": fit.conversion_gain(high),
-        "compression_tran_db": fit.conversion_gain(high) - fit.conversion_gain(low),
-        "compression_model_db": 20 * math.log10(
-            (1 + 3 / 16 * a3 / a1 * gates[1] ** 2) / (1 + 3 / 16 * a3 / a1 * gates[0] ** 2)),
-        "a3_compression_ms_per_v2": 1e3 * a3_compression,
-        "iip3_compression_dbm": CHECK - fit.cubic_im3(a1_compression, a3_compression,
-                                                      hin * fit.emf(CHECK) / 2) / 2,
-        "compression_im3_db": 20 * math.log10(1 - cubic_share),
-        "im3_floor_m30_dbc": floor_check,
+    slope_error is the largest distance of a block's IM3 slope from 3 dB per
+    dB, sign_conflicts the products and gain moves that vote against each
+    block's cubic sign, floor_margin_db the least distance of a product over
+    its floor.
+    """
+    return {
+        "fit_slope_error": max(abs(cubic["slope"] - 3) for cubic, _ in blocks.values()),
+        "fit_sign_conflicts": sum(cubic["conflicts"] for cubic, _ in blocks.values()),
+        "fit_floor_margin_db": min(cubic["floor_margin_db"] for cubic, _ in blocks.values()),
     }
-    for reading in readings:
-        name = level_name(reading["level"])
-        info[f"im3_tran_{name}_dbc"] = reading["im3"]
-        info[f"im3_floor_{name}_dbc"] = reading["floor"]
-        info[f"im3_floor_at_limit_{name}_dbc"] = 2 * (reading["level"] - IIP3_LIMIT_DBM) - 10
-        info[f"im3_side_{name}_dbc"] = reading["side"]
-        info[f"iip3_tran_{name}_dbm"] = reading["level"] - reading["im3"] / 2
-        info[f"im3_phase_{name}_lower_deg"] = reading["rotations"][0]
-        info[f"im3_phase_{name}_upper_deg"] = reading["rotations"][1]
-    info.update({
-        "im3_slope": slope,
-        "iip3_wide_tran_dbm": iip3_fit,
-        "leak_free_dbc": spectrum.db(abs(free) / carrier),
-        "leak_worst_dbc": spectrum.db(abs(worst_leak) / carrier),
-        "leak_worst_uv": 1e6 * abs(worst_leak),
-        "core_ma": 1e3 * current,
-        "rl_ohm": drop / current,
-        "c_if_shunt_ff": 1e15 * shunt,
-        "det_fit_rms_mv": 1e3 * residual,
-        **{f"det_{level}mv_mv": 1e3 * value for level, value in zip((0, 10, 20, 30), outputs)},
-    })
-    return parameters, info
+
+
+def block_figures(blocks):
+    figures = {}
+    for label, (cubic, readings) in blocks.items():
+        figures[f"{label}_slope"] = cubic["slope"]
+        figures[f"{label}_phase_deg"] = cubic["phase_deg"]
+        figures[f"{label}_conflicts"] = cubic["conflicts"]
+        for level, reading in zip(TWO_TONE_LEVELS, readings):
+            name = level_name(level)
+            figures[f"{label}_im3_{name}_dbc"] = reading["im3_dbc"]
+            figures[f"{label}_floor_{name}_dbc"] = reading["floor_dbc"]
+            figures[f"{label}_phase_{name}_lower_deg"] = reading["rotations"][0]
+            figures[f"{label}_phase_{name}_upper_deg"] = reading["rotations"][1]
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -388,27 +413,20 @@ def model_figures(folder, simulator):
         table = spectrum.load(os.path.join(folder, f"model_{simulator}_{name}.txt"), ["if_diff"])
         return spectrum.trimmed(table, frequencies)
 
-    narrow_if = F_NARROW - spectrum.F_LO
-    narrow_spacing = narrow_if - spectrum.F_IF
-    check = column("check", [spectrum.F_IF, spectrum.F_RF, spectrum.F_LO])
-    floor = column("floor", [spectrum.F_IF, narrow_spacing, spectrum.F_LO])
-    narrow = column("narrow", [spectrum.F_IF, narrow_if, narrow_spacing])
-    if_tone = spectrum.tone(check["time"], check["if_diff"], spectrum.F_IF)
-    im3_narrow, iip3_narrow = fit.two_tone(narrow["time"], narrow["if_diff"], spectrum.F_IF, narrow_if,
-                                           CHECK)
-    floor_dbc = fit.floor_dbc(floor["time"], floor["if_diff"], spectrum.F_IF,
-                              [spectrum.F_IF - narrow_spacing, narrow_if, narrow_if + narrow_spacing])
-    at_limit = 2 * (CHECK - IIP3_LIMIT_DBM)
-    if floor_dbc > at_limit - 10:
-        raise MeasureError(f"{simulator}: model floor of {floor_dbc:.1f} dBc is not 10 dB under the "
-                           f"{at_limit:.1f} dBc of an IIP3 at {IIP3_LIMIT_DBM} dBm")
-    figures = {"cg_db": spectrum.db(if_tone / (fit.emf(CHECK) / 2)),
-               "im3_dbc": im3_narrow, "iip3_dbm": iip3_narrow, "im3_floor_dbc": floor_dbc}
-    for label, level in zip(("low", "high"), TWO_TONE_LEVELS):
-        wide = column(f"wide_{label}", [spectrum.F_IF, F_WIDE_IF, F_WIDE_IF - spectrum.F_IF])
-        figures[f"im3_wide_{level_name(level)}_dbc"] = fit.two_tone(
-            wide["time"], wide["if_diff"], spectrum.F_IF, F_WIDE_IF, level)[0]
-    return figures
+    narrow_if = F_NARROW - F_LO
+    spacing = narrow_if - F_IF
+    check = column("check", [F_IF, F_RF, F_LO])
+    high = column("high", [F_IF, F_RF, F_LO])
+    floor = column("floor", [F_IF, spacing, F_LO])
+    narrow = column("narrow", [F_IF, narrow_if, spacing])
+    cg = spectrum.db(spectrum.tone(check["time"], check["if_diff"], F_IF) / (fit.emf(CHECK) / 2))
+    cg_high = spectrum.db(spectrum.tone(high["time"], high["if_diff"], F_IF) / (fit.emf(HIGH) / 2))
+    im3 = spectrum.intermodulation(narrow["time"], narrow["if_diff"], F_IF, narrow_if)
+    floor_dbc = spectrum.floor_dbc(floor["time"], floor["if_diff"], F_IF,
+                                   [F_IF - spacing, narrow_if, narrow_if + spacing])
+    return {"cg_db": cg, "compression_db": cg_high - cg, "im3_dbc": im3, "iip3_dbm": CHECK - im3 / 2,
+            "floor_dbc": floor_dbc,
+            "floor_margin_db": spectrum.im3_at_limit(CHECK) - floor_dbc}
 
 
 def disagreement(results):
@@ -433,33 +451,58 @@ def environment():
             os.path.abspath(os.environ["SIGNOFF_NETLIST"]), vdd)
 
 
+def spice_job(name, deck):
+    return (name, ["ngspice", "-b", deck], decks.ngspice_failed)
+
+
 def bench():
     folder, header, netlist, vdd = environment()
-    netlist_text = open(netlist).read()
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(im3.spiceinit(os.environ.get("PDK_ROOT", "/opt/pdk"), ROOT))
-
+        handle.write(decks.spiceinit(os.environ.get("PDK_ROOT", "/opt/pdk"), ROOT))
     mismatch = os.path.join(folder, "header_mismatch.spice")
     with open(mismatch, "w") as handle:
         handle.write(mismatch_header(open(header).read(), WORST_FEEDTHROUGH_SEED))
+    probed = os.path.join(folder, "core_probed.spice")
+    try:
+        text = core_netlist.probed_core(open(netlist).read())
+    except core_netlist.NetlistError as error:
+        raise MeasureError(str(error))
+    with open(probed, "w") as handle:
+        handle.write(text)
+    cells = [netlist, probed]
 
-    # transistor runs, with the model builds behind them
-    jobs = []
-    for name, (template, settings) in TRANSISTOR_RUNS.items():
-        models = mismatch if name in MISMATCH_RUNS else header
-        deck = write_deck(folder, name, template, settings, models, netlist)
-        jobs.append((name, ["ngspice", "-b", deck], im3.ngspice_failed))
-    for simulator, command in model_builds(folder).items():
-        jobs.append((f"build_{simulator}", command, build_failed))
+    # Block, macro and detector runs, longest first, with the model builds
+    # behind them. The quad runs follow, at the currents that the
+    # transconductor gave.
+    jobs = [spice_job(name, write_deck(folder, name, BLOCK_TEMPLATE, header, cells, settings))
+            for name, settings in transconductor_runs().items()]
+    jobs += [spice_job("macro_check", write_deck(folder, "macro_check", CONVERSION_DECK, header, [netlist])),
+             spice_job("macro_high", write_deck(folder, "macro_high", CONVERSION_DECK, header, [netlist],
+                                                level=HIGH)),
+             spice_job("leak_free", write_deck(folder, "leak_free", FEEDTHROUGH_DECK, header, [netlist])),
+             spice_job("leak_worst", write_deck(folder, "leak_worst", FEEDTHROUGH_DECK, mismatch,
+                                                [netlist])),
+             spice_job("detector", write_deck(folder, "detector", DETECTOR_TEMPLATE, header, [netlist]))]
+    jobs += [(f"build_{simulator}", command, build_failed)
+             for simulator, command in model_builds(folder).items()]
     run_jobs(jobs, folder)
+    currents = tone_currents(folder)
+    run_jobs([spice_job(name, write_deck(folder, name, BLOCK_TEMPLATE, header, cells, settings))
+              for name, settings in quad_runs(currents).items()], folder)
 
     # fit
-    parameters, info = transistor_fit(folder, netlist_text, fit.cap_corner(open(header).read()))
+    gm_parameters, gm_cubic, gm_readings = transconductor_fit(folder)
+    quad_parameters, quad_cubic, quad_readings, per_side = quad_fit(folder)
+    leak_parameters, leak_info = leakage_fit(folder)
+    detector, residual = detector_fit(folder)
+    parameters = dict(gm_parameters, **quad_parameters, **leak_parameters, **detector,
+                      f_lo=F_LO, cmp_offset=0.0)
     parameter_file = os.path.join(folder, "model_params.txt")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     fit.write_parameters(parameter_file, parameters,
                          header=[f"downmixer_model parameters, corner {corner}, vdda {vdd:g} V",
-                                 "fitted by benches/model.py on the netlist that signoff gave"])
+                                 "written by benches/model.py from block runs on the netlist that "
+                                 "signoff gave"])
 
     # model runs
     jobs = []
@@ -470,6 +513,14 @@ def bench():
             jobs.append((f"model_{simulator}_{name}", command, model_failed))
     run_jobs(jobs, folder)
     results = {simulator: model_figures(folder, simulator) for simulator in SIMULATORS}
+
+    blocks = {"gm": (gm_cubic, gm_readings), "quad": (quad_cubic, quad_readings)}
+    macro = {"cg_tran_db": macro_gain(folder, "macro_check")}
+    macro["compression_tran_db"] = macro_gain(folder, "macro_high") - macro["cg_tran_db"]
+    info = dict(macro, **leak_info, **fit_checks(blocks), **block_figures(blocks),
+                gm_k1_ms=1e3 * gm_cubic["k1"], quad_k1_ohm=quad_cubic["k1"], core_ma=1e3 * per_side,
+                det_fit_rms_mv=1e3 * residual,
+                **{f"tone_{name}_ma": 1e3 * value for name, value in currents.items()})
     return parameters, info, results
 
 
@@ -481,16 +532,21 @@ def report(parameters, info, results):
         "cg_error_db": errors[worst],
         "cg_tran_db": info["cg_tran_db"],
         "cg_model_db": results[worst]["cg_db"],
+        "compression_tran_db": info["compression_tran_db"],
+        "compression_model_db": results[worst]["compression_db"],
+        "floor_margin_db": min(values["floor_margin_db"] for values in results.values()),
     }
     for simulator, values in results.items():
         for name, value in values.items():
             stem, unit = name.rsplit("_", 1)
             figures[f"{stem}_{simulator}_{unit}"] = value
-    figures.update({name: value for name, value in info.items() if name != "cg_tran_db"})
+    figures.update({name: value for name, value in info.items() if name not in figures})
     figures.update({
         "hin": parameters["hin"],
         "a1_ms": 1e3 * parameters["a1"],
         "a3_ms_per_v2": 1e3 * parameters["a3"],
+        "eta": parameters["eta"],
+        "b3_per_a2": parameters["b3"],
         "r_if_ohm": parameters["r_if"],
         "f_if_mhz": 1e-6 * parameters["f_if"],
         "drop_if_mv": 1e3 * parameters["drop_if"],

@@ -36,10 +36,11 @@ module downmixer_model #(
     // ------------------------------------------------------------------------
     // Every value comes from the file named by +model_params, which the
     // fitting bench writes at each corner. The model holds none of its own.
-    real hin;          // RF source (half EMF) to gate-source, V/V
-    real a1;           // transconductor, S
-    real a2;           // transconductor, S/V
-    real a3;           // transconductor, S/V^2
+    real hin;          // RF input to differential gate voltage, V/V
+    real a1;           // transconductor, differential, S
+    real a3;           // transconductor, differential, S/V^2
+    real eta;          // quad commutation efficiency
+    real b3;           // quad cubic, referred to its input current, 1/A^2
     real r_if;         // differential IF resistance, ohm
     real f_if;         // IF pole, Hz
     real drop_if;      // vdda minus IF common mode with the bias on, V
@@ -54,28 +55,29 @@ module downmixer_model #(
     real tau_det;               // detector settling, s
     real cmp_offset;            // comparator input offset, V
 
-    localparam int PARAMETERS = 17;
+    localparam int PARAMETERS = 18;
 
     // Icarus mishandles a case statement on strings, so the names are compared
     // one by one.
     function automatic int parameter_index(input string name);
-        if (name == "hin")                  return 0;
-        if (name == "a1")                   return 1;
-        if (name == "a2")                   return 2;
-        if (name == "a3")                   return 3;
-        if (name == "r_if")                 return 4;
-        if (name == "f_if")                 return 5;
-        if (name == "drop_if")              return 6;
-        if (name == "f_lo")                 return 7;
-        if (name == "leak")                 return 8;
-        if (name == "leak_phase")           return 9;
-        if (name == "lo_peak")              return 10;
-        if (name == "k_det")                return 11;
-        if (name == "det_offset")           return 12;
-        if (name == "tau_det")              return 13;
-        if (name == "cmp_offset")           return 14;
-        if (name == "leak_mismatch")        return 15;
-        if (name == "leak_mismatch_phase")  return 16;
+        if (name == "hin")                   return 0;
+        if (name == "a1")                    return 1;
+        if (name == "a3")                    return 2;
+        if (name == "eta")                   return 3;
+        if (name == "b3")                    return 4;
+        if (name == "r_if")                  return 5;
+        if (name == "f_if")                  return 6;
+        if (name == "drop_if")               return 7;
+        if (name == "f_lo")                  return 8;
+        if (name == "leak")                  return 9;
+        if (name == "leak_phase")            return 10;
+        if (name == "leak_mismatch")         return 11;
+        if (name == "leak_mismatch_phase")   return 12;
+        if (name == "lo_peak")               return 13;
+        if (name == "k_det")                 return 14;
+        if (name == "det_offset")            return 15;
+        if (name == "tau_det")               return 16;
+        if (name == "cmp_offset")            return 17;
         return -1;
     endfunction
 
@@ -83,21 +85,22 @@ module downmixer_model #(
         case (index)
             0:       hin                 = value;
             1:       a1                  = value;
-            2:       a2                  = value;
-            3:       a3                  = value;
-            4:       r_if                = value;
-            5:       f_if                = value;
-            6:       drop_if             = value;
-            7:       f_lo                = value;
-            8:       leak                = value;
-            9:       leak_phase          = value;
-            10:      lo_peak             = value;
-            11:      k_det               = value;
-            12:      det_offset          = value;
-            13:      tau_det             = value;
-            14:      cmp_offset          = value;
-            15:      leak_mismatch       = value;
-            default: leak_mismatch_phase = value;
+            2:       a3                  = value;
+            3:       eta                 = value;
+            4:       b3                  = value;
+            5:       r_if                = value;
+            6:       f_if                = value;
+            7:       drop_if             = value;
+            8:       f_lo                = value;
+            9:       leak                = value;
+            10:      leak_phase          = value;
+            11:      leak_mismatch       = value;
+            12:      leak_mismatch_phase = value;
+            13:      lo_peak             = value;
+            14:      k_det               = value;
+            15:      det_offset          = value;
+            16:      tau_det             = value;
+            default: cmp_offset          = value;
         endcase
     endtask
 
@@ -142,8 +145,9 @@ module downmixer_model #(
 
         if (count != PARAMETERS)
             $fatal(1, "downmixer_model: %s: %0d of %0d parameters", path, count, PARAMETERS);
-        if (r_if <= 0.0 || f_if <= 0.0 || f_lo <= 0.0 || tau_det <= 0.0 || lo_peak <= 0.0)
-            $fatal(1, "downmixer_model: %s: r_if, f_if, f_lo, tau_det and lo_peak must be positive", path);
+        if (eta <= 0.0 || r_if <= 0.0 || f_if <= 0.0 || f_lo <= 0.0 || tau_det <= 0.0 || lo_peak <= 0.0)
+            $fatal(1, "downmixer_model: %s: eta, r_if, f_if, f_lo, tau_det and lo_peak must be positive",
+                   path);
         loaded = 1'b1;
     end
 
@@ -159,10 +163,12 @@ module downmixer_model #(
     // ------------------------------------------------------------------------
     // Signal path
     // ------------------------------------------------------------------------
-    // x = hin v_rf, i = a1 u + a2 u^2 + a3 u^3 on each half of the pair with
-    // u = +-x/2, the quad multiplies by the sign of the LO, and one pole at
-    // f_if forms v_if. Each load carries one side's current, so the
-    // differential IF is r_if times half the differential current.
+    // x = hin v_rf is the differential gate voltage, the transconductor
+    // gives the differential current i = a1 x + a3 x^3, and the quad adds
+    // its own cubic, iq = i + b3 i^3, and multiplies by the sign of the LO
+    // with the efficiency eta. Each load carries one side's current, so the
+    // differential IF is r_if times half the commutated current, through
+    // one pole at f_if.
     //
     // The sign is averaged over each step, with the zero crossing placed by
     // linear interpolation, and scaled back by the average's loss at f_lo.
@@ -184,8 +190,12 @@ module downmixer_model #(
     real lo_sign, crossing, square, detector, alpha_if, alpha_det, step_s, half_turn;
     real leak_real, leak_imag;
 
-    function automatic real half_current(input real gate);
-        return a1 * gate + a2 * gate * gate + a3 * gate * gate * gate;
+    function automatic real transconductor(input real gate);
+        return a1 * gate + a3 * gate * gate * gate;
+    endfunction
+
+    function automatic real quad(input real drain);
+        return drain + b3 * drain * drain * drain;
     endfunction
 
     initial begin
@@ -205,7 +215,7 @@ module downmixer_model #(
             half_turn = PI * f_lo * step_s;
 
             x       = hin * (rf_p - rf_n);
-            current = gm_en ? half_current(x / 2.0) - half_current(-x / 2.0) : 0.0;
+            current = gm_en ? quad(transconductor(x)) : 0.0;
             lo_now  = lo_p - lo_n;
             lo_sign = (lo_now >= 0.0) ? 1.0 : -1.0;
             if ((lo_now >= 0.0) != (lo_before >= 0.0)) begin
@@ -213,7 +223,7 @@ module downmixer_model #(
                 lo_sign  = lo_sign * (1.0 - 2.0 * crossing);
             end
             commutated = current * lo_sign * half_turn / $sin(half_turn);
-            v_if       = v_if + alpha_if * (0.5 * r_if * commutated - v_if);
+            v_if       = v_if + alpha_if * (0.5 * eta * r_if * commutated - v_if);
 
             lo_middle     = 0.5 * (lo_now + lo_before) / $cos(half_turn);
             lo_quadrature = 0.5 * (lo_now - lo_before) / $sin(half_turn);

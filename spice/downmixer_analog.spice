@@ -19,6 +19,16 @@ Xdetect  vdda vss if_p if_n vb_det det_p det_n power_detector
 Xcompare vdda vss cmp_clk det_p det_n thr_p thr_n cmp_out strongarm
 
 * estimated wiring between the leaves
+Xwiring  vss rf_gp rf_gn lo_gp lo_gn src_p src_n if_p if_n vb_gm vb_lo vb_det det_p det_n
++ leaf_wiring
+.ends downmixer_analog
+
+* ----------------------------------------------------------------------------
+* Estimated wires between the leaves
+* ----------------------------------------------------------------------------
+* The block benches of the model fit load their leaves with the same wires.
+.subckt leaf_wiring vss rf_gp rf_gn lo_gp lo_gn src_p src_n if_p if_n vb_gm vb_lo vb_det
++ det_p det_n
 Xw_rf_gp  rf_gp  vss cparasitic C=15f
 Xw_rf_gn  rf_gn  vss cparasitic C=15f
 Xw_lo_gp  lo_gp  vss cparasitic C=20f
@@ -32,4 +42,4 @@ Xw_vb_lo  vb_lo  vss cparasitic C=20f
 Xw_vb_det vb_det vss cparasitic C=20f
 Xw_det_p  det_p  vss cparasitic C=10f
 Xw_det_n  det_n  vss cparasitic C=10f
-.ends downmixer_analog
+.ends leaf_wiring

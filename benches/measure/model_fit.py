@@ -1,37 +1,31 @@
 # ============================================================================
-# model_fit.py   model parameters from transistor waveforms
+# model_fit.py   model parameters from block waveforms
 # ============================================================================
 
 import math
-import re
 
 import numpy as np
 
-import core_netlist
 import spectrum
-from core_netlist import CMIM_AREA, CMIM_EDGE, CORE
 from spectrum import MeasureError
 
 F_LO   = spectrum.F_LO
 F_RF   = spectrum.F_RF
 F_IF   = spectrum.F_IF
 R_LOAD = 1e3
-C_LOAD = 0.5e-12
-
-# cap_cmim is 10 % lower at bcs and 10 % higher at wcs
-CMIM_CORNER = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
 
 # Order and units of the model's parameter file
 PARAMETERS = (
-    ("hin",                 "V/V",   "RF source (half EMF) to gate-source, -40 dBm run"),
-    ("a1",                  "S",     "linear term of each input device"),
-    ("a2",                  "S/V",   "second-order term, not observable"),
-    ("a3",                  "S/V^2", "third-order term, from the settled 20 MHz two-tone at two levels"),
-    ("r_if",                "ohm",   "2 RL in parallel with the IF load"),
-    ("f_if",                "Hz",    "IF pole of r_if and the IF shunt capacitance"),
-    ("drop_if",             "V",     "vdda minus the IF common mode, RF absent"),
+    ("hin",                 "V/V",   "RF input (half EMF) to differential gate voltage, input network run"),
+    ("a1",                  "S",     "transconductor, differential, from its settled two-tones"),
+    ("a3",                  "S/V^2", "transconductor cubic, differential, from its settled two-tones"),
+    ("eta",                 "1",     "quad efficiency against ideal commutation, from its two-tones"),
+    ("b3",                  "1/A^2", "quad cubic, referred to its RF input current"),
+    ("r_if",                "ohm",   "both loads in series, in parallel with the IF load"),
+    ("f_if",                "Hz",    "IF pole, from the quad's response at 100 and 400 MHz"),
+    ("drop_if",             "V",     "vdda minus the IF common mode, quad runs"),
     ("f_lo",                "Hz",    "LO frequency"),
-    ("leak",                "V",     "LO leakage at the IF without mismatch, V peak, RF absent"),
+    ("leak",                "V",     "LO leakage at the IF without mismatch, V peak"),
     ("leak_phase",          "rad",   "its phase against the LO input"),
     ("leak_mismatch",       "V",     "worst sample's leakage minus the mismatch-free one, V peak"),
     ("leak_mismatch_phase", "rad",   "its phase against the LO input"),
@@ -68,52 +62,22 @@ def positive(name, value):
 
 
 # ----------------------------------------------------------------------------
-# Single-tone runs
+# Whole-macro runs
 # ----------------------------------------------------------------------------
-def source_amplitude(column):
-    """Peak RF voltage at the model's input, half the source EMF."""
-    return positive("RF source EMF", float(np.mean(column["v(emf_ref)"]))) / 2
-
-
-def gate_gain(column):
-    """hin: differential gate-source amplitude at the RF over half the EMF."""
-    gate = (column["v(xdut.xanalog.rf_gp)"] - column["v(xdut.xanalog.src_p)"]
-            - column["v(xdut.xanalog.rf_gn)"] + column["v(xdut.xanalog.src_n)"])
-    return positive("hin", spectrum.tone(column["time"], gate, F_RF) / source_amplitude(column))
-
-
-def if_amplitude(column, frequency=F_IF):
-    return spectrum.tone(column["time"], spectrum.if_signal(column), frequency)
-
-
-def conversion_gain(column):
-    """IF amplitude over half the source EMF, in dB."""
-    return spectrum.db(if_amplitude(column) / source_amplitude(column))
-
-
-def core_current(column):
-    """DC current of one input device, from its coil's drop."""
-    coil = positive("coil resistance", float(np.mean(column["v(coil_ohm)"])))
-    source = (column["v(xdut.xanalog.src_p)"] + column["v(xdut.xanalog.src_n)"]) / 2
-    return positive("core current", float(np.mean(source)) / coil)
-
-
-def if_drop(column):
-    """vdda minus the IF common mode."""
-    common = (column["v(if_p)"] + column["v(if_n)"]) / 2
-    return positive("IF drop", float(np.mean(column["v(vdda)"] - common)))
+def conversion_gain(column, emf_volts):
+    """IF amplitude at 100 MHz over half the source EMF, in dB."""
+    return spectrum.db(spectrum.tone(column["time"], spectrum.if_signal(column), F_IF)
+                       / (positive("RF source EMF", emf_volts) / 2))
 
 
 def leakage_phasor(column):
-    """LO leakage at the IF as a phasor against the LO source's phase, and the LO input peak."""
+    """LO leakage at the IF as a phasor against the LO source, a sine from t = 0."""
     time = column["time"]
-    lo = phasor(time, column["v(lo_src_p)"] - column["v(lo_src_n)"], F_LO)
+    lo = phasor(time, np.sin(2 * np.pi * F_LO * time), F_LO)
     leak = phasor(time, spectrum.if_signal(column), F_LO)
-    if abs(lo) <= 0:
-        raise MeasureError("LO source has no tone at the LO frequency")
     if abs(leak) <= 0:
         raise MeasureError("IF has no LO leakage to fit")
-    return leak * abs(lo) / lo, abs(lo) / 2
+    return leak * abs(lo) / lo
 
 
 def mismatch_leakage(worst, free):
@@ -133,97 +97,134 @@ def parallel(first, second):
 
 def if_resistance(drop, current):
     """r_if: both loads in series, in parallel with the IF load."""
-    return parallel(2 * positive("IF drop", drop) / positive("core current", current), R_LOAD)
+    return parallel(2 * positive("IF drop", drop) / positive("quad current", current), R_LOAD)
 
 
 def pole_gain(frequency, pole):
     return 1 / math.sqrt(1 + (frequency / pole) ** 2)
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
-    if not match:
-        raise MeasureError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def if_shunt_capacitance(netlist):
-    """cap_cmim between if_p and if_n inside the core, from its w, l and m."""
-    total, found = 0.0, 0
-    for _, words in core_netlist.core_cmims(netlist.splitlines()):
-        if core_netlist.nets(words) != {"if_p", "if_n"}:
-            continue
-        sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
-        if "w" not in sizes or "l" not in sizes:
-            raise MeasureError(f"IF shunt cap has no w and l: {' '.join(words)}")
-        width, length = spice_number(sizes["w"]) * 1e6, spice_number(sizes["l"]) * 1e6
-        count = spice_number(sizes.get("m", "1"))
-        total += count * (CMIM_AREA * width * length + CMIM_EDGE * 2 * (width + length))
-        found += 1
-    if not found:
-        raise MeasureError(f"{CORE} holds no cap_cmim between if_p and if_n")
-    return total
-
-
-def cap_corner(header):
-    """Scale of cap_cmim at the corner that the header's cornerCAP.lib call names."""
-    found = re.findall(r"^\s*\.lib\s+\S*cornerCAP\.lib\s+(\S+)", header, re.IGNORECASE | re.MULTILINE)
-    if len(found) != 1 or found[0].lower() not in CMIM_CORNER:
-        raise MeasureError(f"header names no single known cap_cmim corner: {found}")
-    return CMIM_CORNER[found[0].lower()]
-
-
-def if_pole(resistance, shunt):
-    """f_if: r_if against the core's IF shunt cap and the IF load's capacitor."""
-    return 1 / (2 * math.pi * resistance * (shunt + C_LOAD))
+def if_pole(near, far, ratio):
+    """The pole that lowers a response by ratio from IF frequency near to far."""
+    if not (math.isfinite(ratio) and 0 < ratio < 1):
+        raise MeasureError(f"the IF falls by {ratio:.4g} from {near:.3g} to {far:.3g} Hz, not a pole")
+    square = (ratio ** 2 * far ** 2 - near ** 2) / (1 - ratio ** 2)
+    if square <= 0:
+        raise MeasureError(f"the IF falls by {ratio:.4g} from {near:.3g} to {far:.3g} Hz, more than a pole")
+    return math.sqrt(square)
 
 
 # ----------------------------------------------------------------------------
-# Transconductor polynomial
+# Block two-tones
 # ----------------------------------------------------------------------------
-def if_current(amplitude, resistance, pole):
-    """Differential fundamental current (i_p - i_n) behind an IF amplitude.
+# The cubic y = k1 x + k3 x^3, driven by two tones of amplitude X, gives
+# each tone k1 X + (9/4) k3 X^3 and each product (3/4) |k3| X^3. Products
+# are read against the tones, so the ratio q = k3 / k1 follows from IM3
+# alone, and k1 from the tone once q is known.
+def ratio_from_im3(im3_dbc, amplitude, sign):
+    """q = k3 / k1 of a cubic whose two tones of this amplitude give this IM3."""
+    ratio = 10 ** (im3_dbc / 20)
+    denominator = amplitude ** 2 * (3 / 4 - 9 / 4 * sign * ratio)
+    if not (math.isfinite(ratio) and amplitude > 0 and denominator > 0):
+        raise MeasureError(f"IM3 of {im3_dbc:.1f} dBc at {amplitude:.4g} is beyond a cubic")
+    return sign * ratio / denominator
 
-    The quad passes 2/pi of it to 100 MHz, and each load carries one side's
-    current, so the IF is r_if/2 times it, through the pole.
+
+def linear_term(output, amplitude, ratio):
+    """k1 from one tone's output under two tones of this amplitude."""
+    return positive("linear term", output / (amplitude * (1 + 9 / 4 * ratio * amplitude ** 2)))
+
+
+def block_reading(time, drive, response, drive_tones, response_tones, weight=None):
+    """Tones, IM3, floor and product phases of one block's settled two-tone.
+
+    drive and response are the block's input and output waveforms, with the
+    tones at drive_tones and response_tones (the IF ones are the RF ones
+    less the LO). weight(f) is the output's own roll-off, which the reading
+    divides out. The floor is the larger bin three spacings outside the
+    tones, where only seventh-order products fall, against the tones.
     """
-    return amplitude / ((2 / math.pi) * (resistance / 2) * pole_gain(F_IF, pole))
+    weight = weight or (lambda frequency: 1.0)
+    first, second = response_tones
+    spacing = second - first
+
+    def level(frequency):
+        return spectrum.tone(time, response, frequency) / weight(abs(frequency))
+
+    inputs = [spectrum.tone(time, drive, frequency) for frequency in drive_tones]
+    outputs = [level(frequency) for frequency in response_tones]
+    products = [level(first - spacing), level(second + spacing)]
+    floors = [level(first - 3 * spacing), level(second + 3 * spacing)]
+    if min(inputs + outputs) <= 0:
+        raise MeasureError("a block two-tone has a tone of zero")
+    tone = float(np.mean(outputs))
+    return {
+        "drive": float(np.mean(inputs)),
+        "tone": tone,
+        "im3_dbc": spectrum.db(max(products) / tone),
+        "floor_dbc": spectrum.db(max(max(floors), 1e-300) / tone),
+        "rotations": im3_rotations(time, response, first, second),
+    }
 
 
-def polynomial(gate_amplitudes, currents):
-    """a1 and a3 from the fundamental a1 X + (3/16) a3 X^3 at two or more levels."""
-    gate = np.asarray(gate_amplitudes, dtype=float)
-    current = np.asarray(currents, dtype=float)
-    if gate.size < 2 or gate.size != current.size:
-        raise MeasureError("the polynomial needs two or more levels, each with its current")
-    if np.unique(gate).size != gate.size or np.any(gate <= 0) or not np.all(np.isfinite(current)):
-        raise MeasureError("the polynomial's levels are not distinct positive amplitudes")
-    terms = np.column_stack([gate, 3 / 16 * gate ** 3])
-    (a1, a3), *_ = np.linalg.lstsq(terms, current, rcond=None)
-    return positive("a1", float(a1)), float(a3)
+def im3_rotations(time, signal, first, second):
+    """Phase of each IM3 product against 2 phi(near tone) - phi(far tone), in degrees.
 
-
-def cubic_from_two_tone(gate_low, current_low, gate_tone, im3_dbc, compressive):
-    """a1 and a3 from the small-signal level and a two-tone's IM3.
-
-    The two-tone fixes |a3| / a1 through (3/16) |a3| X^2 / a1 at the gate
-    amplitude X of one tone, compression fixes the sign, and the low level
-    then fixes a1 through its fundamental a1 X + (3/16) a3 X^3.
+    A memoryless cubic puts the product exactly at that phase when k3 > 0,
+    and half a turn away when k3 < 0.
     """
-    values = (gate_low, current_low, gate_tone)
-    if not all(np.isfinite(value) and value > 0 for value in values) or not np.isfinite(im3_dbc):
-        raise MeasureError("the cubic needs positive amplitudes and a finite IM3")
-    ratio = 16 * 10 ** (im3_dbc / 20) / (3 * gate_tone ** 2) * (-1 if compressive else 1)
-    a1 = current_low / (gate_low * (1 + 3 / 16 * ratio * gate_low ** 2))
-    return positive("a1", float(a1)), float(ratio * a1)
+    spacing = second - first
+    tones = [phasor(time, signal, frequency) for frequency in (first, second)]
+    products = [phasor(time, signal, frequency) for frequency in (first - spacing, second + spacing)]
+    if min(abs(value) for value in tones + products) <= 0:
+        raise MeasureError("a tone or an IM3 product is zero")
+    expected = [2 * np.angle(tones[0]) - np.angle(tones[1]), 2 * np.angle(tones[1]) - np.angle(tones[0])]
+    return [math.degrees(wrapped(np.angle(product) - angle)) for product, angle in zip(products, expected)]
 
 
-def cubic_im3(a1, a3, gate_amplitude):
-    """IM3 in dBc of the cubic for two tones of this gate amplitude each."""
-    return spectrum.db(3 / 16 * abs(a3) * gate_amplitude ** 2 / a1)
+def cubic_sign(rotations):
+    """The cubic's sign by the products' vote, the largest distance of any
+    product from 0 or 180 degrees, and the number of products that vote
+    against the sign."""
+    if not rotations or not all(math.isfinite(value) for value in rotations):
+        raise MeasureError("no IM3 phase to take the cubic's sign from")
+    distances = [math.degrees(abs(wrapped(math.radians(value)))) for value in rotations]
+    votes = [1 if distance < 90 else -1 for distance in distances]
+    sign = 1 if sum(math.cos(math.radians(value)) for value in rotations) > 0 else -1
+    offset = max(min(distance, 180 - distance) for distance in distances)
+    return sign, offset, sum(vote != sign for vote in votes)
+
+
+def block_cubic(low, high):
+    """k1, q = k3 / k1 and the checks of a block from its two-tones at two levels.
+
+    The slope is that of IM3 against the drive, 3 for a cubic. q is the
+    geometric mean of the two levels' own, with the sign that the products
+    vote for. conflicts counts products against that sign, and one more
+    when the tone's gain moves with level against it.
+    """
+    values = [low["drive"], high["drive"], low["tone"], high["tone"], low["im3_dbc"], high["im3_dbc"]]
+    if not all(math.isfinite(value) for value in values) or low["drive"] <= 0 or high["drive"] <= low["drive"]:
+        raise MeasureError("a block's two-tones are not two rising finite levels")
+    sign, offset, conflicts = cubic_sign(low["rotations"] + high["rotations"])
+    compressing = high["tone"] / high["drive"] < low["tone"] / low["drive"]
+    conflicts += int(compressing != (sign < 0))
+    slope = 1 + (high["im3_dbc"] - low["im3_dbc"]) / spectrum.db(high["drive"] / low["drive"])
+    ratios = [abs(ratio_from_im3(reading["im3_dbc"], reading["drive"], sign)) for reading in (low, high)]
+    ratio = sign * math.sqrt(ratios[0] * ratios[1])
+    return {
+        "k1": linear_term(low["tone"], low["drive"], ratio),
+        "ratio": ratio,
+        "slope": slope,
+        "phase_deg": offset,
+        "conflicts": conflicts,
+        "floor_margin_db": min(reading["im3_dbc"] - reading["floor_dbc"] for reading in (low, high)),
+    }
+
+
+def cubic_im3(k1, k3, amplitude):
+    """IM3 in dBc of a cubic for two tones of this amplitude each."""
+    return spectrum.db(3 / 4 * abs(k3) * amplitude ** 2 / abs(k1 + 9 / 4 * k3 * amplitude ** 2))
 
 
 # ----------------------------------------------------------------------------
@@ -277,96 +278,6 @@ def window_mean(time, signal, start, stop):
 
 
 # ----------------------------------------------------------------------------
-# Two tones
-# ----------------------------------------------------------------------------
-def two_tone(time, signal, first, second, power_dbm):
-    """IM3 (dBc, larger product against the weaker tone) and IIP3 by the 3:1 rule."""
-    im3 = spectrum.intermodulation(time, signal, first, second)
-    return im3, power_dbm - im3 / 2
-
-
-def im3_rotations(time, signal, first, second):
-    """Phase of each IM3 product against 2 phi(near tone) - phi(far tone), in degrees.
-
-    A memoryless cubic puts the product exactly at that phase when a3 > 0,
-    and half a turn away when a3 < 0. The commutation by the LO and the IF
-    pole keep the relation within a few degrees.
-    """
-    spacing = second - first
-    tones = [phasor(time, signal, frequency) for frequency in (first, second)]
-    products = [phasor(time, signal, frequency) for frequency in (first - spacing, second + spacing)]
-    if min(abs(value) for value in tones + products) <= 0:
-        raise MeasureError("a tone or an IM3 product is zero")
-    expected = [2 * np.angle(tones[0]) - np.angle(tones[1]), 2 * np.angle(tones[1]) - np.angle(tones[0])]
-    return [math.degrees(wrapped(np.angle(product) - angle)) for product, angle in zip(products, expected)]
-
-
-def cubic_sign(rotations, margin_deg):
-    """+1 for an expanding cubic, -1 for a compressing one, from every product's rotation.
-
-    Each rotation must lie within 90 - margin_deg of 0 (expanding) or of
-    180 degrees (compressing), and all must agree.
-    """
-    if not rotations or not all(math.isfinite(value) for value in rotations):
-        raise MeasureError("no IM3 phase to take the cubic's sign from")
-    signs = set()
-    for rotation in rotations:
-        distance = abs(wrapped(math.radians(rotation)))
-        if distance <= math.radians(90 - margin_deg):
-            signs.add(1)
-        elif distance >= math.radians(90 + margin_deg):
-            signs.add(-1)
-        else:
-            raise MeasureError(f"IM3 product at {rotation:.0f} degrees gives the cubic no clear sign")
-    if len(signs) != 1:
-        raise MeasureError(f"IM3 products disagree on the cubic's sign: {[round(r) for r in rotations]}")
-    return signs.pop()
-
-
-# Largest of these bins against the tone, in dBc, from a run without the product
-floor_dbc = spectrum.floor_dbc
-
-
-def floor_at(level_dbm, floor_reference_dbc, reference_dbm):
-    """A single tone's floor carried to another level.
-
-    Settling drift is a fixed share of the tone, and the simulator's own
-    error a fixed voltage, which rises in dBc as the tone falls. Below the
-    reference level the floor is therefore raised dB for dB, and above it
-    kept.
-    """
-    return floor_reference_dbc + max(0.0, reference_dbm - level_dbm)
-
-
-def settled_iip3(levels_dbm, im3_dbc, floors_dbc, limit_dbm, tolerance, margin_db=10.0):
-    """IIP3 from IM3 at two levels, and the slope of IM3 between them.
-
-    Every floor must lie margin_db under the product that an IIP3 at the
-    limit would give at its level, every product margin_db over its floor,
-    and the slope of IM3 against the input within tolerance of 3. The IIP3
-    is the mean of the two levels' own.
-    """
-    values = list(levels_dbm) + list(im3_dbc) + list(floors_dbc)
-    if len(levels_dbm) != 2 or len(im3_dbc) != 2 or len(floors_dbc) != 2:
-        raise MeasureError("the settled two-tone needs two levels, each with its IM3 and floor")
-    if not all(math.isfinite(value) for value in values) or levels_dbm[0] == levels_dbm[1]:
-        raise MeasureError("the two-tone levels are not two distinct finite readings")
-    for level, im3, floor in zip(levels_dbm, im3_dbc, floors_dbc):
-        at_limit = 2 * (level - limit_dbm)
-        if floor > at_limit - margin_db:
-            raise MeasureError(f"floor of {floor:.1f} dBc at {level:g} dBm is not {margin_db:g} dB under "
-                               f"the {at_limit:.1f} dBc of an IIP3 at {limit_dbm:g} dBm")
-        if im3 < floor + margin_db:
-            raise MeasureError(f"IM3 of {im3:.1f} dBc at {level:g} dBm is not {margin_db:g} dB over "
-                               f"its floor of {floor:.1f} dBc")
-    slope = 1 + (im3_dbc[1] - im3_dbc[0]) / (levels_dbm[1] - levels_dbm[0])
-    if abs(slope - 3) > tolerance:
-        raise MeasureError(f"IM3 rises {slope:.2f} dB per dB of input, not 3 within {tolerance:g}")
-    iip3 = float(np.mean([level - im3 / 2 for level, im3 in zip(levels_dbm, im3_dbc)]))
-    return iip3, slope
-
-
-# ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
 def write_parameters(path, values, header=()):
@@ -381,10 +292,6 @@ def write_parameters(path, values, header=()):
             value = float(values[name])
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")
-            # Even order cancels in the differential IF, which is all the
-            # fitting runs observe, so a2 cannot be fitted and is written 0.
-            if name == "a2" and value != 0:
-                raise MeasureError("a2 is not observable in the differential IF and must be 0")
             handle.write(f"{name:<20s} {value:.10g}   # {unit}, {about}\n")
 
 
