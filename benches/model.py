@@ -534,6 +534,8 @@ def report(parameters, info, results):
         "cg_model_db": results[worst]["cg_db"],
         "compression_tran_db": info["compression_tran_db"],
         "compression_model_db": results[worst]["compression_db"],
+        "compression_error_db": max(abs(values["compression_db"] - info["compression_tran_db"])
+                                    for values in results.values()),
         "floor_margin_db": min(values["floor_margin_db"] for values in results.values()),
     }
     for simulator, values in results.items():
