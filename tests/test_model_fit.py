@@ -345,6 +345,9 @@ def test_report_takes_the_worst_simulator(worse, better):
     assert figures["fit_slope_error"] == 0.02 and figures["cg_tran_db"] == 3.75
     assert figures["a3_ms_per_v2"] == pytest.approx(-150) and figures["f_if_mhz"] == pytest.approx(1000)
     assert figures["leak_phase_deg"] == pytest.approx(math.degrees(0.5))
+    assert figures["compression_error_db"] == pytest.approx(0.69)
+    expanding = model.report(parameters(), dict(info, compression_tran_db=0.3), results)
+    assert expanding["compression_error_db"] == pytest.approx(0.09)
 
 
 @pytest.mark.parametrize("swap", [False, True])
