@@ -15,6 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RULES_GDS      ?= build/layout/gilbert_core.gds
 RULES_TOP      ?=
 RULES_CURRENTS ?= layout/gilbert_core_currents.txt
+RULES_NETLIST  ?= build/extracted/gilbert_core_merged.spice
 
 .PHONY: all build netlists rtl layout extracted flow pytest rules currents test crossings im3-blocks \
         im3-levels cp-sweep im3-corners model linearity selftest-mismatch plots clean
@@ -84,9 +85,11 @@ build/extracted/gilbert_core_merged.spice: build/layout/gilbert_core.gds build/x
 # Own check of LU.b, wide-metal spacing, and the current and resistance of
 # the core's paths
 # ----------------------------------------------------------------------------
-rules: layout
+# The current table must come from the netlist that signoff simulates for the
+# drawn core, which is its merged extraction.
+rules: layout extracted
 	python3 layout/check_rules.py $(if $(RULES_TOP),--top $(RULES_TOP)) \
-	  $(if $(RULES_CURRENTS),--currents $(RULES_CURRENTS)) $(RULES_GDS)
+	  $(if $(RULES_CURRENTS),--currents $(RULES_CURRENTS) --netlist $(RULES_NETLIST)) $(RULES_GDS)
 	python3 layout/check_rules.py build/layout/input_network.gds
 
 # ----------------------------------------------------------------------------

@@ -12,6 +12,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "measure"))
+from core_netlist import StampError, stamp  # noqa: E402
+
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 METAL_LAYERS     = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
 
@@ -261,7 +264,8 @@ SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
 BUDGETS = {"RL1.bottom": (1.0, "drain"), "RL2.bottom": (1.0, "drain"),
            "M1.source": (0.5, "pin"), "M2.source": (0.5, "pin")}
 
-PATH_NAME = re.compile(r"[A-Za-z]\w*(\.\w+)?")
+PATH_NAME  = re.compile(r"[A-Za-z]\w*(\.\w+)?")
+STAMP_LINE = re.compile(r"#\s*stamp\b(.*)")
 
 
 def line_limit_ma(layer, width):
@@ -272,11 +276,26 @@ def line_limit_ma(layer, width):
     return 0.6 if width <= 0.3 else 2.0 * width
 
 
-def read_currents(path):
+def netlist_stamp(netlist):
+    if not netlist:
+        raise CheckError("a current table needs the netlist it is judged against (--netlist)")
+    if not os.path.isfile(netlist):
+        raise CheckError(f"{netlist}: no such file")
+    try:
+        return stamp(open(netlist, errors="replace").read())
+    except StampError as error:
+        raise CheckError(f"{netlist}: {error}")
+
+
+def read_currents(path, netlist):
     if not os.path.isfile(path):
         raise CheckError(f"{path}: no such file")
-    currents = {}
+    expected = netlist_stamp(netlist)
+    currents, stamps = {}, []
     for number, line in enumerate(open(path, errors="replace"), start=1):
+        if found := STAMP_LINE.match(line.strip()):
+            stamps.append(found[1].strip())
+            continue
         fields = line.split("#", 1)[0].split()
         if not fields:
             continue
@@ -292,6 +311,15 @@ def read_currents(path):
         currents[fields[0]] = value
     if not currents:
         raise CheckError(f"{path}: no currents")
+
+    # Stamp of the netlist the table was written from
+    if not stamps:
+        raise CheckError(f"{path}: no stamp of the netlist it was written from, run make currents")
+    if len(stamps) > 1 or not re.fullmatch(r"[0-9a-f]{16}", stamps[0]):
+        raise CheckError(f"{path}: garbled stamp {' / '.join(stamps)}, run make currents")
+    if stamps[0] != expected:
+        raise CheckError(f"{path}: written from another netlist than {netlist} "
+                         f"(stamp {stamps[0]}, not {expected}), run make currents")
     return currents
 
 
@@ -515,10 +543,13 @@ def current_checks(flat, dbu, currents):
 # ----------------------------------------------------------------------------
 # Whole check
 # ----------------------------------------------------------------------------
-def check(path, top_name=None, pdk_root=None, currents=None):
+def check(path, top_name=None, pdk_root=None, currents=None, netlist=None):
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CheckError("PDK_ROOT is not set")
+    if netlist and not currents:
+        raise CheckError("a netlist is only judged with a current table (--currents)")
+    table = read_currents(currents, netlist) if currents else None
     layer_map = read_layer_map(pdk_root)
     layout, cell = load_top(path, top_name)
     flat = FlatLayers(layout, cell, layer_map)
@@ -529,8 +560,8 @@ def check(path, top_name=None, pdk_root=None, currents=None):
         results.append(Result("wide_space", None, "no metal on " + ", ".join(METAL_LAYERS)))
     else:
         results += [wide_spacing(metals[rule.layer], rule, layout.dbu) for rule in SPACING_RULES]
-    if currents:
-        results += current_checks(flat, layout.dbu, read_currents(currents))
+    if table:
+        results += current_checks(flat, layout.dbu, table)
     return results
 
 
@@ -540,10 +571,11 @@ def main(argv=None):
     parser.add_argument("--top", help="top cell (default: the only top cell)")
     parser.add_argument("--pdk-root", help="default: $PDK_ROOT")
     parser.add_argument("--currents", help="current table of the paths, for the current and resistance check")
+    parser.add_argument("--netlist", help="netlist of the core that the current table must have been written from")
     args = parser.parse_args(argv)
 
     try:
-        results = check(args.gds, args.top, args.pdk_root, args.currents)
+        results = check(args.gds, args.top, args.pdk_root, args.currents, args.netlist)
     except CheckError as error:
         print(f"check_rules: {error}", file=sys.stderr)
         return 2

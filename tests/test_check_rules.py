@@ -13,6 +13,7 @@ LAYOUT_DIR = os.path.join(os.path.dirname(__file__), "..", "layout")
 sys.path.insert(0, LAYOUT_DIR)
 
 import check_rules  # noqa: E402
+from core_netlist import stamp  # noqa: E402
 
 LAYERS = check_rules.read_layer_map(os.environ["PDK_ROOT"])
 RULES = {rule.name: rule for rule in check_rules.SPACING_RULES}
@@ -357,15 +358,20 @@ def bus(x1, x2, pins=()):
     return shapes + [("Metal4.text", (pin, x, BUS_Y)) for pin, x in pins]
 
 
+NETLIST = os.path.join(os.path.dirname(__file__), "cases", "currents_cells.spice")
+STAMP   = f"# stamp {stamp(open(NETLIST).read())}\n"
+
+
 def table(tmp_path, currents, name="currents.txt"):
     path = tmp_path / name
-    path.write_text("# path current_ma\n" + "".join(f"{key} {value}\n" for key, value in currents.items()))
+    path.write_text(STAMP + "# path current_ma\n" + "".join(f"{key} {value}\n" for key, value in currents.items()))
     return str(path)
 
 
 def current_results(tmp_path, shapes, currents):
     gds = write_gds(tmp_path / "paths.gds", CLEAN + shapes)
-    return {result.name: result for result in check_rules.check(gds, currents=table(tmp_path, currents))}
+    return {result.name: result
+            for result in check_rules.check(gds, currents=table(tmp_path, currents), netlist=NETLIST)}
 
 
 def stack_ohm(cuts):
@@ -485,7 +491,7 @@ BUDGETED = {"M1.source": "src_p", "M2.source": "src_n", "RL1.bottom": "M3.drain"
 GOOD_TABLE = "".join(f"{path} -1.0\n{target} 1.0\n" for path, target in BUDGETED.items())
 
 
-def paths_main(tmp_path, currents_text):
+def paths_main(tmp_path, currents_text, netlist=NETLIST):
     shapes = []
     for index, (path, target) in enumerate(BUDGETED.items()):
         x = 40 * index
@@ -498,11 +504,11 @@ def paths_main(tmp_path, currents_text):
     path = tmp_path / "currents.txt"
     if currents_text is not None:
         path.write_text(currents_text)
-    return check_rules.main([gds, "--currents", str(path)])
+    return check_rules.main([gds, "--currents", str(path)] + (["--netlist", netlist] if netlist else []))
 
 
 def test_table_passes(tmp_path, capsys):
-    assert paths_main(tmp_path, "# generated\n" + GOOD_TABLE) == 0
+    assert paths_main(tmp_path, "# generated\n" + STAMP + GOOD_TABLE) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 1 + len(check_rules.SPACING_RULES) + 2 + len(BUDGETED)
     assert all(" 0 violations, " in line for line in lines)
@@ -510,7 +516,7 @@ def test_table_passes(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text", [
-    None, "", "# no currents\n",
+    None, "", "# no currents\n", STAMP,
     GOOD_TABLE + "M1.source -1.0\n",
     GOOD_TABLE.replace("M1.source -1.0", "M1.source -1.0 mA"),
     GOOD_TABLE.replace("M1.source -1.0", "M1.source minus"),
@@ -522,7 +528,7 @@ def test_table_passes(tmp_path, capsys):
     GOOD_TABLE + "vdda 1.0\n",
 ])
 def test_bad_table_fails(tmp_path, text):
-    assert paths_main(tmp_path, text) == 2
+    assert paths_main(tmp_path, text if text is None else STAMP + text) == 2
 
 
 def test_riser_holding_two_paths_fails(tmp_path):
@@ -530,4 +536,57 @@ def test_riser_holding_two_paths_fails(tmp_path):
     gds = write_gds(tmp_path / "paths.gds", CLEAN + shapes)
     currents = table(tmp_path, {"M1.source": -1.0, "M2.source": -1.0, "src_p": 2.0})
     with pytest.raises(check_rules.CheckError, match="holds the labels"):
-        check_rules.check(gds, currents=currents)
+        check_rules.check(gds, currents=currents, netlist=NETLIST)
+
+
+# ----------------------------------------------------------------------------
+# Stamp of the netlist behind the current table
+# ----------------------------------------------------------------------------
+def refused(tmp_path, capsys, text, netlist=NETLIST):
+    assert paths_main(tmp_path, text, netlist) == 2
+    return capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X8 if_n vdda vss rppd l=2.87u w=8u", "X8 if_n vdda vss rppd l=2.87u w=7u"),
+    ("C0 src_p vss 3f", "C0 src_p vss 4f"),
+])
+def test_table_from_another_netlist_fails(tmp_path, capsys, old, new):
+    other = tmp_path / "other.spice"
+    other.write_text(open(NETLIST).read().replace(old, new))
+    stale = f"# stamp {stamp(other.read_text())}\n"
+    assert stale != STAMP
+    assert "written from another netlist" in refused(tmp_path, capsys, stale + GOOD_TABLE)
+    assert paths_main(tmp_path, stale + GOOD_TABLE, str(other)) == 0
+
+
+def test_table_without_stamp_fails(tmp_path, capsys):
+    assert "no stamp" in refused(tmp_path, capsys, "# generated\n" + GOOD_TABLE)
+
+
+@pytest.mark.parametrize("line", [
+    "# stamp\n", "# stamp cb75f89a1649c77\n", "# stamp cb75f89a1649c77e0\n", "# stamp cb75f89a1649c77g\n",
+    "# stamp CB75F89A1649C77E\n", "# stamp cb75f89a 1649c77e\n", STAMP + STAMP,
+])
+def test_garbled_stamp_fails(tmp_path, capsys, line):
+    assert "garbled stamp" in refused(tmp_path, capsys, line + GOOD_TABLE)
+
+
+def test_table_without_netlist_fails(tmp_path, capsys):
+    assert "--netlist" in refused(tmp_path, capsys, STAMP + GOOD_TABLE, netlist=None)
+
+
+def test_netlist_without_table_fails(tmp_path, capsys):
+    gds = write_gds(tmp_path / "paths.gds", CLEAN)
+    assert check_rules.main([gds, "--netlist", NETLIST]) == 2
+    assert "--currents" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert "no such file" in refused(tmp_path, capsys, STAMP + GOOD_TABLE, netlist=str(tmp_path / "none.spice"))
+
+
+def test_netlist_without_core_fails(tmp_path, capsys):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other a b\nX0 a b vss rppd l=2.87u w=8u\n.ends\n")
+    assert "no subcircuit gilbert_core" in refused(tmp_path, capsys, STAMP + GOOD_TABLE, netlist=str(other))

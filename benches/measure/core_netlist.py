@@ -1,8 +1,90 @@
 # ============================================================================
-# core_netlist.py   capacitors of the Gilbert core in a cell netlist
+# core_netlist.py   capacitors and stamp of the Gilbert core
 # ============================================================================
+import hashlib
+import re
+
 CORE = "gilbert_core"
 
+
+# ----------------------------------------------------------------------------
+# Stamp of the core's cell
+# ----------------------------------------------------------------------------
+INLINE_COMMENT = re.compile(r"\s[$;].*")
+EQUALS         = re.compile(r"\s*=\s*")
+
+
+class StampError(Exception):
+    pass
+
+
+def statements(text):
+    """Lines with comments dropped, continuations joined, case and spacing folded."""
+    joined = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = INLINE_COMMENT.sub("", " " + line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise StampError(f"line {number} continues no statement")
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [" ".join(EQUALS.sub("=", line).lower().split()) for line in joined]
+
+
+def cell_lines(text, cell=CORE):
+    """The .subckt line and the body of one subcircuit."""
+    found, inside = None, None
+    for statement in statements(text):
+        words = statement.split()
+        if words[0] == ".subckt":
+            if inside is not None:
+                raise StampError(f"subcircuit {' '.join(words[1:2])} inside {cell}")
+            if words[1:2] == [cell.lower()]:
+                if found is not None:
+                    raise StampError(f"{cell} is defined twice")
+                inside = [statement]
+        elif words[0] == ".ends" and inside is not None:
+            found, inside = inside, None
+        elif inside is not None:
+            inside.append(statement)
+    if inside is not None:
+        raise StampError(f"{cell} has no .ends")
+    if found is None:
+        raise StampError(f"no subcircuit {cell}")
+    return found
+
+
+def stamp(text, cell=CORE):
+    """First 16 hex digits of the SHA-256 of the cell's ports and body.
+
+    Each element keeps its type letter and loses the rest of its name, and
+    the lines are sorted, so that a renumbered or reordered extraction keeps
+    its stamp while any change of a device, a net or a wiring capacitor
+    moves it.
+    """
+    lines = cell_lines(text, cell)
+    ports = lines[0].split(maxsplit=2)[2:]
+    body = []
+    for line in lines[1:]:
+        if line.startswith("."):
+            body.append(line)
+            continue
+        name, _, rest = line.partition(" ")
+        if len(rest.split()) < 2:
+            raise StampError(f"{cell} holds a line that is no element: {line}")
+        body.append(name[0] + " " + rest)
+    body.sort()
+    if not any(line[0] not in ".c" for line in body):
+        raise StampError(f"{cell} has no devices")
+    return hashlib.sha256("\n".join(ports + body).encode()).hexdigest()[:16]
+
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
 # cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge at typical
 CMIM_AREA = 1.5e-15
 CMIM_EDGE = 0.04e-15
