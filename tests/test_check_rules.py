@@ -560,6 +560,16 @@ def test_table_from_another_netlist_fails(tmp_path, capsys, old, new):
     assert paths_main(tmp_path, stale + GOOD_TABLE, str(other)) == 0
 
 
+def test_stale_table_fails(tmp_path, capsys):
+    # Written from the same cells with RL2 7 um wide
+    stale = open(os.path.join(os.path.dirname(NETLIST), "currents_stale.txt")).read()
+    assert "(stamp 1e30196964e55f4a, not 7085e009afa51e4d)" in refused(tmp_path, capsys, stale)
+    narrow = tmp_path / "narrow.spice"
+    narrow.write_text(open(NETLIST).read().replace(
+        "X8 if_n vdda vss rppd l=2.87u w=8u", "X8 if_n vdda vss rppd l=2.87u w=7u"))
+    assert paths_main(tmp_path, stale, str(narrow)) == 0
+
+
 def test_table_without_stamp_fails(tmp_path, capsys):
     assert "no stamp" in refused(tmp_path, capsys, "# generated\n" + GOOD_TABLE)
 

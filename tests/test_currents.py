@@ -125,7 +125,7 @@ xrl1 A B VSS RPPD W=8U L=3.27U ; load
 def test_stamp_known_answer():
     # Ports, then each line with its type letter for a name, sorted
     text = "a b\nc a b 1.2e-15\nx a b vss rppd w=8u l=3.27u\nx b a 0 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=48"
-    assert stamp(SMALL) == hashlib.sha256(text.encode()).hexdigest()[:16]
+    assert stamp(SMALL) == "46fb3bfc71733188" == hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 def test_stamp_folds_form():
@@ -198,13 +198,22 @@ def test_table_written_in_path_order(tmp_path):
     assert float(rows[2][1]) == pytest.approx(2.5)
 
 
+def test_stamp_read_from_printout(tmp_path):
+    figures, netlist = currents.read_figures(printout(tmp_path))
+    assert netlist == "0123456789abcdef"
+    assert figures["M1.source"] == pytest.approx(5.5)
+
+
 @pytest.mark.parametrize("extra", [
     "", "netlist_stamp\n", "netlist_stamp 0123456789abcde\n", "netlist_stamp 0123456789abcdeg\n",
-    STAMP + STAMP,
+    "netlist_stamp 0123456789ABCDEF\n", "netlist_stamp 0123456789abcdef 1\n", STAMP + STAMP,
 ])
 def test_missing_or_garbled_stamp_fails(tmp_path, extra):
+    log = printout(tmp_path, extra=extra)
+    with pytest.raises(MeasureError, match="netlist stamp"):
+        currents.read_figures(log)
     out = tmp_path / "t.txt"
-    assert currents.main(["--table", printout(tmp_path, extra=extra), str(out)]) == 1
+    assert currents.main(["--table", log, str(out)]) == 1
     assert not out.exists()
 
 
