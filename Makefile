@@ -18,7 +18,7 @@ RULES_CURRENTS ?= layout/gilbert_core_currents.txt
 RULES_NETLIST  ?= build/extracted/gilbert_core_merged.spice
 
 .PHONY: all build netlists rtl layout extracted flow pytest rules currents test crossings im3-blocks \
-        im3-levels cp-sweep im3-corners model linearity selftest-mismatch plots clean
+        im3-levels cp-sweep im3-corners model linearity selftest-mismatch budget plots clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -214,6 +214,22 @@ SELFTEST_JOBS   ?= 8
 selftest-mismatch: build
 	benches/record.sh selftest-mismatch $(SELFTEST_RECORD) $(CONFIG) \
 	  "selftest --corner tt --at rf_on=1,0 --samples 16 -j $(SELFTEST_JOBS)"
+
+# ----------------------------------------------------------------------------
+# Runs behind the gain budget, outside CI
+# ----------------------------------------------------------------------------
+# All at tt. budget_op reads device parameters by instance name, which the
+# extraction renumbers, so it runs on the schematic alone. budget.toml
+# includes the sign-off configuration, so its conversion bench is the same.
+BUDGET_RECORD := doc/records/gain_budget.txt
+
+budget: build
+	benches/record.sh budget $(BUDGET_RECORD) benches/budget.toml \
+	  "budget_op --corner tt --schematic" \
+	  "budget_ac --corner tt --schematic" \
+	  "budget_ac --corner tt" \
+	  "conversion --corner tt --schematic" \
+	  "conversion --corner tt"
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, outside CI

@@ -226,6 +226,7 @@ that names its command and commit and keeps what signoff printed.
 | make linearity | the model's IIP3 beside the transistors', from the two records above | linearity.txt |
 | make selftest-mismatch | the whole self-test with 16 mismatch samples at tt, with RF and without | selftest_mismatch.txt |
 | make currents | the core's path currents in a driven transient at ff_hot | layout/gilbert_core_currents.txt |
+| make budget | operating point, input network and IF terms, and conversion at tt, on the schematic and the drawn core | gain_budget.txt |
 
 `make flow` runs the sequencer through the OpenROAD flow into build/flow,
 as the flow bench of the sign-off run does. `make plots` draws the
