@@ -15,9 +15,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RULES_GDS      ?= build/layout/gilbert_core.gds
 RULES_TOP      ?=
 RULES_CURRENTS ?= layout/gilbert_core_currents.txt
+RULES_NETLIST  ?= build/extracted/gilbert_core_merged.spice
 
 .PHONY: all build netlists rtl layout extracted flow pytest rules currents test crossings im3-blocks \
-        im3-levels cp-sweep im3-corners model linearity selftest-mismatch plots clean
+        im3-levels cp-sweep im3-corners model linearity selftest-mismatch budget plots clean
 
 all: build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -84,9 +85,11 @@ build/extracted/gilbert_core_merged.spice: build/layout/gilbert_core.gds build/x
 # Own check of LU.b, wide-metal spacing, and the current and resistance of
 # the core's paths
 # ----------------------------------------------------------------------------
-rules: layout
+# The current table must come from the netlist that signoff simulates for the
+# drawn core, which is its merged extraction.
+rules: layout extracted
 	python3 layout/check_rules.py $(if $(RULES_TOP),--top $(RULES_TOP)) \
-	  $(if $(RULES_CURRENTS),--currents $(RULES_CURRENTS)) $(RULES_GDS)
+	  $(if $(RULES_CURRENTS),--currents $(RULES_CURRENTS) --netlist $(RULES_NETLIST)) $(RULES_GDS)
 	python3 layout/check_rules.py build/layout/input_network.gds
 
 # ----------------------------------------------------------------------------
@@ -211,6 +214,22 @@ SELFTEST_JOBS   ?= 8
 selftest-mismatch: build
 	benches/record.sh selftest-mismatch $(SELFTEST_RECORD) $(CONFIG) \
 	  "selftest --corner tt --at rf_on=1,0 --samples 16 -j $(SELFTEST_JOBS)"
+
+# ----------------------------------------------------------------------------
+# Runs behind the gain budget, outside CI
+# ----------------------------------------------------------------------------
+# All at tt. budget_op reads device parameters by instance name, which the
+# extraction renumbers, so it runs on the schematic alone. budget.toml
+# includes the sign-off configuration, so its conversion bench is the same.
+BUDGET_RECORD := doc/records/gain_budget.txt
+
+budget: build
+	benches/record.sh budget $(BUDGET_RECORD) benches/budget.toml \
+	  "budget_op --corner tt --schematic" \
+	  "budget_ac --corner tt --schematic" \
+	  "budget_ac --corner tt" \
+	  "conversion --corner tt --schematic" \
+	  "conversion --corner tt"
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, outside CI
