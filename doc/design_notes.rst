@@ -347,7 +347,7 @@ carries one side's current, so the differential IF is r_if times half that
 current, and a fit to the first form returns half the transconductance of
 an input device. The model now uses r_if / 2, and the fit at tt gives a1 of
 26.3 mS at 2.62 mA, near the 29.0 mS of gm at 2.35 mA in the operating
-point of the gain budget.
+point of the gain budget of that revision.
 
 1.22 Model cubic fitted to compression
 --------------------------------------
@@ -758,10 +758,12 @@ A larger Cp (attempt 4) bought 0.3 dB of IIP3 for 0.4 dB of gain at
 ss_cold, because the transconductor is not where the IM3 comes from, and
 it took the worst-corner gain under 2 dB. Cp went back to 0.15 pF. The
 redrawn wiring and the drawn input network cost about 0.4 dB of gain
-between them (sections 1.30 and 1.31). The kept design meets the power and
-gain targets and misses the 0 dBm IIP3 target at ss_cold, which stays in
-the pending list with its best figure. The specification's limit is
--3 dBm.
+between them (sections 1.30 and 1.31). The kept design meets the power
+target and the worst-corner gain target of 2 dB (2.02 dB at ss_cold). It
+misses the typical gain target of 4 dB on the drawn core (3.05 dB, against
+4.32 dB on the schematic) and the 0 dBm IIP3 target at ss_cold. Both stay
+in the pending list with their best figures. The specification's limits
+are 0 dB and -3 dBm.
 
 The IF shunt capacitor went from 0.3 to 1.4 pF (30u x 30u). At 5.1 GHz the
 IF node is set by its capacitance, so the LO residue falls with it, while
@@ -852,3 +854,39 @@ through the replica stack of vb_gm the core current rises (2.03 mA at
 ss_cold), so IIP3 improves to +0.82 dBm. The fault therefore stands open
 in the pending list. The bench's slope and sign checks were not loosened
 to let a fault through.
+
+1.34 Model fitted from block runs
+---------------------------------
+
+The model of the previous revision took a1 from the macro's own gain at
+-40 dBm and inverted the same IF chain that the model applies, so its gain
+at -30 dBm matched the macro by construction. The bench now fits each part
+from a run of that part alone at the same corner (model chapter,
+section 2), and the whole macro only judges the result.
+
+The first block cascade put the model's IIP3 4.2 dB under the transistors'
+at tt (+1.77 against +5.96 dBm at the specification's tones) and about
+1.6 dB over them at ss_cold. The quad runs are fed purely differential RF
+currents, while the driven transconductor pair also delivers a common-mode
+current at f2 - f1 (-34.6 dBc at tt against -52.6 dBc in the injected runs)
+that modulates the quad's sources. The model keeps this difference, which
+is written down in the model chapter (section 4.2), because fitting the
+quad to the macro's own products would bring back the circular fit. The
+gain agrees within 0.1 dB at every corner run so far.
+
+1.35 Planted model fault caught by compression
+----------------------------------------------
+
+Under the fault replica_sized_as_m1 the block fit no longer stops (slope
+error 0.09 at tt and 0.10 at ss_cold, no sign conflicts), but the model's
+figures stay inside their limits. Its IIP3 is -1.13 dBm at tt and
+-2.89 dBm at ss_cold, above the -3 dBm limit, and its gain agrees with the
+macro's within 0.74 dB. What moves is the gain change with level. The
+macro expands 2.45 dB from -30 to -10 dBm at tt and 4.40 dB at ss_cold,
+where the model expands 0.63 and 0.67 dB, because a cubic fitted at -28 and
+-20 dBm can't follow a transconductor in weak inversion over 20 dB. The
+bench therefore prints the worst difference of the two gain changes, and
+the project's row model_compression holds it within 1 dB at every corner.
+Without the fault the difference is 0.36 dB at tt and 0.38 dB at ss_cold.
+These runs were made with signoff sim on scratch copies of the project,
+with and without the patch.

@@ -453,3 +453,82 @@ The same review asked for a current table and a resistance budget per path
 load resistor to its drains within 1 ohm and each transconductor source to
 its coil pin within 0.5 ohm, counted at 9 ohm a cut and from the squares of
 metal.
+
+2. Review of the settled revision
+=================================
+
+The revision that first met every row of the specification was read again
+against the plan's sections on budgets and on the model. Its clean-clone
+CI run gave SIGNOFF OPEN for the macro. The table lists what was found,
+with the case that showed each fault. R38 concerns the self-test margins
+and is not yet answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - model_agreement could not fail. a1 was the macro's own gain at
+       -40 dBm, and the fit inverted the same IF chain that the model
+       applies, so the model's gain at -30 dBm was the macro's less a
+       small cubic term (3.0473 against 3.0468 dB at tt). Away from its
+       fit the model missed. At -10 dBm and ss_cold it compressed 1.02 dB
+       against the transistors' 0.25 dB.
+     - high
+     - Every parameter but the LO leakage is fitted from block runs at the
+       same corner (model chapter, section 2). The whole macro only judges
+       the model, at -30 dBm for model_agreement and at -10 dBm for the
+       project's row model_compression, which holds the difference in
+       gain change within 1 dB.
+     - rows model_agreement and model_compression at every corner in the
+       CI run, tests/test_model_fit.py, and the record of make model
+   * - R39
+     - The planted fault replica_sized_as_m1 was not caught. Under it the
+       fit stopped on its slope check at ss_cold, so row iip3 got an
+       error in place of a failing value.
+     - high
+     - The block fit does not stop under the fault, and the fault is
+       aimed at model_compression. Under the fault the macro's gain
+       expands 2.45 dB from -30 to -10 dBm at tt where the model gives
+       0.63 dB (signoff sim of the model bench on a patched copy).
+     - the fault replica_sized_as_m1 of signoff/downmixer.toml in the CI
+       run
+   * - R40
+     - CI took 51 minutes on 8 cores. The im3 bench's three 1 us decks
+       were the critical path, then the model fault's three reruns of
+       the model bench, and the ripple bench ran a floor copy beside each
+       of its 16 samples.
+     - medium
+     - The im3 bench's report in CI uses a settled two-tone at 20 MHz
+       spacing over 50 ns, and the specification's tones over 1 us moved
+       to make im3-corners. Ripple reads each sample's floor from empty
+       bins of its own run.
+     - the bench table of the README, from one clean-clone CI run alone
+   * - R41
+     - Two records described the previous core. The current table gave
+       3.93 mA in M1 at ff_hot against 3.32 mA now, and the gain budget
+       quoted 2.35 mA, 102 ohm and 3.54 dB.
+     - low
+     - The current table carries a stamp of the core's cell in the
+       netlist it was simulated from, and the rule check refuses a table
+       whose stamp is missing, garbled or another netlist's. The gain
+       budget is rewritten from its own operating-point run (make budget).
+     - make rules in CI, the stale-table case of tests/test_check_rules.py,
+       and the record of make budget
+   * - R42
+     - Decks that the project writes carried the sequencer's vvp as an
+       absolute path, which ngspice lowercases. From a clone whose path
+       had capitals the model bench's decks logged "Unable to open input
+       file" and a port count mismatch, ran on without the logic, and one
+       hung for over 12 minutes.
+     - high
+     - Every deck that the project writes links the vvp into its run
+       folder under a lowercase relative name, and a run whose log holds
+       either message fails.
+     - tests/test_decks.py, with a root path that has capitals and a log
+       with each message
