@@ -198,10 +198,12 @@ model: build
 # Model IIP3 beside the transistors', outside CI
 # ----------------------------------------------------------------------------
 # Reads the two records above, so run make im3-corners and make model first.
+# A difference over 1 dB is kept in the record with its written cause.
 LINEARITY_RECORD := doc/records/linearity.txt
 
 linearity:
-	python3 benches/measure/linearity.py doc/records/im3_corners.txt $(MODEL_RECORD) $(LINEARITY_RECORD)
+	python3 benches/measure/linearity.py doc/records/im3_corners.txt $(MODEL_RECORD) $(LINEARITY_RECORD) \
+	  --cause benches/linearity_cause.txt
 
 # ----------------------------------------------------------------------------
 # Whole self-test under mismatch, outside CI

@@ -45,3 +45,22 @@ def test_failed_im3_runs_fail():
     text = case("im3_corners.log").replace("exit status 0", "exit status 1")
     with pytest.raises(SweepError):
         linearity.record(text, case("model_record.txt"), "linearity.txt")
+
+
+def test_written_cause_goes_into_the_record(tmp_path):
+    cause = tmp_path / "cause.txt"
+    cause.write_text("The quad runs lack\nthe common-mode current.\n")
+    text, within = linearity.record(case("im3_corners.log"), case("model_record.txt"), "linearity.txt",
+                                    linearity.read_cause(str(cause)))
+    assert within
+    assert text.rstrip().endswith("The quad runs lack the common-mode current.")
+    assert "differs by more than 1 dB at ss_cold, ff_hot." in text
+
+
+def test_empty_or_missing_cause_fails(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text(" \n\n")
+    with pytest.raises(SweepError):
+        linearity.read_cause(str(empty))
+    with pytest.raises(OSError):
+        linearity.read_cause(str(tmp_path / "none.txt"))

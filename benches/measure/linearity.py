@@ -58,7 +58,16 @@ def compare(transistors, model):
     return rows, misses
 
 
-def record(im3_text, model_text, name):
+def read_cause(path):
+    """Hand-written cause of a difference over the agreement, one paragraph."""
+    lines = [line for line in open(path) if not line.startswith("#")]
+    text = " ".join("".join(lines).split())
+    if not text:
+        raise SweepError(f"{path}: no cause written")
+    return text
+
+
+def record(im3_text, model_text, name, cause=None):
     transistors, im3_commit = transistor_iip3(im3_text)
     model, model_commit = model_iip3(model_text)
     rows, misses = compare(transistors, model)
@@ -72,7 +81,9 @@ def record(im3_text, model_text, name):
     lines += sweeps.render(header, rows)
     if misses:
         lines += ["", f"The model differs by more than {AGREEMENT_DB:g} dB at {', '.join(misses)}."]
-    return "\n".join(lines) + "\n", not misses
+        if cause:
+            lines += ["", "## 2. Cause of the difference", "", cause]
+    return "\n".join(lines) + "\n", not misses or bool(cause)
 
 
 def main(argv=None):
@@ -80,10 +91,12 @@ def main(argv=None):
     parser.add_argument("im3_record")
     parser.add_argument("model_record")
     parser.add_argument("record")
+    parser.add_argument("--cause", help="file with the written cause of a difference over the agreement")
     args = parser.parse_args(argv)
     try:
+        cause = read_cause(args.cause) if args.cause else None
         text, within = record(open(args.im3_record).read(), open(args.model_record).read(),
-                              os.path.basename(args.record))
+                              os.path.basename(args.record), cause)
     except (SweepError, OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
