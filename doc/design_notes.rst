@@ -864,15 +864,20 @@ at -30 dBm matched the macro by construction. The bench now fits each part
 from a run of that part alone at the same corner (model chapter,
 section 2), and the whole macro only judges the result.
 
-The first block cascade put the model's IIP3 4.2 dB under the transistors'
-at tt (+1.77 against +5.96 dBm at the specification's tones) and about
-1.6 dB over them at ss_cold. The quad runs are fed purely differential RF
-currents, while the driven transconductor pair also delivers a common-mode
-current at f2 - f1 (-34.6 dBc at tt against -52.6 dBc in the injected runs)
-that modulates the quad's sources. The model keeps this difference, which
-is written down in the model chapter (section 4.2), because fitting the
-quad to the macro's own products would bring back the circular fit. The
-gain agrees within 0.1 dB at every corner run so far.
+The block cascade puts the model's IIP3 4.18 dB under the transistors' at
+tt (+1.77 against +5.96 dBm at the specification's tones), 3.04 dB under
+at ff_hot and 1.64 dB over at ss_cold (make linearity, from the records
+of make model and make im3-corners). The quad runs are fed purely
+differential RF currents, while the driven transconductor pair also
+delivers a common-mode current at f2 - f1 that modulates the quad's
+sources (-34.6 dBc at tt against -52.6 dBc in the injected runs, read in
+one comparison run on a scratch copy that is not kept as a record). The
+model keeps this difference, which the linearity record and the model
+chapter (section 4.2) give with its cause, because fitting the quad to the
+macro's own products would bring back the circular fit. The gain agrees
+within 0.14 dB at every corner (0.01, 0.06 and 0.14 dB at tt, ss_cold and
+ff_hot, make model), and the gain change from -30 to -10 dBm within
+0.38 dB.
 
 1.35 Planted model fault caught by compression
 ----------------------------------------------
