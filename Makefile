@@ -179,7 +179,7 @@ im3-corners: build
 # ----------------------------------------------------------------------------
 # Model fit at the three corners, outside CI
 # ----------------------------------------------------------------------------
-# One corner at a time, because each run of the bench holds three ngspice.
+# One corner at a time, because each run of the bench holds four ngspice.
 # signoff's summary line shortens the printout, so every figure of each
 # corner is added to the record from the bench's own log.
 MODEL_CORNERS := tt,ss_cold,ff_hot

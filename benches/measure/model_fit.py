@@ -17,12 +17,12 @@ R_LOAD = 1e3
 # Order and units of the model's parameter file
 PARAMETERS = (
     ("hin",                 "V/V",   "RF input (half EMF) to differential gate voltage, input network run"),
-    ("a1",                  "S",     "transconductor, differential, from its settled two-tones"),
+    ("a1",                  "S",     "transconductor, differential, from its small-signal run"),
     ("a3",                  "S/V^2", "transconductor cubic, differential, from its settled two-tones"),
-    ("eta",                 "1",     "quad efficiency against ideal commutation, from its two-tones"),
+    ("eta",                 "1",     "quad efficiency against ideal commutation, from its small-signal run"),
     ("b3",                  "1/A^2", "quad cubic, referred to its RF input current"),
     ("r_if",                "ohm",   "both loads in series, in parallel with the IF load"),
-    ("f_if",                "Hz",    "IF pole, from the quad's response at 100 and 400 MHz"),
+    ("f_if",                "Hz",    "IF pole, from the quad's response at 100 and 440 MHz"),
     ("drop_if",             "V",     "vdda minus the IF common mode, quad runs"),
     ("f_lo",                "Hz",    "LO frequency"),
     ("leak",                "V",     "LO leakage at the IF without mismatch, V peak"),
