@@ -87,10 +87,13 @@ build/extracted/gilbert_core_merged.spice: build/layout/gilbert_core.gds build/x
 # ----------------------------------------------------------------------------
 # The current table must come from the netlist that signoff simulates for the
 # drawn core, which is its merged extraction.
+RULES_CORE    = python3 layout/check_rules.py $(if $(RULES_TOP),--top $(RULES_TOP)) \
+                $(if $(RULES_CURRENTS),--currents $(RULES_CURRENTS) --netlist $(RULES_NETLIST)) $(RULES_GDS)
+RULES_NETWORK = python3 layout/check_rules.py build/layout/input_network.gds
+
 rules: layout extracted
-	python3 layout/check_rules.py $(if $(RULES_TOP),--top $(RULES_TOP)) \
-	  $(if $(RULES_CURRENTS),--currents $(RULES_CURRENTS) --netlist $(RULES_NETLIST)) $(RULES_GDS)
-	python3 layout/check_rules.py build/layout/input_network.gds
+	$(RULES_CORE)
+	$(RULES_NETWORK)
 
 # ----------------------------------------------------------------------------
 # Current table of the core's paths, outside CI
@@ -107,11 +110,28 @@ currents: build
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-pytest:
-	python3 -m pytest -q tests
+PYTEST = python3 -m pytest -q tests
 
-test: build pytest rules
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+pytest:
+	$(PYTEST)
+
+# The configurations run side by side with the tests, each into its own log,
+# and the logs are printed whole at the end, so that each verdict stays the
+# last line of its run.
+SIGNOFF_LOGS := build/ci
+
+test: build
+	@mkdir -p $(SIGNOFF_LOGS)
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(PYTEST) || status=1; \
+	$(RULES_CORE) || status=1; \
+	$(RULES_NETWORK) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Crossings of supply and temperature, outside CI
