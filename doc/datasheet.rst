@@ -114,10 +114,10 @@ other blocks from their schematics.
 Figure                                    Limit        tt       ss_cold  ff_hot   Source
 ========================================  ===========  =======  =======  =======  ==================
 Conversion gain, RF -30 dBm (dB)          at least 0   3.05     2.02     3.57     conversion bench
-IIP3, tones 5.200 and 5.201 GHz (dBm)     at least -3  +5.56    -0.47    +5.82    model, fitted at
+IIP3, tones 5.200 and 5.201 GHz (dBm)     at least -3  +1.77    +1.32    +3.65    model, fitted at
                                                                                   each corner
 IIP3, same tones, transistors (dBm)       none         +5.96    -0.32    +6.69    make im3-corners
-Model gain minus transistor gain (dB)     at most 1    0.0004   0.0006   0.0039   model bench
+Model gain minus transistor gain (dB)     at most 1    0.014    0.061    0.140    model bench
 Supply power (mW)                         10 at tt     5.84     3.26     9.64     conversion bench
 LO feedthrough at the IF (dBc)            at most -20  -30.8    n/a      n/a      feedthrough bench,
                                                                                   worst of 16 samples
@@ -151,9 +151,9 @@ im3-corners), with the model's IIP3 from the model bench of the CI run
 =========  ================  ===============  ===================  ==========
 Corner     IIP3 with Cp      IIP3 without Cp  Gain with / without  Model IIP3
 =========  ================  ===============  ===================  ==========
-tt         +5.96 dBm         +5.54 dBm        3.04 / 3.59 dB       +5.56 dBm
-ss_cold    -0.32 dBm         -0.85 dBm        2.00 / 2.56 dB       -0.47 dBm
-ff_hot     +6.69 dBm         +7.18 dBm        3.56 / 4.06 dB       +5.82 dBm
+tt         +5.96 dBm         +5.54 dBm        3.04 / 3.59 dB       +1.77 dBm
+ss_cold    -0.32 dBm         -0.85 dBm        2.00 / 2.56 dB       +1.32 dBm
+ff_hot     +6.69 dBm         +7.18 dBm        3.56 / 4.06 dB       +3.65 dBm
 =========  ================  ===============  ===================  ==========
 
 On the drawn core, Cp buys 0.4 and 0.5 dB of IIP3 at tt and ss_cold for
@@ -162,8 +162,9 @@ most of the IM3 in the switching quad rather than in the degenerated pair
 (make im3-blocks, previous core), which is where Cp cannot act. The Cp
 sweep below was run on the schematic before the core was drawn (make
 cp-sweep, tt): the output intercept rises by 1.6 dB at 0.5 pF, but the
-gain then falls below the 2 dB design target at ss_cold. The model lies
-0.15 to 0.87 dB below the transistors at the specification's tones.
+gain then falls below the 2 dB design target at ss_cold. At the
+specification's tones the model lies 4.18 and 3.04 dB under the
+transistors at tt and ff_hot and 1.64 dB over them at ss_cold (section 8).
 
 .. image:: images/im3_cp.png
 
@@ -244,42 +245,49 @@ section 10.
 downmixer_model is a real-number SystemVerilog model of the whole macro,
 with the transistor macro's ports (analog pins as reals) and the sequencer
 RTL inside. It runs in Icarus and in Verilator on a 5 ps step. The RF input
-is scaled to the gates (hin), passed through a cubic for each input device
-(a1, a3), commutated by the sign of the LO, and filtered by one pole
-(r_if, f_if). LO leakage is added at the IF, and the detector follows the
-mean square of the IF through one pole before the comparator decides
-against the threshold. Its 17 parameters come from a file that the model
-bench writes at each corner, so the model holds no fitted number. Its
-equations, parameter table and limits are given in the model chapter
-(Real-number model, sections 1 and 4).
+is scaled to the gates (hin), passed through a cubic for the transconductor
+(a1, a3), commutated by the sign of the LO with the quad's efficiency and
+cubic (eta, b3), and filtered by one pole (r_if, f_if). LO leakage is
+added at the IF, and the detector follows the mean square of the IF
+through one pole before the comparator decides against the threshold. Its
+18 parameters come from a file that the model bench writes at each corner,
+so the model holds no fitted number. Its equations, parameter table and
+limits are given in the model chapter (Real-number model, sections 1
+and 4).
 
-At each corner the model bench simulates the whole macro on transistors
-(RF at -40, -30 and -10 dBm, RF absent, a settled two-tone at 5.200 and
-5.220 GHz at two levels, and the worst feedthrough sample) and the
-detector alone, fits the parameters, and runs the model in both
-simulators. The table below gives its figures, which come from the
-model fitted at that corner to the macro with the extracted core. Icarus
-and Verilator agree to every printed digit, and the bench fails if they
-differ by more than 0.01 dB.
+At each corner the model bench fits every parameter from block runs on
+transistors: the input network and the transconductor with its drains
+held by the quad, the quad and loads fed by injected RF currents, the
+detector alone, and for the LO leakage the whole macro with and without
+the mismatch of the worst feedthrough sample. The whole macro at -30 and
+-10 dBm is run only to judge the model. The table below gives the bench's
+figures at the three corners (make model, identical to the model bench
+of the CI run). Icarus and Verilator agree to every printed digit, and the
+bench fails if they differ by more than 0.01 dB.
 
-===================================  ===========  =======  =======  =======
-Figure                               Limit        tt       ss_cold  ff_hot
-===================================  ===========  =======  =======  =======
-IIP3, 5.200 and 5.201 GHz (dBm)      at least -3  +5.56    -0.47    +5.82
-Gain, model, RF -30 dBm (dB)                      3.047    2.015    3.568
-Gain, transistors, RF -30 dBm (dB)                3.047    2.014    3.572
-Gain error (dB)                      at most 1    0.0004   0.0006   0.0039
-===================================  ===========  =======  =======  =======
+=========================================  ===========  =======  =======  =======
+Figure                                     Limit        tt       ss_cold  ff_hot
+=========================================  ===========  =======  =======  =======
+IIP3, 5.200 and 5.201 GHz (dBm)            at least -3  +1.77    +1.32    +3.65
+Gain, model, RF -30 dBm (dB)                            3.034    2.079    3.432
+Gain, transistors, RF -30 dBm (dB)                      3.047    2.018    3.572
+Gain error (dB)                            at most 1    0.014    0.061    0.140
+Gain change -30 to -10 dBm, model (dB)                  -0.57    -0.63    -0.37
+Gain change -30 to -10 dBm, macro (dB)                  -0.21    -0.25    -0.22
+Difference in gain change (dB)             at most 1    0.36     0.38     0.15
+=========================================  ===========  =======  =======  =======
 
-The cubic is sized by a settled two-tone at 5.200 and 5.220 GHz, read over
-50 ns from 100 ns at -28 and -20 dBm per tone, where IM3 stands well clear
-of the floor of a single-tone run and rises 3 dB per dB. The LO leakage is
-that of the worst of the 16 feedthrough samples at tt, and its mismatch part
-follows gm_en. The model's IIP3 at the specification's tones is set beside
-the transistors' settled 1 us figure at each corner in section 6. The
-model's limits (memory at the 20 MHz envelope at ss_cold, compression above
--10 dBm, the detector's straight line) are given in the model chapter
-(Real-number model, section 4).
+The model's IIP3 at the specification's tones lies 4.18 dB under the
+transistors' at tt, 3.04 dB under at ff_hot and 1.64 dB over at ss_cold
+(section 6). The quad's runs are fed purely differential currents, while
+the driven pair in the macro also carries a common-mode current at the
+beat frequency that modulates the quad's sources, so the block cascade
+does not reproduce the macro's IM3 to 1 dB. The specification's IIP3
+limit is judged on the model and met at every corner. At ss_cold, where
+the model is optimistic, the transistors' -0.32 dBm is the figure to
+design with. The model's other limits (compression above -10 dBm, the
+detector's straight line) are given in the model chapter (Real-number
+model, section 4).
 
 9. Layout
 =========
@@ -307,8 +315,10 @@ kit's limits (0.4 mA a via, 2 mA/um on Metal2 to Metal5, 1.2 mA/um of rppd
 width), and the path from each load to its drains stays within 1 ohm and
 from each source to its coil pin within 0.5 ohm, counted from the cuts and
 the squares of metal. The project's rule script checks both against a table
-of currents from a driven transient at ff_hot (make currents); the worst
-cut carries 61 % of its limit and the worst line 56 %.
+of currents from a driven transient at ff_hot (make currents), and refuses
+a table written from another netlist than the core's present extraction.
+In the CI run of section 10 the worst cut carried 52 % of its limit and
+the worst line 48 %.
 
 .. image:: images/gilbert_core_layout.png
 
@@ -322,39 +332,46 @@ dummy devices.
 ========================
 
 Continuous integration builds everything from source on a clean clone
-(netlists, sequencer, layouts, extraction), runs the project's tests and
-its own rule check, and then runs signoff on the three configurations. The
-table below gives what the clean-clone run of revision d0809b7 checked and
-what it found. Its verdict for the macro was SIGNOFF FAIL, because the
-model fault was neither caught nor yet in the pending list, which this
-revision adds it to. Its input_network run stopped on files left in its folder
-by an earlier run that had been stopped by hand, and gave SIGNOFF PASS when
-run again alone in the same clone. Only a last line of SIGNOFF PASS is a
-sign-off.
+(netlists, sequencer, layouts, extraction), then runs the project's tests,
+its own rule check and signoff on the three configurations side by side.
+The table below gives what the clean-clone run of revision c5405cf, alone
+on 8 cores, checked and what it found. Later revisions changed only the
+documents. Only a last line of SIGNOFF PASS is a sign-off.
 
 ==============================  ============================================  ================
 Check                           Content                                       Result
 ==============================  ============================================  ================
-downmixer, rows                 every row of the specification at tt,         20 of 20 met
+downmixer, rows                 every row of the specification at tt,         16 of 16 met
                                 ss_cold and ff_hot, 16 mismatch samples at
                                 tt, whole macro on transistors, model,
-                                sequencer bench, reset test and flow
-downmixer, planted faults       startup_cut (start-up drain on nbias),        2 of 3 caught
-                                off_strobe_bias_on (sequencer) caught;
-                                replica_sized_as_m1 (model IIP3) not caught,
-                                an open item
-downmixer, verdict                                                            SIGNOFF FAIL
+                                sequencer bench, reset test and flow, and
+                                three printed rows (IIP3 stretch at tt
+                                missed on the model, IM3 with and without
+                                Cp)
+downmixer, project rows         detector chain under mismatch and at both     9 of 9 met
+                                threshold levels, the model's fit (slope,
+                                sign, floor), its floor and its gain change
+                                from -30 to -10 dBm
+downmixer, planted faults       startup_cut (start-up drain on nbias),        3 of 3 caught
+                                off_strobe_bias_on (sequencer),
+                                replica_sized_as_m1 (model_compression)
+downmixer, verdict                                                            SIGNOFF PASS
 gilbert_core                    DRC, LVS, extraction, the core's own row,     6 of 6 passed
                                 layout fault quad_drain_swapped
 gilbert_core, verdict                                                         SIGNOFF PASS
 input_network                   DRC, LVS, extraction, the block's own row     5 of 5 passed
 input_network, verdict                                                        SIGNOFF PASS
-Project tests                   measurement, fit, flow, layout-rule and       411 passed
-                                sequencer-log tests (pytest)
+Project tests                   measurement, fit, flow, layout-rule and       545 passed,
+                                sequencer-log tests (pytest)                  7 listed misses
 Own rule check                  LU.b and wide-metal spacing on both drawn     no violation
                                 blocks, path currents and resistance on the
                                 core
+Run time                        .ci/run alone on 8 cores                      55 min 34 s,
+                                                                              23,780 CPU s
 ==============================  ============================================  ================
+
+The run time exceeds the 25 minutes that CI aims at and stands among the
+open items of the README.
 
 The core's own row gives 3.40, 2.37 and 3.92 dB at tt, ss_cold and ff_hot,
 driven from the schematics of bias_gen, input_network and power_detector

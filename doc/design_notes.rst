@@ -895,3 +895,62 @@ the project's row model_compression holds it within 1 dB at every corner.
 Without the fault the difference is 0.36 dB at tt and 0.38 dB at ss_cold.
 These runs were made with signoff sim on scratch copies of the project,
 with and without the patch.
+
+1.36 CI run time
+----------------
+
+CI aims at 25 minutes alone on 8 cores, so that the balun configuration
+can follow within 30. A clean clone of revision c5405cf ran .ci/run alone
+in 55 min 34 s with 23,780 CPU seconds, every configuration giving
+SIGNOFF PASS. The CPU seconds of each bench were read once a second from
+/proc during that run, and the table below sets the benches that exceed
+the plan's cap a run beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s a run
+     - Plan's cap (s)
+   * - selftest
+     - 6
+     - 981
+     - 300
+   * - model, rows and fault
+     - 3 and 3
+     - 1038 and 1321
+     - 360
+   * - ripple
+     - 19
+     - 288
+     - 120
+   * - feedthrough
+     - 16
+     - 131
+     - 90
+   * - detector_chain
+     - 22
+     - 51
+     - 30
+   * - conversion
+     - 3
+     - 159
+     - 120
+
+These six benches take about 22,000 of the 23,780 CPU seconds, which on
+8 cores is at least 46 minutes however the runs are packed. The wall time
+therefore follows the cost of the decks, not the order of the runs. Three
+changes were tried, each measured. The im3 bench's report in CI moved to a
+settled two-tone at 20 MHz spacing over 50 ns, which took its three decks
+from about 2,600 to 750 CPU seconds, and ripple reads its floor from empty
+bins of its own run in place of a copy beside each sample. The three
+sign-off configurations now run beside one another and beside the tests
+and the rule check, which takes the drawn blocks' runs (about 1.5 minutes
+in the run before) and the tests (about 2 minutes) off the critical path. The self-test deck was tried at
+a larger step, with trtol 7 and with KLU (section 1.26), and only trtol 7
+saved time, at 1 mV of margin, so it is not used. The run stays at
+55.6 minutes and stands in the pending list. The next step is the cost of
+each deck against its cap, where ngspice's reltol of 1e-4 for every bench
+and the extracted core's wiring capacitance are the first suspects; neither
+was tried here.

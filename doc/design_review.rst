@@ -507,8 +507,11 @@ and is not yet answered here.
      - The im3 bench's report in CI uses a settled two-tone at 20 MHz
        spacing over 50 ns, and the specification's tones over 1 us moved
        to make im3-corners. Ripple reads each sample's floor from empty
-       bins of its own run.
-     - the bench table of the README, from one clean-clone CI run alone
+       bins of its own run. The three sign-off configurations run side by
+       side with the tests.
+     - the bench table of the project overview, from one clean-clone CI
+       run alone (55 min 34 s, still over the 25 minutes, which stand in
+       the pending list with design notes, section 1.36)
    * - R41
      - Two records described the previous core. The current table gave
        3.93 mA in M1 at ff_hot against 3.32 mA now, and the gain budget
@@ -518,7 +521,8 @@ and is not yet answered here.
        netlist it was simulated from, and the rule check refuses a table
        whose stamp is missing, garbled or another netlist's. The gain
        budget is rewritten from its own operating-point run (make budget).
-     - make rules in CI, the stale-table case of tests/test_check_rules.py,
+     - make rules in CI, the stale table tests/cases/currents_stale.txt,
+       which tests/test_check_rules.py must see refused,
        and the record of make budget
    * - R42
      - Decks that the project writes carried the sequencer's vvp as an

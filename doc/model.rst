@@ -326,8 +326,10 @@ way from its level with no IF to its level at 10 mV.
 ---------------------
 
 The bench prints three figures that show a block outside the fit's
-assumptions, listed in the table below. None of them stops the bench,
-and no row holds them.
+assumptions, listed in the table below. None of them stops the bench.
+Each is held at every corner by a row of the project's own (model_fit_slope
+at most 0.4, model_fit_sign at most 0 and model_fit_floor at least 10 dB),
+so a circuit outside the assumptions gives a failing figure.
 
 .. list-table::
    :header-rows: 1
@@ -343,8 +345,9 @@ and no row holds them.
      - least distance of either block's IM3 over its floor, at either level
 
 Each block's slope, phase distance, conflicts, IM3, floor and product
-phases are printed beside them (gm_* and quad_*). A circuit outside the
-fit's assumptions shows instead in the row model_compression, where the
+phases are printed beside them (gm_* and quad_*). A circuit that meets
+these assumptions at the fit's levels but not beyond shows in the row
+model_compression, where the
 cubics fitted to the blocks must reproduce the macro's gain change from
 -30 to -10 dBm (section 2.4).
 
@@ -384,8 +387,8 @@ The model's gain is the 100 MHz tone over half the source EMF, as for
 cg_db. IM3 is the larger product against the weaker tone, and IIP3 is
 Prf - IM3 / 2. The floor is the largest of the bins at 99, 101 and 102 MHz
 in the one-tone run against the tone, and floor_margin_db is its distance
-under the -54 dBc of an IIP3 at the -3 dBm limit. The floor is printed and
-held by no check. Each simulator's figures are printed by name, and the
+under the -54 dBc of an IIP3 at the -3 dBm limit, held at least 10 dB by
+the project's row model_floor. Each simulator's figures are printed by name, and the
 bench reports the worst of the two as in the table below.
 
 .. list-table::
@@ -410,7 +413,8 @@ bench reports the worst of the two as in the table below.
      - at most 1 dB
 
 The row model_compression is the project's own, in the sign-off
-configuration of the macro. The others are rows of the specification.
+configuration of the macro, as are model_fit_slope, model_fit_sign,
+model_fit_floor and model_floor. The others are rows of the specification.
 
 The bench exits non-zero with no figure when an ngspice run returns an
 error, leaves an empty log, prints an error line or loses its

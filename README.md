@@ -13,8 +13,8 @@ StrongARM comparator judge the IF against a tester threshold, run by a
 SystemVerilog sequencer at 50 MHz. The Gilbert core and the input network
 are drawn in Magic, and every receive figure comes from their extracted
 layouts. A real-number SystemVerilog model of the macro, fitted at each
-corner to the transistors, runs in Icarus and Verilator for chip-level
-simulation.
+corner from block runs on transistors, runs in Icarus and Verilator for
+chip-level simulation.
 
 ## 1. Block diagram
 
@@ -38,22 +38,22 @@ input_network from their Magic extractions (capacitance only, the core's
 parallel fingers merged), the other leaves from their xschem schematics with
 estimated wire loads, the SPICE levels above them, and the sequencer in
 Icarus through d_cosim. The IIP3 rows of the specification are judged on the
-real-number model, fitted at each corner to that same macro, and those
-figures say so. The datasheet (doc/datasheet.rst) gives the same figures
-with their sources.
+real-number model, fitted at each corner from block runs of that same
+macro, and those figures say so. The datasheet (doc/datasheet.rst) gives the
+same figures with their sources.
 
 The table gives the main figures of the whole macro at each corner. They
-come from the `signoff run` of a clean-clone CI run of revision d0809b7,
-whose circuits, benches and model are those of this revision: every row of
-the specification was met (20 of 20), gilbert_core gave SIGNOFF PASS, and
-the model fault was not caught (below). Its input_network run stopped on
-files left in its folder by an earlier run that had been stopped by hand,
-and gave SIGNOFF PASS when run again alone in the same clone. Later
-revisions changed the open items, the model fault's description, the
-records and the documents. Every window that a figure is read from
-opens after the RF gates' bias has settled (60 ns for one tone, 100 ns for
-two), and every product read from a bin is printed beside the floor of
-those bins in a run without it.
+come from one clean-clone CI run of revision c5405cf, alone on the
+machine, whose circuits, benches and model are those of this revision
+(later revisions changed only the documents). The 16 gating rows of the
+specification and the 9 rows of the project's own were met, and its three
+other rows were printed (the stretch of +3 dBm IIP3 at tt, missed on the
+model, and IM3 with and without Cp). Every planted fault was caught, and
+each of the three configurations gave SIGNOFF PASS.
+Every window that a figure is read from opens after the RF gates' bias has
+settled (60 ns for one tone, 100 ns for two), and every product read from a
+bin is printed beside a floor, read from a run without the product or from
+bins of the same run that no product reaches.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -63,16 +63,17 @@ those bins in a run without it.
 | M1 drain current in the transient (mA) | | 2.21 | 1.38 | 3.32 | conversion |
 | IF common mode (V) | | 0.944 | 0.907 | 0.971 | conversion |
 | Supply power (mW) | at most 10 at tt | 5.84 | 3.26 | 9.64 | conversion |
-| IIP3, model, 5.200 and 5.201 GHz (dBm) | at least -3 | +5.56 | -0.47 | +5.82 | model |
-| Model gain minus transistor gain (dB) | at most 1 | 0.0004 | 0.0006 | 0.0039 | model |
-| IM3 at -30 dBm per tone, with Cp (dBc) | printed | -71.9 | | | im3 |
-| IM3 at -30 dBm per tone, without Cp (dBc) | printed | -71.1 | | | im3 |
-| IM3 bins with one tone, the floor (dBc) | at most -64 | -98.4 | | | im3 |
+| IIP3, model, 5.200 and 5.201 GHz (dBm) | at least -3 | +1.77 | +1.32 | +3.65 | model |
+| Model gain minus transistor gain (dB) | at most 1 | 0.014 | 0.061 | 0.140 | model |
+| Model minus macro, gain change from -30 to -10 dBm (dB) | at most 1 (project) | 0.36 | 0.38 | 0.15 | model |
+| IM3 at -30 dBm per tone, 5.200 and 5.220 GHz, with Cp (dBc) | printed | -71.3 | | | im3 |
+| IM3 at -30 dBm per tone, 5.200 and 5.220 GHz, without Cp (dBc) | printed | -70.3 | | | im3 |
+| IM3 bins with one tone, the floor (dBc) | at most -64 | -97.1 | | | im3 |
 | LO feedthrough, worst of 16 samples (dBc) | at most -20 | -30.8 | | | feedthrough |
 | Bins beside 5.1 GHz, the floor, worst sample (dBc) | at most -30 | -106.2 | | | feedthrough |
-| Ripple sideband (dBc) | at most -30 | -51.0 | -48.9 | -50.9 | ripple |
-| Sideband bins without ripple, the floor (dBc) | at most -40 | -86.0 | -71.3 | -84.2 | ripple |
-| Ripple sideband, worst of 16 samples (dBc) | at most -30 | -50.6 | | | ripple |
+| Ripple sideband (dBc) | at most -30 | -51.1 | -49.2 | -50.9 | ripple |
+| Empty bins 10 MHz beside the sidebands, the floor (dBc) | at most -40 | -84.4 | -73.3 | -88.6 | ripple |
+| Ripple sideband, worst of 16 samples (dBc) | at most -30 | -50.7 | | | ripple |
 | Bias settling, later of a 50 ns and a 1 ms ramp (us) | at most 2 | 0.02 | 0.22 | 0.05 | startup |
 | Reference current (uA) | within 20 % of design | 22.6 | 14.0 | 33.7 | startup |
 | Transconductor gates off, gm_off_ns (ns) | | 28.2 | 35.1 | 23.9 | startup |
@@ -104,12 +105,13 @@ The logic of the same run is given below.
 | Hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | +0.10 | flow |
 | Router violations | 0 | 0 | flow |
 
-Three of the four planted faults were caught: startup_cut (bias_startup),
-off_strobe_bias_on (sequencer_bench) and, in the drawn core's
-configuration, quad_drain_swapped (LVS). The model fault
-replica_sized_as_m1 was not: under it the settled fit stops on its slope
-check, so the iip3 row gets no figure instead of a failing one, and the
-fault stands in the open items (design notes, section 1.33).
+All four planted faults were caught: startup_cut (bias_startup),
+off_strobe_bias_on (sequencer_bench), replica_sized_as_m1
+(model_compression) and, in the drawn core's configuration,
+quad_drain_swapped (LVS). Under replica_sized_as_m1 the input devices run
+in weak inversion and the macro's gain expands with level, which a cubic
+fitted at -28 and -20 dBm cannot follow to -10 dBm (design notes,
+section 1.35).
 
 Supply power is limited at tt only. The core current was lowered by 16 %
 from the previous revision (2.62 to 2.21 mA a device at tt), so that the
@@ -148,27 +150,30 @@ at this sizing the technique buys little, because the quad sets the IM3. At
 0.22 pF it bought 0.3 dB more at ss_cold for 0.4 dB less gain, so it stays
 at 0.15 pF.
 
-The IIP3 rows are judged on the real-number model, which the model bench
-fits at each corner to the whole macro and runs in Icarus and Verilator
-(model chapter). Its cubic comes from a settled two-tone at 5.200 and
-5.220 GHz at -28 and -20 dBm per tone, where IM3 stands 18 dB or more above
-the floor of a single-tone run and rises 3 dB per dB. An earlier revision
-read that two-tone from 20 ns, while the IF amplitude was still settling,
-and took the settling for a memory of the beat frequency; that reading is
-withdrawn. `make linearity` (doc/records/linearity.txt) sets the model's
-IIP3 beside the transistors' at the specification's tones:
+The IIP3 rows are judged on the real-number model. The model bench fits
+each of its parameters at each corner from a run of that block alone on
+transistors (the input network and transconductor, the quad and loads fed
+by injected currents, the detector), takes the LO leakage from the worst
+feedthrough sample, and runs the whole macro only to judge the model, in
+gain at -30 dBm and in gain change to -10 dBm (model chapter). `make
+linearity` (doc/records/linearity.txt) sets the model's IIP3 beside the
+transistors' at the specification's tones:
 
 | Corner | Transistors (dBm) | Model (dBm) | Model minus transistors (dB) |
 |---|---|---|---|
-| tt | +5.96 | +5.56 | -0.39 |
-| ss_cold | -0.32 | -0.47 | -0.15 |
-| ff_hot | +6.69 | +5.82 | -0.87 |
+| tt | +5.96 | +1.77 | -4.18 |
+| ss_cold | -0.32 | +1.32 | +1.64 |
+| ff_hot | +6.69 | +3.65 | -3.04 |
 
-The model lies within 1 dB of the transistors at every corner and errs
-low at each. At ss_cold the settled products lie 66 to 70 degrees from the
-phase of a memoryless cubic, so the transistors keep some memory at the
-20 MHz envelope there (model chapter, section 4.1). The stretch row of
-+3 dBm at tt is met on the model (+5.56 dBm).
+The block cascade does not reproduce the macro's IM3 to 1 dB. The quad's
+runs are fed purely differential currents, while the driven pair in the
+macro also carries a common-mode current at the beat frequency that
+modulates the quad's sources. The record gives the cause in full. The
+model is pessimistic at tt and ff_hot and optimistic by 1.64 dB at
+ss_cold, where the transistors' -0.32 dBm is the figure to design with.
+The specification's limit of -3 dBm is met on the model at every corner,
+and its stretch of +3 dBm at tt is not (+1.77 dBm), which stands in the
+open items.
 
 The crossings of the specification's ranges were run once with each block's
 shortest bench (`make crossings`, doc/records/crossings.txt), on the
@@ -206,8 +211,10 @@ make test     # everything from source, the tests, the own rule check, then sign
 `make test` runs `signoff run` on each configuration in signoff/: the macro
 (downmixer.toml, kind models), the drawn core (gilbert_core.toml) and the
 drawn input network (input_network.toml), both of kind analog with their
-DRC, LVS, extraction and one row on the block alone. Each run ends with one
-verdict line. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN
+DRC, LVS, extraction and one row on the block alone. The three runs go side
+by side with the tests and the rule check, each into its own log under
+build/ci, and the logs are printed whole at the end, so each run still
+ends with its one verdict line. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN
 means that everything that failed is on the list of open items in
 signoff/pending, which CI prints first. `.ci/run` installs what the run
 needs and calls `make test`.
@@ -223,7 +230,7 @@ that names its command and commit and keeps what signoff printed.
 | make im3-levels | the two-tone from -35 to -15 dBm per tone at tt | im3_levels.txt |
 | make cp-sweep | the two-tone at tt with Cp from 0 to 1.5 pF, and its plot | cp_sweep.txt |
 | make model | the model bench at tt, ss_cold and ff_hot, one at a time | model_corners.txt |
-| make linearity | the model's IIP3 beside the transistors', from the two records above | linearity.txt |
+| make linearity | the model's IIP3 beside the transistors', from the two records above, with the written cause of a difference over 1 dB | linearity.txt |
 | make selftest-mismatch | the whole self-test with 16 mismatch samples at tt, with RF and without | selftest_mismatch.txt |
 | make currents | the core's path currents in a driven transient at ff_hot | layout/gilbert_core_currents.txt |
 | make budget | operating point, input network and IF terms, and conversion at tt, on the schematic and the drawn core | gain_budget.txt |
@@ -239,37 +246,48 @@ LU.b and the wide-metal spacing rule on both GDS files with the project's
 own script (layout/check_rules.py), and on the core also every path's
 current against the kit's limits and the resistance from each load to its
 drains (at most 1 ohm) and from each source to its coil pin (at most
-0.5 ohm), from the table that `make currents` writes.
+0.5 ohm), from the table that `make currents` writes. That table carries a
+stamp of the core's cell in the netlist it was simulated from, and the
+rule check refuses it for any other netlist, so a table written before the
+core changed fails until `make currents` is run again.
 
 ## 4. Benches
 
 Each bench is a plain ngspice deck in benches/ or a script that runs decks.
-The table gives the CPU seconds of one ngspice run at tt, sampled every
-20 s while the runs of the CI run of section 2 were going (so within 20 s),
-and the plan's cap, reset from these runs where the window grew.
+The table gives each bench's runs and CPU seconds in the clean-clone CI run
+of section 2, alone on the 8 cores, beside the plan's cap for one run. The
+CPU seconds were read once a second from /proc for every process working
+in the run's folders, by a sampling script outside the project, so each
+figure lies within about a second a process. A model run is the whole
+bench at one corner, and an im3 run holds three decks side by side.
 
-| Bench | Deck or script | Runs in CI | CPU s per ngspice run | Plan's cap (s) | Cap reset (s) |
+| Bench | Deck or script | Runs in CI | CPU s in all | CPU s a run | Plan's cap a run (s) |
 |---|---|---|---|---|---|
-| conversion | benches/conversion.sp | 3 | 103 | 120 | 120 |
-| feedthrough | benches/feedthrough.sp | 16 samples | 81 to 88 | 90 | 120 |
-| ripple | benches/ripple.py (the deck with ripple and a copy without, side by side) | 3 + 16 samples | 110 and 113 | 120 | 150 a deck |
-| startup | benches/startup.sp | 3, and 3 under the planted fault | under 5 | 30 | 30 |
-| selftest | benches/selftest.sp | 6 | 565 | 300 | 700 |
-| detector_chain | benches/detector_chain.sp | 16 samples and 6 | 15 to 24 | 30 | 30 |
-| im3 | benches/im3.py (three decks side by side) | 1 | 861 a deck | 360 | 1000 a deck |
-| model | benches/model.py (eight decks, three at a time, and the model) | 3, and 3 under the planted fault | 903 in all (cpu_s) | 360 | 1100 in all |
-| sequencer | benches/sequencer.py (Icarus and Verilator) | 1, and 1 under the planted fault | 48 | 60 | 60 |
-| flow | flow/run.sh (OpenROAD on two threads, then OpenSTA) | 1 | 64 (wall, alone, previous revision) | 300 | 300 |
+| conversion | benches/conversion.sp | 3 | 476 | 159 | 120 |
+| feedthrough | benches/feedthrough.sp | 16 samples | 2098 | 131 | 90 |
+| ripple | benches/ripple.sp | 3 + 16 samples | 5468 | 288 | 120 |
+| startup | benches/startup.sp | 3, and 3 under the planted fault | 12 and 11 | 4 | 30 |
+| selftest | benches/selftest.sp | 6 | 5887 | 981 | 300 |
+| detector_chain | benches/detector_chain.sp | 16 samples and 6 | 1112 | 51 | 30 |
+| im3 | benches/im3.py (three decks side by side) | 1 | 750 | 250 a deck | 180 a deck |
+| model | benches/model.py (block, macro and detector decks, four at a time, and the model) | 3, and 3 under the planted fault | 3114 and 3963 | 1038 and 1321 | 360 |
+| sequencer | benches/sequencer.py (Icarus and Verilator) | 1, and 1 under the planted fault | 68 and 90 | 68 and 90 | 60 |
+| flow | flow/run.sh (OpenROAD on two threads, then OpenSTA) | 1 | 61 | 61 | 300 |
+| core (gilbert_core's row) | benches/core.sp | 3 | 180 | 60 | |
+| input_network's row | benches/input_network.sp | 3 | 48 | 16 | |
 
-The windows of this revision open after the RF gates' bias has settled, so
-the receive decks run longer than the plan's windows, and the im3 and model
-benches now run a floor deck, a second level and the worst feedthrough
-sample. The caps were reset from these runs, about 20 % above the figure
-at tt, as plan section 8.1 asks. The self-test, im3 and model benches had
-exceeded the plan's caps since they were built (design notes, sections
-1.24 and 1.26), and they meet the reset caps. The sequencer figure is the
-user time of one `signoff sim` of its bench on this revision, and the flow
-figure comes from the previous revision, whose logic is the same.
+The whole run took 55 min 34 s and 23,780 CPU seconds (user and system,
+/usr/bin/time around .ci/run), against the 25 minutes that CI aims at. The
+build, the tests and the rule check took the remaining 430 s or so. The
+sign-off of the macro spent 2568 s on its rows and 754 s on its faults,
+which run after the rows, and the two drawn blocks' configurations ran
+beside it. Six benches exceed the plan's cap a run, the self-test and
+the model bench by about three times, and their cost rather than the
+packing sets the wall time (design notes, section 1.36). The figures
+include the sharing of the cores, because the model and im3 benches run
+more decks than signoff counts. A `signoff sim` of the model and selftest
+benches at tt in the same clone, six processes on the eight cores, gave
+958 CPU seconds for the model bench and about 825 for each self-test run.
 
 ## 5. Documents
 
@@ -291,20 +309,25 @@ layout` and the Cp sweep plot from `make cp-sweep`.
 ## 6. Open items
 
 CI prints signoff/pending before it runs. It holds the items below, none
-of them a row of the specification.
+of them a row of the specification that fails.
 
 - The plan's target of at least 0 dBm of IIP3 at the worst corner on
   transistors is missed by 0.3 dB (-0.32 dBm at ss_cold), after four
   recorded attempts at the core current, load, Cp and IF shunt cap. The
   specification's limit of -3 dBm is met on the transistors and on the
   model.
+- The plan's target of at least 4 dB of conversion gain at tt is missed on
+  the drawn core (3.05 dB, 4.32 dB on the schematic). The specification's
+  limit of 0 dB is met at every corner.
+- The specification's stretch of +3 dBm IIP3 at tt is missed on the model
+  fitted from block runs (+1.77 dBm), while the transistors give +5.96 dBm.
 - The detector chain rows still run at a 19 mV IF, while the weakest
   corner's IF is now 17.8 mV at ss_cold, where the detector's gain is
   highest. The hot low-supply crossings keep at least 20 mV of margin at
   their own IF.
-- CI aims at 30 minutes on 8 cores. Both clean-clone runs of this revision
-  shared the machine with the recorded runs, so the time of a run alone
-  was not measured.
+- CI took 55.6 minutes alone on 8 cores, against the 25 minutes it aims
+  at. The self-test, ripple and model benches cost two to three times the
+  plan's cap a run (section 4).
 
 The noise figure was not simulated, because ngspice has no periodic noise
 analysis.
