@@ -121,7 +121,7 @@ Model gain minus transistor gain (dB)     at most 1    0.014    0.061    0.140  
 Supply power (mW)                         10 at tt     5.84     3.26     9.64     conversion bench
 LO feedthrough at the IF (dBc)            at most -20  -30.8    n/a      n/a      feedthrough bench,
                                                                                   worst of 16 samples
-20 MHz supply ripple sideband (dBc)       at most -30  -51.0    -48.9    -50.9    ripple bench
+20 MHz supply ripple sideband (dBc)       at most -30  -51.1    -49.2    -50.9    ripple bench
 Bias settling after the supply ramp (us)  at most 2    0.02     0.22     0.05     startup bench
 Self-test pass, RF -30 dBm                1            1        1        1        selftest bench
 Self-test pass, no RF                     0            0        0        0        selftest bench
@@ -131,9 +131,10 @@ Supply power is limited at tt only. The LO feedthrough is judged on 16
 mismatch samples at tt, whose values lie between -52.2 and -30.8 dBc. Each
 window opens after the RF gates' bias has settled, 60 ns after the sources
 start for one tone and 100 ns for two, and every product read from a bin
-lies well above the floor of the same bins in a run without it: -98.4 dBc
-for IM3 at tt, -71.3 to -86.0 dBc for the ripple sidebands and -106 dBc or
-lower beside the LO. The transistor IIP3 row comes from the recorded
+lies well above its floor, read from a run without the product or from
+bins of the same run that no product reaches: -97.1 dBc for IM3 at tt,
+-73.3 to -88.6 dBc for the ripple sidebands and -106 dBc or lower beside
+the LO. The transistor IIP3 row comes from the recorded
 two-tone run at the three corners (make im3-corners, at commit 012503f,
 the design of this revision), because a 1 us two-tone takes about 14 CPU
 minutes on the extracted blocks and runs in CI at tt only.
@@ -168,8 +169,11 @@ transistors at tt and ff_hot and 1.64 dB over them at ss_cold (section 8).
 
 .. image:: images/im3_cp.png
 
-The two-tone spectrum at tt (im3 bench of the CI run, extracted blocks,
--30 dBm per tone) is shown below. The IM3 products at 99 and 102 MHz lie
+The two-tone spectrum at tt at the specification's tones (im3 bench,
+make im3-corners, extracted blocks, -30 dBm per tone) is shown below. CI
+runs the same bench on a settled two-tone at 5.200 and 5.220 GHz, where
+IM3 read -71.3 dBc with Cp and -70.3 dBc without, over a floor of
+-97.1 dBc. The IM3 products at 99 and 102 MHz lie
 71.9 dB below the wanted tones, and the same bins read -98.4 dBc in the
 run with one tone.
 

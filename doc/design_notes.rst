@@ -853,7 +853,8 @@ vb_lo replica, drawn 19 um long in place of 69 um lowers vb_lo, and
 through the replica stack of vb_gm the core current rises (2.03 mA at
 ss_cold), so IIP3 improves to +0.82 dBm. The fault therefore stands open
 in the pending list. The bench's slope and sign checks were not loosened
-to let a fault through.
+to let a fault through. With the model fitted from block runs the fault is
+caught (section 1.35).
 
 1.34 Model fitted from block runs
 ---------------------------------

@@ -790,17 +790,17 @@ signoff sim at tt and ss_cold on a scratch copy with the patch applied
    * - fit_slope_error
      - 0.09
      - 0.10
-     -
+     - at most 0.4
    * - fit_sign_conflicts
      - 0
      - 0
-     -
+     - at most 0
 
 The fit does not stop under the fault, and the model's gain and IIP3 stay
 within their rows, while the macro's gain expands with level and the row
 model_compression fails at both corners. The macro's gain at -30 dBm falls
 to -10.9 dB at tt. The model's IIP3 stays above the -3 dBm limit, so the
 row iip3, at which the fault was aimed before (design notes, section
-1.33), cannot catch it. The fault is
-a [[fault]] of signoff/downmixer.toml, aimed at the row model_compression
-and run in CI at every corner.
+1.33), cannot catch it. The fault is a [[fault]] of the macro's sign-off
+configuration, aimed at the row model_compression and run in CI at every
+corner, and the clean-clone CI run of revision c5405cf caught it.
