@@ -127,6 +127,16 @@ SETTLED = im3.TONES["settled"][0]
 SPEC = im3.TONES["spec"][0]
 
 
+def assert_known_answer(values):
+    """Tones of 30 and 20 mV with the larger product at 30 uV, at -30 dBm per tone."""
+    im3_dbc = 20 * np.log10(30e-6 / 0.02)
+    assert values["im3_dbc"] == pytest.approx(im3_dbc, abs=0.05)
+    assert values["if_mv"] == pytest.approx(20, rel=1e-3)
+    assert values["iip3_dbm"] == pytest.approx(-30 - im3_dbc / 2, abs=0.05)
+    assert values["oip3_dbm"] == pytest.approx(-37 - im3_dbc / 2, abs=0.05)
+    assert values["cg_db"] == pytest.approx(3.01, abs=0.02)
+
+
 def two_tone(path, span, spacing, first, second, low, high):
     time = np.arange(0, span + 2.5e-12, 50e-12) + 100e-9
     signal = (first * np.sin(2 * np.pi * 100e6 * time) + second * np.sin(2 * np.pi * (100e6 + spacing) * time)
@@ -140,13 +150,7 @@ def two_tone(path, span, spacing, first, second, low, high):
 def test_settled_measure_known_answer(tmp_path, low, high, first, second):
     path = tmp_path / "im3.txt"
     two_tone(path, 50e-9, 20e6, first, second, low, high)
-    values = im3.measure(str(path), -30, SETTLED)
-    im3_dbc = 20 * np.log10(30e-6 / 0.02)
-    assert values["im3_dbc"] == pytest.approx(im3_dbc, abs=0.05)
-    assert values["if_mv"] == pytest.approx(20, rel=1e-3)
-    assert values["iip3_dbm"] == pytest.approx(-30 - im3_dbc / 2, abs=0.05)
-    assert values["oip3_dbm"] == pytest.approx(-37 - im3_dbc / 2, abs=0.05)
-    assert values["cg_db"] == pytest.approx(3.01, abs=0.02)
+    assert_known_answer(im3.measure(str(path), -30, SETTLED))
 
 
 def test_settled_window_read_for_spec_tones_fails(tmp_path):
@@ -158,18 +162,9 @@ def test_settled_window_read_for_spec_tones_fails(tmp_path):
 
 @pytest.mark.parametrize("low, high", [(30e-6, 3e-6), (3e-6, 30e-6)])
 def test_measure_known_answer(tmp_path, low, high):
-    time = np.arange(0, 1000e-9 + 2.5e-12, 50e-12) + 20e-9
-    signal = (0.03 * np.sin(2 * np.pi * 100e6 * time) + 0.02 * np.sin(2 * np.pi * 101e6 * time)
-              + low * np.sin(2 * np.pi * 99e6 * time) + high * np.sin(2 * np.pi * 102e6 * time))
     path = tmp_path / "im3.txt"
-    write_table(path, {"time": time, "v(if_p)": signal / 2, "v(if_n)": -signal / 2})
-    values = im3.measure(str(path), -30, SPEC)
-    im3_dbc = 20 * np.log10(30e-6 / 0.02)
-    assert values["im3_dbc"] == pytest.approx(im3_dbc, abs=0.05)
-    assert values["if_mv"] == pytest.approx(20, rel=1e-3)
-    assert values["iip3_dbm"] == pytest.approx(-30 - im3_dbc / 2, abs=0.05)
-    assert values["oip3_dbm"] == pytest.approx(-37 - im3_dbc / 2, abs=0.05)
-    assert values["cg_db"] == pytest.approx(3.01, abs=0.02)
+    two_tone(path, 1000e-9, 1e6, 0.03, 0.02, low, high)
+    assert_known_answer(im3.measure(str(path), -30, SPEC))
 
 
 # ----------------------------------------------------------------------------
