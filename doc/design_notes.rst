@@ -903,7 +903,9 @@ with and without the patch.
 CI aims at 25 minutes alone on 8 cores, so that the balun configuration
 can follow within 30. A clean clone of revision c5405cf ran .ci/run alone
 in 55 min 34 s with 23,780 CPU seconds, every configuration giving
-SIGNOFF PASS. The CPU seconds of each bench were read once a second from
+SIGNOFF PASS. A second clean-clone run, of revision 5a41ed7 with the same
+benches, took 60 min 0 s with 26,016 CPU seconds, also alone, so the run
+time varies by about 8 % between runs. The CPU seconds of each bench were read once a second from
 /proc during that run, and the table below sets the benches that exceed
 the plan's cap a run beside it.
 

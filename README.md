@@ -277,7 +277,9 @@ bench at one corner, and an im3 run holds three decks side by side.
 | input_network's row | benches/input_network.sp | 3 | 48 | 16 | |
 
 The whole run took 55 min 34 s and 23,780 CPU seconds (user and system,
-/usr/bin/time around .ci/run), against the 25 minutes that CI aims at. The
+/usr/bin/time around .ci/run), against the 25 minutes that CI aims at. A
+second clean-clone run alone, of revision 5a41ed7 with the same benches,
+took 60 min 0 s and 26,016 CPU seconds. The
 build, the tests and the rule check took the remaining 430 s or so. The
 sign-off of the macro spent 2568 s on its rows and 754 s on its faults,
 which run after the rows, and the two drawn blocks' configurations ran
