@@ -327,7 +327,7 @@ of them a row of the specification that fails.
   corner's IF is now 17.8 mV at ss_cold, where the detector's gain is
   highest. The hot low-supply crossings keep at least 20 mV of margin at
   their own IF.
-- CI took 55.6 minutes alone on 8 cores, against the 25 minutes it aims
+- CI took 55.6 and 60.0 minutes in two runs alone on 8 cores, against the 25 minutes it aims
   at. The self-test, ripple and model benches cost two to three times the
   plan's cap a run (section 4).
 
