@@ -23,7 +23,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "measure"))
 import spectrum  # noqa: E402
-from core_netlist import CORE, StampError, stamp  # noqa: E402
+from core_netlist import CORE, STAMP_DIGITS, StampError, stamp  # noqa: E402
 from decks import expand, ngspice_failed, spiceinit  # noqa: E402
 from spectrum import MeasureError  # noqa: E402
 
@@ -32,7 +32,6 @@ INSTANCE = "xdut.xanalog.xcore"
 START    = 20e-9
 STOP     = 60e-9
 STAMP    = re.compile(r"\s*netlist_stamp\s+(\S+)\s*$")
-HEX16    = re.compile(r"[0-9a-f]{16}")
 
 # Device, its model, the net at its gate (unused for a resistor) and the net
 # at each end
@@ -213,7 +212,7 @@ def read_figures(log):
     missing = [path for path in PATHS if figure_name(path) not in figures]
     if missing:
         raise MeasureError(f"{log}: no figure for {', '.join(missing)}")
-    if len(stamps) != 1 or not HEX16.fullmatch(stamps[0]):
+    if len(stamps) != 1 or not STAMP_DIGITS.fullmatch(stamps[0]):
         raise MeasureError(f"{log}: needs one netlist stamp of 16 hex digits, found {stamps or 'none'}")
     return {path: figures[figure_name(path)] for path in PATHS}, stamps[0]
 

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "measure"))
-from core_netlist import StampError, stamp  # noqa: E402
+from core_netlist import STAMP_DIGITS, StampError, stamp  # noqa: E402
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 METAL_LAYERS     = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
@@ -315,7 +315,7 @@ def read_currents(path, netlist):
     # Stamp of the netlist the table was written from
     if not stamps:
         raise CheckError(f"{path}: no stamp of the netlist it was written from, run make currents")
-    if len(stamps) > 1 or not re.fullmatch(r"[0-9a-f]{16}", stamps[0]):
+    if len(stamps) > 1 or not STAMP_DIGITS.fullmatch(stamps[0]):
         raise CheckError(f"{path}: garbled stamp {' / '.join(stamps)}, run make currents")
     if stamps[0] != expected:
         raise CheckError(f"{path}: written from another netlist than {netlist} "

@@ -12,6 +12,7 @@ CORE = "gilbert_core"
 # ----------------------------------------------------------------------------
 INLINE_COMMENT = re.compile(r"\s[$;].*")
 EQUALS         = re.compile(r"\s*=\s*")
+STAMP_DIGITS   = re.compile(r"[0-9a-f]{16}")
 
 
 class StampError(Exception):
