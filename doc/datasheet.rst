@@ -55,22 +55,22 @@ above the transconductor and Cp beside each input device.
 
 The macro's pins are listed in the table below.
 
-============  =========  ==========================================================
+============  =========  ====================================================================
 Pin           Direction  Function
-============  =========  ==========================================================
+============  =========  ====================================================================
 vdda          supply     analog supply, 1.08 to 1.32 V
 vddd          supply     digital supply of the sequencer and pin buffers
 vss           supply     ground
 rf_p, rf_n    input      differential RF, 5.2 GHz, AC-coupled on chip
 lo_p, lo_n    input      differential LO, 5.1 GHz, 0 dBm, AC-coupled on chip
 if_p, if_n    output     differential IF, 100 MHz, into 1 kohm and 0.5 pF
-thr_p, thr_n  input      self-test threshold from the tester, common mode 0.8 vdda
+thr_p, thr_n  input      self-test threshold from the tester, common mode 0.75 to 0.85 vdda
 clk           input      sequencer clock, 50 MHz
 rst_n         input      asynchronous reset, active low
 test_en       input      starts the self-test on its rising edge (synchronised)
 pass          output     self-test result, valid while done is 1
 done          output     self-test finished, 1 until test_en falls
-============  =========  ==========================================================
+============  =========  ====================================================================
 
 The source nodes src_p and src_n of the transconductor leave the core for
 the two degeneration coils, which are lumped models (Q of 10 at 5.2 GHz)
@@ -110,22 +110,22 @@ integration at the revision named in section 10, on transistors, with the
 Gilbert core and the input network from their extracted layouts and the
 other blocks from their schematics.
 
-========================================  ===========  =======  =======  =======  ==================
-Figure                                    Limit        tt       ss_cold  ff_hot   Source
-========================================  ===========  =======  =======  =======  ==================
-Conversion gain, RF -30 dBm (dB)          at least 0   3.05     2.02     3.57     conversion bench
-IIP3, tones 5.200 and 5.201 GHz (dBm)     at least -3  +1.77    +1.32    +3.65    model, fitted at
-                                                                                  each corner
-IIP3, same tones, transistors (dBm)       none         +5.96    -0.32    +6.69    make im3-corners
-Model gain minus transistor gain (dB)     at most 1    0.014    0.061    0.140    model bench
-Supply power (mW)                         10 at tt     5.84     3.26     9.64     conversion bench
-LO feedthrough at the IF (dBc)            at most -20  -30.8    n/a      n/a      feedthrough bench,
-                                                                                  worst of 16 samples
-20 MHz supply ripple sideband (dBc)       at most -30  -51.1    -49.2    -50.9    ripple bench
-Bias settling after the supply ramp (us)  at most 2    0.02     0.22     0.05     startup bench
-Self-test pass, RF -30 dBm                1            1        1        1        selftest bench
-Self-test pass, no RF                     0            0        0        0        selftest bench
-========================================  ===========  =======  =======  =======  ==================
+=================================================================  ===========  =======  =======  =======  ==================
+Figure                                                             Limit        tt       ss_cold  ff_hot   Source
+=================================================================  ===========  =======  =======  =======  ==================
+Conversion gain, RF -30 dBm (dB)                                   at least 0   3.05     2.02     3.57     conversion bench
+IIP3, tones 5.200 and 5.201 GHz (dBm)                              at least -3  +1.77    +1.32    +3.65    model, fitted at
+                                                                                                           each corner
+IIP3, same tones, transistors (dBm)                                none         +5.96    -0.32    +6.69    make im3-corners
+Model gain minus transistor gain (dB)                              at most 1    0.014    0.061    0.140    model bench
+Supply power (mW)                                                  10 at tt     5.84     3.26     9.64     conversion bench
+LO feedthrough at the IF (dBc)                                     at most -20  -30.8    n/a      n/a      feedthrough bench,
+                                                                                                           worst of 16 samples
+20 MHz supply ripple sideband (dBc)                                at most -30  -51.1    -49.2    -50.9    ripple bench
+Reference current settling within 5 % after the supply ramp (us)   at most 2    0.02     0.22     0.05     startup bench
+Self-test pass, RF -30 dBm                                         1            1        1        1        selftest bench
+Self-test pass, no RF                                              0            0        0        0        selftest bench
+=================================================================  ===========  =======  =======  =======  ==================
 
 Supply power is limited at tt only. The LO feedthrough is judged on 16
 mismatch samples at tt, whose values lie between -52.2 and -30.8 dBc. Each
@@ -222,10 +222,11 @@ ss_cold    +31.8          -17.8
 ff_hot     +41.6          -18.0
 =========  =============  ==============
 
-The threshold (thr_p - thr_n) is 18 mV at a common mode of 0.8 vdda, set
-as half the weakest detector output for a 19 mV IF. Under mismatch the
-detector chain bench decides right in all 16 samples at tt, and at both
-ends of the threshold's common-mode window at every corner. The whole
+The threshold (thr_p - thr_n) is 18 mV, set as half the weakest detector
+output for a 19 mV IF, at a common mode of 0.8 vdda within a window of
+0.75 to 0.85 vdda. Under mismatch the detector chain bench decides right in
+all 16 samples at tt, at 0.8 vdda, and without mismatch at both ends of the
+window, 0.75 and 0.85 vdda, at every corner. The whole
 self-test with 16 mismatch samples at tt (make selftest-mismatch, with four
 samples run again from their run folders after a time-out) decides right
 in all 32 runs, with bias-on margins of +35.2 to +54.4 mV and bias-off

@@ -536,3 +536,9 @@ and is not yet answered here.
        either message fails.
      - tests/test_decks.py, with a root path that has capitals and a log
        with each message
+   * - R43
+     - The start-up row read "Bias settling", but its figure times only
+       the reference current to within 5 %, not the gate biases.
+     - low
+     - Both results tables name the row for the reference current.
+     - startup bench, row bias_startup

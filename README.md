@@ -74,7 +74,7 @@ bins of the same run that no product reaches.
 | Ripple sideband (dBc) | at most -30 | -51.1 | -49.2 | -50.9 | ripple |
 | Empty bins 10 MHz beside the sidebands, the floor (dBc) | at most -40 | -84.4 | -73.3 | -88.6 | ripple |
 | Ripple sideband, worst of 16 samples (dBc) | at most -30 | -50.7 | | | ripple |
-| Bias settling, later of a 50 ns and a 1 ms ramp (us) | at most 2 | 0.02 | 0.22 | 0.05 | startup |
+| Reference current settling within 5 %, later of a 50 ns and a 1 ms ramp (us) | at most 2 | 0.02 | 0.22 | 0.05 | startup |
 | Reference current (uA) | within 20 % of design | 22.6 | 14.0 | 33.7 | startup |
 | Transconductor gates off, gm_off_ns (ns) | | 28.2 | 35.1 | 23.9 | startup |
 | Transconductor gates on, gm_on_ns (ns) | | 55.2 | 92.8 | 36.1 | startup |
@@ -179,7 +179,7 @@ The crossings of the specification's ranges were run once with each block's
 shortest bench (`make crossings`, doc/records/crossings.txt), on the
 extracted blocks of this revision. Every row was met at each of them.
 
-| Crossing | cg_db (dB) | IF common mode (V) | M1 current (mA) | Supply (mW) | Detector, IF 19 mV (mV) | Decisions | Start-up settling (us) |
+| Crossing | cg_db (dB) | IF common mode (V) | M1 current (mA) | Supply (mW) | Detector, IF 19 mV (mV) | Decisions | Reference current settling within 5 % (us) |
 |---|---|---|---|---|---|---|---|
 | ss_cold (ss, -40 C, 1.08 V, wcs) | 2.02 | 0.907 | 1.38 | 3.26 | 61.5 | 4 of 4 with IF, 0 without | 0.222 |
 | ff_hot_low (ff, 85 C, 1.08 V, bcs) | 2.92 | 0.769 | 2.95 | 7.02 | 37.0 | 4 of 4 with IF, 0 without | 0.068 |
