@@ -226,7 +226,7 @@ The threshold (thr_p - thr_n) is 18 mV, set as half the weakest detector
 output for a 19 mV IF, at a common mode of 0.8 vdda within a window of
 0.75 to 0.85 vdda. Under mismatch the detector chain bench decides right in
 all 16 samples at tt, at 0.8 vdda, and without mismatch at both ends of the
-window, 0.75 and 0.85 vdda, at every corner. The whole
+window at every corner. The whole
 self-test with 16 mismatch samples at tt (make selftest-mismatch, with four
 samples run again from their run folders after a time-out) decides right
 in all 32 runs, with bias-on margins of +35.2 to +54.4 mV and bias-off
